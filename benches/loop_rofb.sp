@@ -1,0 +1,42 @@
+hyddcc loop_rofb: ROFB loop gain by a Tian probe at the y3 net; the ROFB amplifier's own loop at ns
+* The probe sits in the y3 net between S3 (return side, y3s) and the core's Y3 pin (forward
+* side, y3c), the net that hyddcc joins (F3). A second probe in ns, between the ROFB network
+* (return, nsn) and the amplifier's inverting input (forward, nsa), gives pm_local_deg.
+* Each probe: a series 0 V source with + on the forward side, and a current source into the
+* forward node; four AC runs inject one at a time. tmode = 3 sets mode 3 at the level-shifter
+* input t3 and loads the test pin with a 100 pF tester channel (F8); tmode = 0 is normal mode.
+.param vcm=1.65 tmode=0
+.include cells/hyddcc_core.sp
+.include cells/hyddcc_amp.sp
+.include benches/loop_amp_env.inc
+VIP inp_s 0 {vcm}
+VIN inn_s 0 {vcm}
+CTP tp 0 {tmode == 3 ? 100p : 10p}
+* t1 = sel1 * vddl: the control block opens the ROFB loop for the ns probe by altering VSEL1.
+VSEL1 sel1 0 0
+BT1 t1 0 V = v(sel1)*v(vddl)
+VT2 t2 0 0
+VT3 t3 0 {tmode == 3 ? vddl : 0}
+VPY y3c y3s dc 0 ac 1
+IPY 0 y3c dc 0 ac 0
+VPN nsa nsn dc 0 ac 0
+IPN 0 nsa dc 0 ac 0
+Xdut inp inn out vcmref iref tp t1 t2 t3 y3s y3c nsa nsn fbn fbn vdd vddl 0 hyddcc_amp
+.control
+ac dec 40 100 1G
+wrdata lr_v.txt v(y3s) v(y3c)
+alter @VPY[acmag] = 0
+alter @IPY[acmag] = 1
+ac dec 40 100 1G
+wrdata lr_i.txt i(VPY)
+alter @IPY[acmag] = 0
+alter VSEL1 dc = 1
+alter @VPN[acmag] = 1
+ac dec 40 100 1G
+wrdata ln_v.txt v(nsn) v(nsa)
+alter @VPN[acmag] = 0
+alter @IPN[acmag] = 1
+ac dec 40 100 1G
+wrdata ln_i.txt i(VPN)
+.endc
+.end

@@ -1,0 +1,60 @@
+tm_pwr_rsthigh: power-up with RST_N high, mode flops started from .param code
+* VDD and vddl ramp together over 10 us; RST_N rises with vddl and stays high, so only the POR
+* can clear the controller. The mode register's two mode flops start from code (0 to 3) by an
+* .ic on their slave-latch nodes (net5 = Q, net2 = its complement in sg13g2_dfrbpq_1): the
+* state a random power-up could leave. With use_por=1 every drive must read normal mode from
+* 11 us; use_por=0 (por_n tied to vddl) shows the failure the POR removes.
+.param tr=10u use_por=1 code=0
+.param b0={code - 2*floor(code/2)} b1={floor(code/2)}
+vdd vdd 0 pwl(0 0 {tr} {vdd})
+vddl vddl 0 pwl(0 0 {tr} {vddl})
+vrst rst_n 0 pwl(0 0 {tr} {vddl})
+vsig sig 0 pwl(0 0 {tr} 1.65)
+vsclk sclk 0 0
+vsle sle 0 0
+vsdi sdi 0 0
+* ---- test-mode chain: POR, mapped controller on vddl, three level shifters, swdrv, switches
+xpor vddl por_out 0 hyddcc_por
+* por_n of the controller: the POR's output (use_por=1), or tied to vddl (use_por=0, to show the
+* case the POR fixes); bench-only resistors
+rpor1 por_n por_out {1 + (1 - use_por) * 1e12}
+rpor2 por_n vddl {1 + use_por * 1e12}
+xctl sclk sdi sle rst_n por_n sdo t1l t2l t3l vddl 0 hyddcc_ctrl
+xls1 t1l t1 vddl vdd 0 hyddcc_lvlshift
+xls2 t2l t2 vddl vdd 0 hyddcc_lvlshift
+xls3 t3l t3 vddl vdd 0 hyddcc_lvlshift
+xdrv t1 t2 t3 s1 s2 s3 s4 s5 s1b s2b s3b s4b s5b vdd 0 hyddcc_swdrv
+* the switches as loads: S1p S1n S2p S2n S3 S4 S5 (S1 and S2 drive two each), a at the signal
+xs1p sig n1p s1 s1b vdd 0 hyddcc_tgate
+xs1n sig n1n s1 s1b vdd 0 hyddcc_tgate
+xs2p sig n2p s2 s2b vdd 0 hyddcc_tgate
+xs2n sig n2n s2 s2b vdd 0 hyddcc_tgate
+xs3 sig n3 s3 s3b vdd 0 hyddcc_tgate
+xs4 sig n4 s4 s4b vdd 0 hyddcc_tgate
+xs5 sig n5 s5 s5b vdd 0 hyddcc_tgate
+rl1p n1p sig 100k
+rl1n n1n sig 100k
+rl2p n2p sig 100k
+rl2n n2n sig 100k
+rl3 n3 sig 100k
+rl4 n4 sig 100k
+rl5 n5 sig 100k
+* SDO load: a pad buffer input
+csdo sdo 0 20f
+.ic v(xctl.xff_mode_q_0.net5)={0.6*b0} v(xctl.xff_mode_q_0.net2)={0.6*(1-b0)}
+.ic v(xctl.xff_mode_q_1.net5)={0.6*b1} v(xctl.xff_mode_q_1.net2)={0.6*(1-b1)}
+.tran 5n 40u
+* gear and abstol 100 pA, vntol 10 uV: with the default tolerances Newton stalls at SCLK edges
+* on the POR's quiet nodes (timestep too small at slow_cold and fast_cold)
+.options method=gear reltol=1e-4 rshunt=1e10 abstol=1e-10 vntol=1e-5
+.control
+save v(vdd) v(vddl) v(s1) v(s2) v(s3) v(s4) v(s5) v(s1b) v(s2b) v(s3b) v(s4b) v(s5b) v(por_n) v(t1l) v(t2l) v(t3l) v(sdo)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata tm_drives.dat v(vdd) v(s1) v(s2) v(s3) v(s4) v(s5) v(s1b) v(s2b) v(s3b) v(s4b) v(s5b)
+meas tran m_tpor when v(por_n)=0.5 rise=1
+let por_release_us = m_tpor*1e6
+echo "por_release_us = $&por_release_us"
+.endc
+.end
