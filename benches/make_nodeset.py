@@ -19,6 +19,9 @@ import subprocess
 import sys
 
 
+CHAIN = re.compile(r"^xdut\.(xamp\.)?(s[1-5]b?|t[123]h?|por_n|sdo|arst_n|xls[123]\.|xdrv\.|xctrl\.|xpor\.)")
+
+
 def main(run_dir, out_file):
     run = pathlib.Path(run_dir).resolve()
     init = run.parents[2] / "spice" / ".spiceinit"
@@ -38,7 +41,11 @@ def main(run_dir, out_file):
         # inner nets of the DUT, and iref: the ideal IREF source into the bias cell's cascoded
         # diode is where Newton's method stalls ("trouble with node iref"); device-internal
         # nodes (thermal 'dt') are left out
-        if hit and not hit.group(1).endswith(".dt"):
+        # for hyddcc_amp the test-mode chain's nets (switch drives, level shifters, driver) are
+        # left out too: its benches set other modes, which a mode-0 guess misleads; hyddcc's
+        # benches all run in normal mode, the controller's reset state, and keep them
+        skip_chain = "nodeset_amp" in str(out_file)
+        if hit and not hit.group(1).endswith(".dt") and not (skip_chain and CHAIN.search(hit.group(1))):
             lines.append(f".nodeset v({hit.group(1)}) = {hit.group(2)}")
     if len(lines) < 20:
         sys.exit(f"only {len(lines)} nets in the dump: not a whole DUT")

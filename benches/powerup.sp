@@ -8,15 +8,21 @@ hyddcc powerup: 100 us transient from a cold start: ripple once settled, settled
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
 .include cells/hyddcc.sp
-.options method=gear reltol=1e-4
+* gear, abstol 100 pA, vntol 10 uV and rshunt 1 TOhm (from every node to ground):
+* Newton stalls at SCLK edges and on the power-on reset's quiet nodes otherwise (NOTES.md)
+.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5
 VDD vdd 0 PWL(0 0 10u {vdd})
 VDDL vddl 0 PWL(0 0 10u {vddl})
 VCMREF vcmref 0 PWL(0 0 10u 1.65)
 IREF vdd iref PWL(0 0 10u 10u)
-* the reference source's compliance: a clamp to VDD, reverse-biased once the bias cell's diode
-* conducts (ngspice stalled with "trouble with node iref" during the ramp without it)
-DIREF iref vdd dclamp
-.model dclamp d(is=1e-15)
+* the reference source's output resistance: 100 MOhm to a node that ramps to 1.8 V with VDD,
+* the middle of the bias cell's 1.7 to 1.9 V at iref (ngspice stalled with "trouble with node
+* iref" during the ramp without it); it moves IREF by 1.2 nA at most once settled
+RIREF iref irefb 100Meg
+* the reference pin's capacitance, 5 pF (pad and wiring); the transient stalled at iref
+* during the supply ramp without it
+CIREF iref 0 5p
+VIREFB irefb 0 PWL(0 0 10u 1.8)
 VIP inp_s 0 PWL(0 0 10u {vcm})
 VIN inn_s 0 PWL(0 0 10u {vcm})
 RSP inp_s inp 1k
@@ -45,8 +51,8 @@ let s2 = v(xdut.xamp.s2)[length(time)-1]
 let s3 = v(xdut.xamp.s3)[length(time)-1]
 let s4 = v(xdut.xamp.s4)[length(time)-1]
 let s5 = v(xdut.xamp.s5)[length(time)-1]
-let half = {vdd}/2
-let switch_errors = (s1 < half) + (s2 > half) + (s3 < half) + (s4 > half) + (s5 > half)
+let half = v(vdd)[length(time)-1]/2
+let switch_errors = (s1 lt half) + (s2 gt half) + (s3 lt half) + (s4 gt half) + (s5 gt half)
 echo "osc_pp_mv = $&osc_pp_mv"
 echo "offset_mv = $&offset_mv"
 echo "power_mw = $&power_mw"

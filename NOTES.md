@@ -1,0 +1,94 @@
+# Design notes: failures met, with cause and fix
+
+Each entry: what failed, why, what changed. Figures name the bench and corner that made them.
+
+## DDCC (hyddcc_ddcc, hyddcc_divider, hyddcc_core)
+
+1. **X loop at 46 deg with a bare mirror-loaded pair.** The X node (1 kOhm x about 1 pF) and the
+   mirror pole sat near the unity-gain frequency; a capacitor at node a alone gave 54 deg at
+   fast_cold, where cold raises gm and fu. Fix: a series R-C at node a (cap_cmim + rppd, zero
+   near 100 MHz): 62 to 78 deg at every corner (ddcc_block).
+2. **X clipped at VCMREF - 31 mV at slow_hot with a 30 uA X stage.** A class-A X stage sinks no
+   more than its quiescent current. Fix: 60 uA, with the X-to-Z copies doubled to 300/294 um^2 so
+   that the copy error stays at 0.31 mV sigma; about 60 uA more supply, node a recompensated.
+3. **Pair A near the edge of saturation at fast_cold, vcm 2.0 V** (Vds 0.27 V, e -79 dB): the rppd
+   bcs corner pulled the cascode-set a' node to 1.33 V. Fix: a' at 1.55 V nominal, wider
+   cascodes and PMOS bias sources, so the cascode gate still fits under 3.0 V at slow_cold.
+4. **Divider sized for 0.3 pF of load**: VMID's load measured 0.55 pF and |1 - k| came out 7.7 %
+   at slow_cold. Fix: 6.9 pF cap_cmim per arm: 3.5 to 4.6 % at every corner (ddcc_core).
+5. **Bench trap**: the X loop's DC gain read from Vx/Vy2 = -L/(1 + L) assumes equal gm in the two
+   pairs; a 2 % ratio at vcm 1.3 V made it read 52 instead of 300. The DC loop gain is now taken
+   from r_x.
+
+## Op-amps and bias (hyddcc_out_amp, hyddcc_rofb_amp, hyddcc_bias, hyddcc_out_net)
+
+6. **Bias, first cut**: a stacked-diode PMOS cascode of W/L = 1 devices (Vsg 1.5 V each) left
+   the NMOS mirror's drain at 0.29 V, out of saturation: outputs 6 % low at typical, 40 % at the
+   slow corners. Fix: W/L = 4 mirrors and wide cascodes.
+7. **Bias, second cut**: the cascode's body effect pulled the NMOS drain to 0.43 V at slow_cold
+   (-1 %); a bulk tied to source then gave +0.85 % from channel-length modulation. Fix: a
+   low-voltage PMOS cascode with its own bias leg and a cascoded NMOS mirror, so every mirror
+   device sees its reference's Vds: below 0.01 % at every corner (amp_bias).
+8. **Output amplifier, first cut**: 41 MHz and 65 deg, its nulling resistor (850 Ohm, about
+   3/gm2) leaving the zero far above the output pole. Fix: tail 50 uA, Cc 0.55 pF, Rz 7.3 kOhm
+   (a left-half-plane zero near the output pole): 70 MHz, 70.6 deg at typical (amp_out).
+9. **ROFB amplifier noise** 29 nV/rtHz at 100 kHz, flicker noise of the pair and an L = 0.5 um
+   mirror. A larger pair cut it to 19 nV but left 48 deg in use; the final pair 32u/1u, mirror
+   10u/1u and Rz 4.2 kOhm give 22.6 nV/rtHz and >= 67 deg in use at every corner (amp_rofb).
+10. **Bench**: a transient in a deck holding 1 GH / 1 F loop-break elements stalled; step
+    responses moved to their own deck (amp_step).
+
+## Test-mode chain (controller, power-on reset, level shifter, switch driver, switches)
+
+11. **RTL bench**: `before` is a SystemVerilog keyword; renamed. The resets at time zero gave no
+    negedge in Icarus: they now start high and fall at 1 ns.
+12. **Yosys**: the mapped outputs read as undriven until `read_liberty -lib` gave the cells
+    their port directions; the reserved mode bits [3:2] were removed as unloaded until
+    `(* keep *)`.
+13. **Level shifter**: 3 uA static with in high at a 10 um load; 1 uA at L = 30 um. Its output
+    glitched to 0.83 V during the VDD ramp because n1 lagged VDD behind the weak load; a 24 fF
+    cap_cmim from n1 to VDD holds it at 25 mV (tm_lvlshift).
+14. **Switch driver**: by the strict 10 % rule the pairs overlapped for 0.7 ns: the
+    cross-coupling came from an inverter tripping at VDD/2 while the old PMOS gate was still
+    below 0.9 VDD. A skewed feedback inverter (trips near 0.8 VDD) gives no overlap and a gap of
+    0.25 ns or more (tm_chain).
+15. **Power-on reset missing** (second review, case 1): with RST_N high the mode register powers
+    up from whatever the flops settle to; tm_pwr_rsthigh with the flops started from codes 1, 2,
+    3 and no POR read 2, 2 and 1 wrong drives. Fix: hyddcc_por on vddl, ANDed with RST_N in the
+    controller: 0 wrong drives for every code at typical.
+16. **Chain transient at slow_cold and fast_cold**: timestep too small at SCLK edges, on the
+    power-on reset's quiet nodes. Fix: gear integration, abstol 100 pA and vntol 10 uV in the
+    transient decks.
+
+## Whole amplifier and benches
+
+17. **Operating point of the whole amplifier would not converge**: gmin and source stepping
+    failed, the pseudo-transient stalled ("trouble with node iref"), and which runs failed
+    changed with vcm, seed and solver (KLU converged some, and hit singular matrices on the PSP
+    noise nodes in others). Cause: the ideal IREF source into the bias cell's cascoded diode lets
+    Newton run iref away while the diode is off, inside three nested high-gain loops. Fix, in
+    the benches only: the reference source gets a compliance clamp to VDD (a reverse-biased
+    diode, 1e-15 A), every deck takes a .nodeset of the DUT's nets from one converged typical
+    operating point (benches/make_nodeset.py, a first guess only), and [spice] sets rshunt =
+    1e12, a pseudo-transient fallback (optran), abstol 100 pA and vntol 10 uV. KLU is not used.
+18. **The ns probe read T = -4944 at 100 Hz** (loop_rofb, typical) with the ROFB loop closed:
+    the path fb -> y3 -> redundant DDCC -> zr -> Rin -> ns -> Rf -> fb bypasses the amplifier's
+    input and is a positive loop of its own once ns is broken, so T at ns has an open-loop
+    right-half-plane pole and no margin can be read from it. Fix: pm_local_deg is taken with the
+    ROFB loop opened by mode 1 (S3 off, y3 at VCMREF); the ROFB loop's own margin is the y3
+    probe's (F3).
+19. **Gain 39.78 to 39.92 dB with R2 = 16.7 kOhm** (ac, typical): the network's loss (r_x, R2
+    against r_oz and the output stage) was not counted. R2 = 17.0 kOhm: 39.94 to 40.08 dB.
+20. **The ROFB crossover for 1 MHz cancellation needs a large Ccomp** (second review, case 2):
+    the crossover is alpha/(2 pi R1r Ccomp), set by R1r and Ccomp alone, so 0.3 to 1 MHz would
+    need 160 to 530 pF; 53 pF (188 x 188 um of cap_cmim) puts it at 4.0 MHz with 97 deg
+    (loop_rofb, typical), |T(1 MHz)| = 2.96, and CMRR at 1 MHz 100 to 106 dB (cmrr, typical).
+21. **The test-mode gap is not met** (F1, architecture risk 1), attempt 1 of 3: the gap read
+    -35 to +10 dB over 20 seeds (testmode_ac, typical). Cause: the DDCC's shared common-mode
+    error is about 15 to 28 ppm (-96 to -91 dB) while its random part is about 35 ppm at one
+    sigma (ddcc_block, 20 seeds): shared over random is about 0.4, not the 45 the gap needs.
+    The shared part comes mostly from pair A's drain voltage moving against the fixed cascode
+    node as vcm moves (an ideal tail improved it only 4.4 dB). Not fixed: nothing may be added
+    to make common-mode error; the row stands in signoff/pending.
+22. **Bench precision**: the mode-2 input difference read exactly 0 when y1m and y2m were written
+    separately and subtracted in Python; the differences are now formed in ngspice first.
