@@ -22,5 +22,3 @@ RSN inn_s inn 1k
 CL out 0 10p
 RL out 0 10k
 RTP tp 0 10Meg
-* Operating-point guesses for the DUT xdut (generated; see benches/make_nodeset.py).
-.include benches/nodeset_amp.inc
