@@ -84,7 +84,9 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     need 160 to 530 pF; 53 pF (188 x 188 um of cap_cmim) puts it at 4.0 MHz with 97 deg
     (loop_rofb, typical), |T(1 MHz)| = 2.96, and CMRR at 1 MHz 100 to 106 dB (cmrr, typical).
 21. **The test-mode gap is not met** (F1, architecture risk 1), attempt 1 of 3: the gap read
-    -35 to +10 dB over 20 seeds (testmode_ac, typical). Cause: the DDCC's shared common-mode
+    -21.9 to +10.4 dB on the 17 of 20 seeds that converged (testmode_ac, typical, the README's
+    sign-off run; -35.1 to +10.4 dB on all 20 in an earlier `signoff sim` with other
+    operating-point options). Cause: the DDCC's shared common-mode
     error is about 15 to 28 ppm (-96 to -91 dB) while its random part is about 35 ppm at one
     sigma (ddcc_block, 20 seeds): shared over random is about 0.4, not the 45 the gap needs.
     The shared part comes mostly from pair A's drain voltage moving against the fixed cascode
@@ -92,3 +94,11 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     to make common-mode error; the row stands in signoff/pending.
 22. **Bench precision**: the mode-2 input difference read exactly 0 when y1m and y2m were written
     separately and subtracted in Python; the differences are now formed in ngspice first.
+23. **A bare core beside the amplifier in the ac deck** (for alpha) made the deck's operating
+    point fail (typical, vcm 2.0) where the amplifier alone converged with no fallback: alpha moved
+    to a bench of its own, `alpha`.
+24. **Bench options that help one bench break another**: a 1 TOhm rshunt made the chain
+    transient stall at typical (the power-on reset's output) while it cleared the late-vddl and
+    RST_N-high transients; the transient decks keep their own options (tm_chain 10 GOhm, the
+    others 1 TOhm). A mode-0 nodeset of the switch drives misled the mode-3 loop bench, so the
+    analog level's nodeset leaves the test-mode chain out, and testmode_ac takes none.

@@ -32,7 +32,33 @@ come in later issues.
 From the sign-off run named below; "schematic": no layout is drawn yet, so every row is
 simulated on the schematic, and the rows that name the extracted core are not signed off.
 
-RESULTS_TABLE
+Run: `signoff run signoff/hyddcc.toml` on commit 4ded3a1, 2026-12-24 (signoff 1.6c, 8 cores,
+6.6 minutes); SIGNOFF FAIL before `signoff/pending` was written, whose rows are exactly the items
+that failed there. Figures: typical first, then the range over the corners that converged.
+
+| row | limit | typical (vcm 1.3 / 2.0) | corners measured | status |
+|---|---|---|---|---|
+| gain | 38.5 to 41.5 dB | 39.94 / 40.08 dB | 39.94 to 40.12 dB; no value at slow_hot 1.3 V, fast_cold | pending (convergence) |
+| bandwidth (core extracted) | >= 3 MHz | 12.29 / 12.25 MHz | 9.08 to 12.29 MHz | schematic only; pending |
+| cmrr_1mhz (core extracted) | >= 70 dB | 106.3 / 100.4 dB | 97.4 to 106.3 dB | schematic only; pending |
+| cmrr_mismatch, 20 seeds | >= 60 dB | lowest 76.5 dB | typical only | met (schematic) |
+| offset, 20 seeds | <= 5 mV | worst 3.56 mV | typical only | met (schematic) |
+| pm_rofb | >= 50 deg | 97.3 / 97.3 deg | 94.3 to 104.2 deg; no value at fast_cold 2.0 V | pending (convergence) |
+| pm_output | >= 50 deg | 71.3 deg | 66.5 to 75.6 deg | met (schematic) |
+| powerup_oscillation | <= 5 mV pp | 0 / 0 mV | 0 mV; no value at slow_cold 1.3 V | pending (convergence) |
+| powerup_settles | <= 5 mV | 0.034 / 0.034 mV | 0.028 to 0.041 mV | pending (convergence) |
+| power | <= 10 mW | 5.68 mW | typical only | met (schematic) |
+| cmrr_1mhz_stretch | >= 100 dB | 106.3 / 100.4 dB | typical only | met (stretch) |
+| noise (stretch) | <= 25 nV/rtHz | 21.3 nV/rtHz | typical only | met (stretch) |
+| testmode_normal | 38.5 to 41.5 dB | 40.07 dB | typical only | met (schematic) |
+| testmode_open | <= 1 mV | 1.3e-5 mV | typical only | met (schematic) |
+| testmode_short | <= 1 % | 1e-9 % | typical only | met (schematic) |
+| testmode_testpin | <= 1 mV | 0.69 mV | typical only | met (schematic) |
+| testmode_cmrr_gap, 20 seeds | >= 20 dB | -21.9 to +10.4 dB (17 seeds) | typical only | unmet; pending |
+| model_cmrr | <= 6 dB | no model yet | | pending |
+
+The project's own rows (design review findings) are in `docs/review.md`; all hold at typical
+but alpha (1.003 at vcm 2.0 against the budget's 1.0), which stands in `signoff/pending`.
 
 ## Commands
 

@@ -8,11 +8,11 @@ from the sign-off run named in the README's table of results unless a line names
 
 | finding | answered by | figure at typical | status |
 |---|---|---|---|
-| F1 test-mode gap against CMRR | `mismatch` (e_main, e_red per seed at 10 kHz and 1 MHz), `loop_rofb` (t_10khz, t_1mhz), `testmode_ac` (cmrr_gap_db) | gap -35.1 to +10.4 dB over 20 seeds; shared e about -96 to -91 dB against a random part of about -89 dB at 1 sigma per DDCC (ddcc_block, 20 seeds) | open: gap row unmet, attempt 1 of 3 recorded in NOTES.md (entry 21); in signoff/pending |
+| F1 test-mode gap against CMRR | `mismatch` (e_main, e_red per seed at 10 kHz and 1 MHz), `loop_rofb` (t_10khz, t_1mhz), `testmode_ac` (cmrr_gap_db) | gap -21.9 to +10.4 dB on the 17 of 20 seeds that converged (3 did not); shared e about -96 to -91 dB against a random part of about -89 dB at 1 sigma per DDCC (ddcc_block, 20 seeds) | open: gap row unmet, attempt 1 of 3 recorded in NOTES.md (entry 21); in signoff/pending |
 | F2 offset with the X-to-Z copy error | `mismatch` (offset_mv, diz_main_na, diz_red_na per seed) | worst offset 3.56 mV over 20 seeds and both vcm; copy error alone 0.31 mV sigma (ddcc_block) | met at typical |
-| F3 ROFB margin probed at the wrong net | `loop_rofb`: Tian probe at the y3 net (pm_deg), second probe at ns (pm_local_deg, ROFB loop opened by mode 1; NOTES.md entry 18) | pm_deg 97.3 deg at 3.96 MHz; pm_local_deg 108.9 deg | met at typical |
+| F3 ROFB margin probed at the wrong net | `loop_rofb`: Tian probe at the y3 net (pm_deg), second probe at ns (pm_local_deg, ROFB loop opened by mode 1; NOTES.md entry 18) | pm_deg 97.3 deg at 3.96 MHz; pm_local_deg 108.9 deg | met at typical; fast_cold vcm 2.0 did not converge (pending) |
 | F4 VMID lags at 1 MHz | `cmrr` (k_mid_1mhz, one_minus_k_pct) | \|1 - k\| 4.1 to 4.4 %; slow_cold 3.5 to 3.8 % (ddcc_core block bench) | met |
-| F5 section-1 equations (r_oz in T, alpha, gain centring) | `ac` (alpha, alpha_r1_vd at both vcm), `loop_rofb` (t_10khz) | alpha 1.000; alpha_r1_vd 0.987 and 1.003; T(10 kHz) 34.7; gain 39.94 to 40.08 dB with R2 centred on the measured loss (NOTES.md entry 19) | met at typical |
+| F5 section-1 equations (r_oz in T, alpha, gain centring) | `alpha` (alpha, alpha_r1_vd at both vcm; split from `ac`, NOTES.md entry 23), `loop_rofb` (t_10khz) | alpha (Iz/Ix) 1.000; alpha_r1_vd 0.987 and 1.003 (`alpha` bench); T(10 kHz) 34.7; gain 39.94 to 40.08 dB with R2 centred on the measured loss (NOTES.md entry 19) | gain met at typical; alpha_r1_vd over the budget's 1.0 at vcm 2.0 (pending) |
 | F6 power-up in a random test mode | `powerup` (switch_errors), `tm_pwr_novddl`, `tm_pwr_late`, `tm_pwr_rsthigh` (codes 0 to 3), `tm_lvlshift` (out_absent_max_v) | 0 wrong drives in each; shifter output under 36 mV with vddl absent | met at typical |
 | F7 mode 1 passes with the loop closed | `testmode` (switch_errors, overlap_ns in every window), `testmode_ac` sets the mode at the level-shifter inputs | 0 wrong drives, 0 ns overlap, break-before-make gap 0.4 ns | met at typical |
 | F8 test-pin load inside the ROFB loop | `loop_rofb` at tmode = 3 with 100 pF on TP (row pm_rofb_mode3) | 95.3 deg | met at typical |
