@@ -57,6 +57,12 @@ that failed there. Figures: typical first, then the range over the corners that 
 | testmode_cmrr_gap, 20 seeds | >= 20 dB | -21.9 to +10.4 dB (17 seeds) | typical only | unmet; pending |
 | model_cmrr | <= 6 dB | no model yet | | pending |
 
+At typical every operating point converged directly. At slow_hot vcm 2.0 (ac, cmrr) and
+slow_cold (cmrr) it converged only through ngspice's transient fallback, which `signoff` notes
+(a node may float or be unsettled there): those corner figures stand until the corner work makes
+a plain operating point converge (NOTES.md entry 17; read from the run logs of the CI run on
+commit a505103, which gave the same verdict).
+
 The project's own rows (design review findings) are in `docs/review.md`; all hold at typical
 but alpha (1.003 at vcm 2.0 against the budget's 1.0), which stands in `signoff/pending`.
 
