@@ -5,7 +5,6 @@
 #   make bench B=cmrr [C=typical]   one bench at one corner while designing
 #   make rtl-sim   self-checking Icarus bench of the test-mode controller
 #   make netlist   map the controller with Yosys and remake cells/hyddcc_ctrl.sp
-#   make nodesets  remake the benches' operating-point guesses after a cell changes
 
 BUILD    := build/rtl
 IVERILOG := iverilog -g2012 -Wall
@@ -14,7 +13,7 @@ TB       := tb/hyddcc_ctrl_tb.sv
 CONFIG   := signoff/hyddcc.toml
 C        ?= typical
 
-.PHONY: main test pytest signoff bench rtl-sim netlist nodesets clean
+.PHONY: main test pytest signoff bench rtl-sim netlist clean
 
 main:
 	signoff sim $(CONFIG) ac --corner typical
@@ -46,12 +45,6 @@ netlist: $(BUILD)/hyddcc_ctrl.json flow/write_spice.py
 
 $(BUILD)/hyddcc_ctrl.json: $(RTL) flow/synth.ys | $(BUILD)
 	yosys -q -l $(BUILD)/synth.log -s flow/synth.ys
-
-nodesets:
-	signoff sim $(CONFIG) loop_out --corner typical
-	signoff sim $(CONFIG) ac --corner typical
-	python3 benches/make_nodeset.py build/signoff/hyddcc.sim.loop_out/spec/loop_out/typical benches/nodeset_amp.inc
-	python3 benches/make_nodeset.py build/signoff/hyddcc.sim.ac/spec/ac/typical_vcm_1.3 benches/nodeset_top.inc
 
 $(BUILD):
 	mkdir -p $@

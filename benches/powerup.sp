@@ -8,9 +8,8 @@ hyddcc powerup: 100 us transient from a cold start: ripple once settled, settled
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
 .include cells/hyddcc.sp
-* gear, abstol 100 pA, vntol 10 uV and rshunt 1 TOhm (from every node to ground):
-* Newton stalls at SCLK edges and on the power-on reset's quiet nodes otherwise (NOTES.md)
-.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5
+* gear, abstol 100 pA and vntol 10 uV: Newton stalls at SCLK edges otherwise (NOTES.md)
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 VDD vdd 0 PWL(0 0 10u {vdd})
 VDDL vddl 0 PWL(0 0 10u {vddl})
 VCMREF vcmref 0 PWL(0 0 10u 1.65)

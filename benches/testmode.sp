@@ -15,21 +15,12 @@ hyddcc testmode: transistor transient, the serial register loaded four times at 
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
 .include cells/hyddcc.sp
-* gear, abstol 100 pA, vntol 10 uV and rshunt 1 TOhm (from every node to ground):
-* Newton stalls at SCLK edges and on the power-on reset's quiet nodes otherwise (NOTES.md)
-.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5
+* gear, abstol 100 pA and vntol 10 uV: Newton stalls at SCLK edges otherwise (NOTES.md)
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 VDD vdd 0 PWL(0 0 10u {vdd})
 VDDL vddl 0 PWL(0 0 10u {vddl})
 VCMREF vcmref 0 PWL(0 0 10u 1.65)
 IREF vdd iref PWL(0 0 10u 10u)
-* the reference source's output resistance: 100 MOhm to a node that ramps to 1.8 V with VDD,
-* the middle of the bias cell's 1.7 to 1.9 V at iref (ngspice stalled with "trouble with node
-* iref" during the ramp without it); it moves IREF by 1.2 nA at most once settled
-RIREF iref irefb 100Meg
-* the reference pin's capacitance, 5 pF (pad and wiring); the transient stalled at iref
-* during the supply ramp without it
-CIREF iref 0 5p
-VIREFB irefb 0 PWL(0 0 10u 1.8)
 VRST rst_n 0 PWL(0 0 10u {vddl})
 VCP cp 0 PWL(0 0 10u {vcm})
 VSP inp_s cp SIN(0 0.5m 100k 12u)
