@@ -102,3 +102,30 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     RST_N-high transients; the transient decks keep their own options (tm_chain 10 GOhm, the
     others 1 TOhm). A mode-0 nodeset of the switch drives misled the mode-3 loop bench, so the
     analog level's nodeset leaves the test-mode chain out, and testmode_ac takes none.
+
+25. **The test-mode gap, attempts 2 and 3** (the design review, R10). Each attempt is the whole
+    amplifier at typical: the mismatch bench and the testmode_ac bench, 20 seeds each, plain
+    operating point (`signoff sim ... --corner typical --samples 20` with the variant cell). The
+    shared and random parts are the mean and the sample standard deviation, over the 20 seeds, of
+    the real part of each DDCC's X-referred error (Vx - Vy3)/Vcm at 10 kHz, read from each seed's
+    mm_cm.txt. The first cut, rerun with the latch-free test-mode chain, is the reference.
+
+    | variant | e_main shared / random, ppm (vcm 1.3; 2.0) | e_red shared / random, ppm (1.3; 2.0) | gap, worst of 20 | cmrr_mismatch worst | offset worst |
+    |---|---|---|---|---|---|
+    | first cut (attempt 1, rerun) | 8.5 / 42.6; 24.6 / 32.8 | 8.9 / 52.3; 27.4 / 35.3 | -37.6 dB (best +10.4) | 76.5 dB | 3.56 mV |
+    | attempt 2: pair A's bulk tied to its source in an isolbox (w 80 um, l 16 um), cascode node a' raised (XRC1 294 to 360 um) | 17.8 / 18.0; 35.4 / 17.7 | 13.1 / 17.7; 32.8 / 18.0 | -21.9 dB (best +19.4) | 83.0 dB | 3.60 mV |
+    | attempt 3: attempt 2 with pairs A and B and the PMOS mirror at L 3 um (W unchanged) | 23.8 / 11.4; 53.8 / 9.2 | 21.1 / 11.5; 51.9 / 8.2 | +3.8 dB (best +35.0), 16 of 20 under 20 dB | 87.4 dB | 2.59 mV |
+
+    The bulk tie without the raised cascode node left pair A at the edge of triode at vcm 2.0
+    (e -71 dB at typical, -46 dB at fast_cold in ddcc_block, cmrr_mismatch 60.6 dB), since pair A
+    loses about 0.3 V of Vgs and its source rises by as much. With a' raised, the cascode and
+    mirror run out of headroom at slow_hot, 3.0 V, vcm 2.0: cmrr_1mhz falls from 97.4 to 84.1 dB
+    there, alpha from 1.00 to 0.95 and the gain by 0.1 to 0.3 dB. Attempt 3's longer devices
+    also raise each DDCC's error at 1 MHz to about -70 dB (-60 dB at slow_hot, vcm 2.0), which is
+    shared and only partly cancelled by ROFB there: cmrr_1mhz 68.3 dB at slow_hot, vcm 2.0,
+    under the 70 dB limit, and the X loop falls to 21.6 MHz and 59 deg (ddcc_block, typical).
+    Neither variant is kept: attempt 2 spends 13 dB of the binding 1 MHz margin at slow_hot before
+    extraction, and attempt 3 breaks cmrr_1mhz there. The ratio of shared to random error reached
+    5.8 at best against the 45 the gap needs, as the design review's analysis predicts. The gap
+    row stays unmet with its best figure, attempt 3 of 3; the later release's trimmed match is
+    the route.
