@@ -6,6 +6,8 @@
 #   make rtl-sim   self-checking Icarus bench of the test-mode controller
 #   make netlist   map the controller with Yosys and remake cells/hyddcc_ctrl.sp
 #   make nodesets  remake the benches' operating-point guesses after a cell changes
+#   make layout    draw the core in KLayout (build/layout/hyddcc_core.gds)
+#   make layout-png  remake doc/core_layout.png from that GDS
 
 BUILD    := build/rtl
 IVERILOG := iverilog -g2012 -Wall
@@ -13,8 +15,11 @@ RTL      := rtl/hyddcc_ctrl.sv
 TB       := tb/hyddcc_ctrl_tb.sv
 CONFIG   := signoff/hyddcc.toml
 C        ?= typical
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: main test pytest signoff bench rtl-sim netlist nodesets clean
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: main test pytest signoff bench rtl-sim netlist nodesets layout layout-png clean
 
 main:
 	signoff sim $(CONFIG) ac --corner typical
@@ -26,7 +31,9 @@ pytest:
 
 # signoff's last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0
 # with every unmet item in signoff/pending, printed here.
-signoff:
+signoff: layout
+	@signoff run signoff/hyddcc_core.toml > build/signoff_core.log 2>&1; rc=$$?; \
+	  tail -n 1 build/signoff_core.log; [ $$rc -eq 0 ] || { tail -n 40 build/signoff_core.log; exit $$rc; }
 	@signoff run $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
 	  tail -n 60 build/signoff_run.log; \
 	  echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
@@ -52,6 +59,12 @@ nodesets:
 	signoff sim $(CONFIG) ac --corner typical
 	python3 benches/make_nodeset.py build/signoff/hyddcc.sim.loop_out/spec/loop_out/typical benches/nodeset_amp.inc
 	python3 benches/make_nodeset.py build/signoff/hyddcc.sim.ac/spec/ac/typical_vcm_1.3 benches/nodeset_top.inc
+
+layout:
+	$(KLAYOUT) -r layout/core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
 
 $(BUILD):
 	mkdir -p $@

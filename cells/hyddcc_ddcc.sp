@@ -1,72 +1,0 @@
-* hyddcc_ddcc: differential difference current conveyor, Z+ copy.
-*   Vx = Vy1 - Vy2 + Vy3, Iz(out of z) = alpha * Ix(out of x).
-* Two NMOS differential-difference pairs (A: y1/y2, B: y3/x) share one NMOS cascode
-* per side and one PMOS mirror load; node a drives the PMOS X device and its Z copy,
-* whose NMOS sinks are cascoded, copied one to one.
-* Bias: 10 uA sunk at ib into MNB0; all other bias currents are internal mirrors.
-* Ports: y1 y2 y3 x z ib vdd vss
-.subckt hyddcc_ddcc y1 y2 y3 x z ib vdd vss
-
-* ---- bias ----------------------------------------------------------------
-* ib diode, 1.4 uA/sq (moderate inversion) so the tails keep Vds >= 0.3 V at vcm 1.3 V;
-* L = 4 um for the tails' output resistance (pair-A gm and e move with vcm through it)
-XMNB0 ib ib vss vss sg13_hv_nmos w=28u l=4u ng=2
-* 10 uA into the PMOS bias diode
-XMNB1 pb ib vss vss sg13_hv_nmos w=28u l=4u ng=2
-* PMOS bias diode, 10 uA; W/L 20 for Vsd(sat) near 0.15 V in the sources it feeds
-XMPB0 pb pb vdd vdd sg13_hv_pmos w=20u l=1u ng=2
-* 10 uA into the sink diode nb2
-XMPB1 nb2 pb vdd vdd sg13_hv_pmos w=20u l=1u ng=2
-* sink bias diode, 10 uA/sq: strong inversion (gm/Id ~4) keeps the X-to-Z copy error low
-XMNB2 nb2 nb2 vss vss sg13_hv_nmos w=7u l=7u ng=1
-* 10 uA into the pair-cascode generator
-XMPB2 ncp pb vdd vdd sg13_hv_pmos w=20u l=1u ng=2
-* replica of the pair cascodes at 1/15 of their current
-XMNC1R ncp ncp nr vss sg13_hv_nmos w=8u l=1u ng=1
-* 10 uA x 150 kOhm: pair drains (a', b') at 1.55 V (1.40 bcs, 1.62 wcs): pair A stays
-* saturated at vcm 2.0 V (Vt 0.85 with body effect); MPB2 keeps 0.18 V at ss, -40 C, 3.0 V
-XRC1 nr vss vss rppd w=0.5u l=294u b=0
-* 10 uA into the sink-cascode generator
-XMPB3 ncs pb vdd vdd sg13_hv_pmos w=20u l=1u ng=2
-* replica of the sink cascodes (W 1/6 of theirs at 1/6 of the current)
-XMNC2R ncs ncs ns2 vss sg13_hv_nmos w=6.7u l=1u ng=1
-* replica of the sinks: the sinks sit at Vds = Vgs(nb2)
-XMNS2R ns2 ns2 vss vss sg13_hv_nmos w=7u l=7u ng=1
-
-* ---- input stage ----------------------------------------------------------
-* tails, 150 uA each (15 x MNB0); uncascoded for headroom at vcm 1.3 V, 3.0 V
-XMTA ta ib vss vss sg13_hv_nmos w=420u l=4u ng=30
-XMTB tb ib vss vss sg13_hv_nmos w=420u l=4u ng=30
-* pair A (y1, y2): W L = 270 um^2 each for 0.6 mV sigma(dVt); weak/moderate inversion for gm
-XMA1 ap y1 ta vss sg13_hv_nmos w=180u l=1.5u ng=18
-XMA2 bp y2 ta vss sg13_hv_nmos w=180u l=1.5u ng=18
-* pair B (y3, x): same as pair A, so the two pairs' gm ratio is 1
-XMB1 ap y3 tb vss sg13_hv_nmos w=180u l=1.5u ng=18
-XMB2 bp x  tb vss sg13_hv_nmos w=180u l=1.5u ng=18
-* shared cascodes: 150 uA each side, raise node a's resistance to the PMOS mirror's ro;
-* W 120: Vgs - Vt near 0.12 V, so the cascode gate fits under VDD at 3.0 V, and gm_c puts
-* the a'/b' poles well above the X-loop crossover
-XMC1 a ncp ap vss sg13_hv_nmos w=120u l=1u ng=12
-XMC2 b ncp bp vss sg13_hv_nmos w=120u l=1u ng=12
-* PMOS mirror load, 150 uA each; 180 um^2 for the load's share of offset (0.4 mV);
-* L 1.5 keeps the mirror pole near 100 MHz
-XMPM1 b b vdd vdd sg13_hv_pmos w=120u l=1.5u ng=12
-XMPM2 a b vdd vdd sg13_hv_pmos w=120u l=1.5u ng=12
-
-* X-loop compensation at node a: C_A (with the X/Z PMOS gates) sets the dominant pole,
-* R_A in series adds a zero near 100 MHz against the X-node pole (R1 x C_x)
-XCA vdd na cap_cmim w=27u l=27u
-XRA na a vss rppd w=2u l=11u b=0
-
-* ---- X stage and its Z copy ----------------------------------------------
-* X PMOS, 60 uA quiescent (class A: X sinks up to 60 uA, VCMREF - 50 mV into 1 kOhm at
-* slow_hot); 300 um^2: copy error about 0.3 mV sigma with the sinks; Z PMOS drawn identically
-XMPX x a vdd vdd sg13_hv_pmos w=200u l=1.5u ng=20
-XMPZ z a vdd vdd sg13_hv_pmos w=200u l=1.5u ng=20
-* NMOS sinks, 60 uA (6 x MNB2), 294 um^2 each, strong inversion (gm/Id ~4) for the copy error
-XMSX sx nb2 vss vss sg13_hv_nmos w=42u l=7u ng=6
-XMSZ sz nb2 vss vss sg13_hv_nmos w=42u l=7u ng=6
-* sink cascodes: raise r_oz; X drawn as Z so the copies see equal Vds
-XMCX x ncs sx vss sg13_hv_nmos w=40u l=1u ng=4
-XMCZ z ncs sz vss sg13_hv_nmos w=40u l=1u ng=4
-.ends hyddcc_ddcc
