@@ -145,8 +145,25 @@ def measure(path):
     return figures
 
 
-def main(path):
+def netlist_cells(path):
+    names = set()
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                names.add(words[1])
+    if not names:
+        raise LayoutError(f"{path}: no subcircuit")
+    return names
+
+
+def main(path, netlist=None):
     try:
+        if netlist:
+            # the layout measured must be the cell that was extracted
+            layout, cell = read(path)
+            if cell.name not in netlist_cells(netlist):
+                raise LayoutError(f"{path}: top cell {cell.name} is not in {netlist}")
         figures = measure(path)
     except LayoutError as error:
         print(f"rules.py: {error}", file=sys.stderr)
@@ -158,6 +175,6 @@ def main(path):
 
 if __name__ == "__main__":
     path = globals().get("gds") or (sys.argv[1] if len(sys.argv) > 1 else "build/layout/hyddcc_core.gds")
-    status = main(path)
+    status = main(path, os.environ.get("SIGNOFF_NETLIST"))
     if status:
         sys.exit(status)
