@@ -86,7 +86,6 @@ class Row:
 
     def __init__(self, drawing, kind, y):
         self.drawing, self.kind, self.y = drawing, kind, y
-        self.x = 0.0
         self.items = []
         self.terminals = []
         self.order = []
@@ -111,10 +110,9 @@ class Row:
         active_y = tap_y + 1.0 + (0.92 if self.kind == "n" else 1.3)
         x = x0
         self.gaps = []
-        for _, name, cell, finger, l, ng, d, g, s in self.items:
+        for _, _, cell, finger, _, _, d, g, s in self.items:
             strips = drawing.boxes(cell, "Metal1")
             polys = drawing.boxes(cell, "GatPoly")
-            active = drawing.boxes(cell, "Activ")[0]
             origin_x = x - cell.dbbox().left
             drawing.place(cell, origin_x, active_y, trans)
             top = active_y + finger
@@ -145,22 +143,21 @@ class Row:
             x = origin_x + cell.dbbox().right + DEVICE_GAP
             self.gaps.append(x - DEVICE_GAP / 2)
             self.top = max(self.top, top + 1.2)
-        self.left = x0
-        self.width = x - DEVICE_GAP
+        self.right = x - DEVICE_GAP
         self.gaps.pop()
 
         # one ThickGateOx box over the row, and the row's tap
         tgo_bottom = active_y - (0.52 if self.kind == "n" else 0.62)
-        drawing.box("ThickGateOx", x0 - 0.7, tgo_bottom, self.width + 0.7, self.top, trans)
+        drawing.box("ThickGateOx", x0 - 0.7, tgo_bottom, self.right + 0.7, self.top, trans)
         tap = "ptap1" if self.kind == "n" else "ntap1"
-        tap_cell = drawing.pcell(tap, {"w": f"{self.width - x0 + 3:.2f}u", "l": "1u"})
+        tap_cell = drawing.pcell(tap, {"w": f"{self.right - x0 + 3:.2f}u", "l": "1u"})
         drawing.place(tap_cell, x0 - 1.5, tap_y, trans)
         tap_net = "vss" if self.kind == "n" else "vdd"
-        for tx in [x0 - 1.0, self.width + 1.0] + self.gaps:
+        for tx in [x0 - 1.0, self.right + 1.0] + self.gaps:
             via(drawing, 1, tx, tap_y + 0.5, trans)
             self.terminals.append(Terminal(tap_net, tx, tap_y + 0.5, "Metal2"))
         if self.kind == "p":
-            drawing.box("NWell", x0 - 2.0, tap_y - 0.5, self.width + 2.0, self.top + 0.3, trans)
+            drawing.box("NWell", x0 - 2.0, tap_y - 0.5, self.right + 2.0, self.top + 0.3, trans)
         self.top += 0.3
 
 
@@ -241,7 +238,7 @@ class Passives:
                 self.terminals.append(Terminal(plus, origin_x + side - 1.75, y0 - 2.75, "Metal3"))
                 x = origin_x + side + 1.0 + DEVICE_GAP * 2
                 self.top = max(self.top, y0 + side + 1.0)
-        self.width = x
+        self.right = x
 
 
 def track_nets(band):
@@ -384,13 +381,13 @@ def draw():
         nets.update({name: prefix + name for name in internal})
 
     main = ddcc_bands(drawing, main_nets, pya.DTrans())
-    width = max(band.width for band in main)
+    right = max(band.right for band in main)
 
     # columns: the main DDCC's own nets, the shared ones, then the redundant DDCC's
     main_own = own_columns(main_nets)
     red_own = own_columns(red_nets)[::-1]
     order = main_own + SHARED + red_own
-    channel = width + 4.0
+    channel = right + 4.0
     column = {net: channel + index * COLUMN_PITCH for index, net in enumerate(order)}
     axis = channel + (len(order) - 1) * COLUMN_PITCH / 2
     mirror = pya.DTrans(pya.DTrans.M90, pya.DVector(2 * axis, 0))

@@ -102,3 +102,23 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     RST_N-high transients; the transient decks keep their own options (tm_chain 10 GOhm, the
     others 1 TOhm). A mode-0 nodeset of the switch drives misled the mode-3 loop bench, so the
     analog level's nodeset leaves the test-mode chain out, and testmode_ac takes none.
+
+## Drawn core (layout/core.py, hyddcc_core extracted)
+
+25. **VMID's load grew by half when extracted**: |1 - k| at 1 MHz read 5.4 % at typical
+    (ddcc_core, extracted core) against 4.0 % on the schematic. Cause: the divider's cap_cmim
+    had its bottom plate (Metal5, 68 um square) on VMID, and the plate's capacitance to the
+    substrate, about 35 fF each, is not in the schematic's model; Magic also gives every gate
+    about 0.14 fF/um2 of area capacitance, 75 fF on the redundant pair A. Fix: PLUS (the
+    TopMetal1 plate) on VMID, so that the bottom plate loads the driven input, and 72 um plates
+    (7.8 pF, 11 times the extracted load of about 0.7 pF): 4.0 to 4.9 % at every corner
+    (ddcc_core in signoff/hyddcc_core.toml).
+26. **Common-mode error at 1 MHz 18 dB worse when extracted**: the main DDCC's X-referred error
+    read -78 dB at typical (ddcc_core) against -97 dB on the schematic. Cause: the Metal4 tracks
+    of a row were stacked in the order the nets first appeared, so ap ran beside ta and y1 while
+    bp ran beside y2 only. About 20 fF of coupling from the tail and the inputs, which both move
+    with the common mode, reached ap and not bp, and the pair turned it into a differential
+    current. Fix: the pair rows' tracks are ordered y1, ap, ta, bp, y2 (the cascode row's and the
+    channel's columns alike), so ap and bp have the same neighbours: -96.5 dB extracted.
+27. **Metal3 notch at short jogs** (M3.b in the kit's DRC): a terminal whose track lay within
+    0.4 um of it gave two via pads 0.03 um apart. Such jogs are now drawn as wide as their pads.

@@ -29,8 +29,9 @@ come in later issues.
 
 ## Results
 
-From the sign-off run named below; "schematic": no layout is drawn yet, so every row is
-simulated on the schematic, and the rows that name the extracted core are not signed off.
+From the sign-off run named below; "schematic": the row was simulated on the schematic. The
+core (both DDCCs and the divider) is now drawn, and every row simulates its extraction; the
+bandwidth and cmrr_1mhz rows below are from `signoff sim` runs on the extracted core.
 
 Run: `signoff run signoff/hyddcc.toml` on commit 4ded3a1, 2026-12-24 (signoff 1.6c, 8 cores,
 6.6 minutes); SIGNOFF FAIL before `signoff/pending` was written, whose rows are exactly the items
@@ -93,4 +94,7 @@ cells, benches and the project's own rows.
 measurement code); `rtl/`, `tb/` the controller and its bench; `flow/` its Yosys script and
 netlist writer; `signoff/` configuration, locked limits, pending list; `tests/` pytest of the
 measurement code on analytic cases in `tests/cases/`; `docs/review.md` the project's review
-table; `NOTES.md` each design failure with its cause and fix.
+table; `NOTES.md` each design failure with its cause and fix; `layout/` the core's layout script
+(`make layout` writes build/layout/hyddcc_core.gds), the picture script that made
+`doc/core_layout.png` (`make layout-png`) and the project's own check of LU.b and wide-metal
+spacing; `signoff/hyddcc_core.toml` the core's DRC, LVS, extraction and rows.
