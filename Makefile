@@ -32,12 +32,13 @@ pytest:
 # signoff's last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0
 # with every unmet item in signoff/pending, printed here.
 signoff: layout
-	@signoff run signoff/hyddcc_core.toml > build/signoff_core.log 2>&1; rc=$$?; \
-	  tail -n 1 build/signoff_core.log; [ $$rc -eq 0 ] || { tail -n 40 build/signoff_core.log; exit $$rc; }
+	@signoff run signoff/hyddcc_core.toml > build/signoff_core.log 2>&1; echo $$? > build/signoff_core.rc; \
+	  tail -n 20 build/signoff_core.log
 	@signoff run $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
 	  tail -n 60 build/signoff_run.log; \
 	  echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	  echo "== last line"; tail -n 1 build/signoff_run.log; exit $$rc
+	@exit $$(cat build/signoff_core.rc)
 
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C)

@@ -70,13 +70,14 @@ but alpha (1.003 at vcm 2.0 against the budget's 1.0), which stands in `signoff/
 ## Commands
 
 The two commands do all set-up beyond the tools that the machine provides (ngspice, Icarus,
-Yosys, the IHP kit under PDK_ROOT, and `signoff`):
+Yosys, KLayout, the IHP kit under PDK_ROOT, and `signoff`):
 
     make main    # the main job: the ac bench at typical (gain and bandwidth at both vcm)
     make test    # the tests: pytest of the measurement code, then the whole sign-off run
 
-`make test` runs `python3 -m pytest -q tests`, then `signoff run signoff/hyddcc.toml`, and
-prints the run's last line and `signoff/pending`. CI (`.ci/run`) installs numpy, scipy and
+`make test` runs `python3 -m pytest -q tests`, draws the core (`make layout`), then runs
+`signoff run signoff/hyddcc_core.toml` and `signoff run signoff/hyddcc.toml`, and prints the
+runs' last lines and `signoff/pending`. CI (`.ci/run`) installs numpy, scipy and
 pytest in a virtual environment and runs `make test`.
 
 ## Sign-off
