@@ -40,8 +40,8 @@ that failed there. Figures: typical first, then the range over the corners that 
 | row | limit | typical (vcm 1.3 / 2.0) | corners measured | status |
 |---|---|---|---|---|
 | gain | 38.5 to 41.5 dB | 39.94 / 40.08 dB | 39.94 to 40.12 dB; no value at slow_hot 1.3 V, fast_cold | pending (convergence) |
-| bandwidth (core extracted) | >= 3 MHz | 12.29 / 12.25 MHz | 9.08 to 12.29 MHz | schematic only; pending |
-| cmrr_1mhz (core extracted) | >= 70 dB | 106.3 / 100.4 dB | 97.4 to 106.3 dB | schematic only; pending |
+| bandwidth (core extracted) | >= 3 MHz | 11.64 / 11.61 MHz | 8.73 to 14.84 MHz; no value at slow_hot 2.0 V | extracted; pending (convergence) |
+| cmrr_1mhz (core extracted) | >= 70 dB | 93.3 / 91.6 dB | 90.2 to 93.8 dB; no value at slow_hot 2.0 V | extracted; pending (convergence) |
 | cmrr_mismatch, 20 seeds | >= 60 dB | lowest 76.5 dB | typical only | met (schematic) |
 | offset, 20 seeds | <= 5 mV | worst 3.56 mV | typical only | met (schematic) |
 | pm_rofb | >= 50 deg | 97.3 / 97.3 deg | 94.3 to 104.2 deg; no value at fast_cold 2.0 V | pending (convergence) |
