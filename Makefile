@@ -5,6 +5,8 @@
 #   make bench B=cmrr [C=typical]   one bench at one corner while designing
 #   make rtl-sim   self-checking Icarus bench of the test-mode controller
 #   make netlist   map the controller with Yosys and remake cells/hyddcc_ctrl.sp
+#   make layout    draw the core in KLayout (build/layout/hyddcc_core.gds)
+#   make layout-png  remake doc/core_layout.png from that GDS
 
 BUILD    := build/rtl
 IVERILOG := iverilog -g2012 -Wall
@@ -12,8 +14,11 @@ RTL      := rtl/hyddcc_ctrl.sv
 TB       := tb/hyddcc_ctrl_tb.sv
 CONFIG   := signoff/hyddcc.toml
 C        ?= typical
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: main test pytest signoff bench rtl-sim netlist clean
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: main test pytest signoff bench rtl-sim netlist layout layout-png clean
 
 main:
 	signoff sim $(CONFIG) ac --corner typical
@@ -25,11 +30,14 @@ pytest:
 
 # signoff's last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0
 # with every unmet item in signoff/pending, printed here.
-signoff:
+signoff: layout
+	@signoff run signoff/hyddcc_core.toml > build/signoff_core.log 2>&1; echo $$? > build/signoff_core.rc; \
+	  tail -n 20 build/signoff_core.log
 	@signoff run $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
 	  tail -n 60 build/signoff_run.log; \
 	  echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	  echo "== last line"; tail -n 1 build/signoff_run.log; exit $$rc
+	@exit $$(cat build/signoff_core.rc)
 
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C)
@@ -45,6 +53,12 @@ netlist: $(BUILD)/hyddcc_ctrl.json flow/write_spice.py
 
 $(BUILD)/hyddcc_ctrl.json: $(RTL) flow/synth.ys | $(BUILD)
 	yosys -q -l $(BUILD)/synth.log -s flow/synth.ys
+
+layout:
+	$(KLAYOUT) -r layout/core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
 
 $(BUILD):
 	mkdir -p $@

@@ -29,8 +29,9 @@ come in later issues.
 
 ## Results
 
-From the sign-off run named below; "schematic": no layout is drawn yet, so every row is
-simulated on the schematic, and the rows that name the extracted core are not signed off.
+From the sign-off run named below; "schematic": the row was simulated on the schematic. The
+core (both DDCCs and the divider) is now drawn, and every row simulates its extraction; the
+bandwidth and cmrr_1mhz rows below are from `signoff sim` runs on the extracted core.
 
 Run: `signoff run signoff/hyddcc.toml` on commit 4ded3a1, 2026-12-24 (signoff 1.6c, 8 cores,
 6.6 minutes); SIGNOFF FAIL before `signoff/pending` was written, whose rows are exactly the items
@@ -39,8 +40,8 @@ that failed there. Figures: typical first, then the range over the corners that 
 | row | limit | typical (vcm 1.3 / 2.0) | corners measured | status |
 |---|---|---|---|---|
 | gain | 38.5 to 41.5 dB | 39.94 / 40.08 dB | 39.94 to 40.12 dB; no value at slow_hot 1.3 V, fast_cold | pending (convergence) |
-| bandwidth (core extracted) | >= 3 MHz | 12.29 / 12.25 MHz | 9.08 to 12.29 MHz | schematic only; pending |
-| cmrr_1mhz (core extracted) | >= 70 dB | 106.3 / 100.4 dB | 97.4 to 106.3 dB | schematic only; pending |
+| bandwidth (core extracted) | >= 3 MHz | 11.64 / 11.61 MHz | 8.73 to 14.84 MHz; no value at slow_hot 2.0 V | extracted; pending (convergence) |
+| cmrr_1mhz (core extracted) | >= 70 dB | 93.3 / 91.6 dB | 90.2 to 93.8 dB; no value at slow_hot 2.0 V | extracted; pending (convergence) |
 | cmrr_mismatch, 20 seeds | >= 60 dB | lowest 76.5 dB | typical only | met (schematic) |
 | offset, 20 seeds | <= 5 mV | worst 3.56 mV | typical only | met (schematic) |
 | pm_rofb | >= 50 deg | 97.3 / 97.3 deg | 94.3 to 104.2 deg; no value at fast_cold 2.0 V | pending (convergence) |
@@ -69,13 +70,14 @@ but alpha (1.003 at vcm 2.0 against the budget's 1.0), which stands in `signoff/
 ## Commands
 
 The two commands do all set-up beyond the tools that the machine provides (ngspice, Icarus,
-Yosys, the IHP kit under PDK_ROOT, and `signoff`):
+Yosys, KLayout, the IHP kit under PDK_ROOT, and `signoff`):
 
     make main    # the main job: the ac bench at typical (gain and bandwidth at both vcm)
     make test    # the tests: pytest of the measurement code, then the whole sign-off run
 
-`make test` runs `python3 -m pytest -q tests`, then `signoff run signoff/hyddcc.toml`, and
-prints the run's last line and `signoff/pending`. CI (`.ci/run`) installs numpy, scipy and
+`make test` runs `python3 -m pytest -q tests`, draws the core (`make layout`), then runs
+`signoff run signoff/hyddcc_core.toml` and `signoff run signoff/hyddcc.toml`, and prints the
+runs' last lines and `signoff/pending`. CI (`.ci/run`) installs numpy, scipy and
 pytest in a virtual environment and runs `make test`.
 
 ## Sign-off
@@ -93,4 +95,7 @@ cells, benches and the project's own rows.
 measurement code); `rtl/`, `tb/` the controller and its bench; `flow/` its Yosys script and
 netlist writer; `signoff/` configuration, locked limits, pending list; `tests/` pytest of the
 measurement code on analytic cases in `tests/cases/`; `docs/review.md` the project's review
-table; `NOTES.md` each design failure with its cause and fix.
+table; `NOTES.md` each design failure with its cause and fix; `layout/` the core's layout script
+(`make layout` writes build/layout/hyddcc_core.gds), the picture script that made
+`doc/core_layout.png` (`make layout-png`) and the project's own check of LU.b and wide-metal
+spacing; `signoff/hyddcc_core.toml` the core's DRC, LVS, extraction and rows.
