@@ -1,9 +1,3 @@
-// hyddcc_ctrl: test-mode controller of the hyddcc amplifier (architecture section 3).
-// Runs on vddl (1.2 V). A 4-bit shift register takes SDI on each rising SCLK (10 MHz at most),
-// MSB first out on SDO; a rising SLE copies it into the 4-bit mode register, so shifting never
-// changes the mode. The asynchronous reset (RST_N AND por_n, active low) clears both registers.
-// Mode bits [1:0] drive the one-hot test lines; bits [3:2] are reserved (stored, no effect).
-//   mode[1:0]  00 normal (also in reset)  01 t1  10 t2  11 t3
 `timescale 1ns / 1ps
 `default_nettype none
 

@@ -1,0 +1,176 @@
+Design review
+=============
+
+The plan of hyddcc was reviewed before any circuit existed (F1 to F11), again on two later
+cases (G1, G2), and once more on the first cut (R1 to R13). Each finding was a failing case
+worked through the plan or the circuit. The table gives that case, its severity, the fix or the
+reason for none, and the bench or run that covers it. Figures name the run that made them: "the
+sign-off run" is the run named in the README's results table; a bench named with a corner is a
+``signoff sim`` run of that bench.
+
+Severity: *high* breaks a row of the specification or hides a broken part, *medium* costs a
+margin or a measurement's truth, *low* costs clarity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 32 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - The test-mode gap needs each DDCC's shared common-mode error about 45 times its random
+       part, while cmrr_1mhz caps the shared part.
+     - high
+     - No fix within this architecture: nothing is added to make common-mode error. Three
+       recorded attempts (first cut; pair A's bulk tied to its source in an isolbox; that with
+       L 3 um pairs and mirror) reach a worst-of-20 gap of -37.6, -21.9 and +3.8 dB, and the
+       variants are not kept (NOTES.md, "The test-mode gap, attempts 2 and 3"). The row stands
+       unmet in ``signoff/pending`` with its best figure.
+     - ``testmode_ac`` (cmrr_gap_db), ``mismatch`` (e_main, e_red per seed)
+   * - F2
+     - The offset budget left out the X-to-Z copy error: worst of 20 seeds 5.1 to 6.7 mV.
+     - high
+     - Named offset terms per DDCC, copies of 294 um\ :sup:`2` at 60 uA, X-loop gain near 400.
+     - ``mismatch`` (offset_mv, diz_main_na, diz_red_na), row offset
+   * - F3
+     - A probe at ``ns`` reads the op-amp's own loop, not the ROFB loop.
+     - high
+     - Tian probe at the y3 net; ``ns`` probe kept as pm_local_deg with the ROFB loop opened.
+     - ``loop_rofb`` (pm_deg, pm_local_deg), rows pm_rofb, pm_local
+   * - F4
+     - VMID lags the common mode at 1 MHz at slow_cold, capping the ROFB cancellation.
+     - high
+     - cap_cmim across each rhigh arm, about ten times VMID's extracted load, PLUS on VMID.
+     - ``cmrr`` (k_mid_1mhz), ``ddcc_core`` on the drawn core (row vmid_transfer)
+   * - F5
+     - The equations left r_oz out of T, mis-weighted the redundant DDCC's error and left r_x,
+       r_oz and the pairs' gm ratio out of the gain.
+     - medium
+     - X-referred errors, r_oz in T, alpha as Iz R1/Vd with Z at VCMREF, R2 centred on the
+       measured loss.
+     - ``alpha`` (row alpha), ``loop_rofb`` (t_10khz), rows gain and gain_typical
+   * - F6
+     - VDD up with vddl absent or late, or RST_N never pulsed, leaves a random test mode unseen.
+     - high
+     - One-hot active-high test lines, single-ended level shifters whose output is low without
+       vddl, switch drives made in the VDD domain, a pull-down on RST_N.
+     - ``tm_pwr_novddl``, ``tm_pwr_late``, ``tm_pwr_rsthigh``, ``tm_lvlshift``, ``powerup``
+       (switch_errors)
+   * - F7
+     - Mode 1 passes with the loop still closed; testmode_ac bypassed controller and shifters.
+     - high
+     - Every switch drive read against the mode table in each mode window, overlaps sampled
+       after each SLE, testmode_ac sets the mode at the level-shifter inputs.
+     - ``testmode`` and ``tm_chain`` (switch_errors, overlap_ns)
+   * - F8
+     - A 100 pF tester channel on Y3 sits inside the ROFB loop in mode 3.
+     - medium
+     - TP is taken from FB through S5 and Riso, outside the loop's sensitive node.
+     - ``loop_rofb`` at tmode 3 (row pm_rofb_mode3)
+   * - F9
+     - Bench sources ahead of the supply forward-bias wells through R1, R2, R4 and S4.
+     - medium
+     - In every transient the sources ramp with VDD.
+     - ``powerup``, ``testmode`` and the tm\_ transients (by reading each deck)
+   * - F10
+     - The noise budget left out R1r, S1 and 1/f noise.
+     - low
+     - Budget line with every term; the rppd noise checked in .noise.
+     - ``noise`` (vn_100khz_nv, rppd_noise_ratio)
+   * - F11
+     - A transistor-level controller and a 10 kHz gain made the test-mode transient 10 to 25
+       minutes long.
+     - medium
+     - Mode-0 gain at 100 kHz.
+     - ``testmode``, run time in the sign-off run
+   * - G1
+     - RST_N tied high at power-up leaves the mode register random.
+     - high
+     - A power-on reset on vddl ANDed with RST_N, with a defined charge current.
+     - ``tm_pwr_rsthigh`` (codes 0 to 3), ``tm_por``
+   * - G2
+     - A ROFB crossover of 0.3 to 1 MHz leaves \|1 + T\| near 1.4 at 1 MHz.
+     - high
+     - Ccomp 53 pF for a crossover above 3 MHz.
+     - ``loop_rofb`` (row rofb_crossover), ``cmrr``
+   * - R1
+     - No operating point converged from scratch at any corner; the decks leaned on a nodeset,
+       a shunt and the transient fallback.
+     - high
+     - Break-before-make through a delay line and plain gates, level-shifter load holding n1 in
+       both states, power-on reset charging a cap_cmim from a set current; every crutch removed.
+     - ``op`` (row op_fallbacks, every corner and vcm), every deck at every corner
+   * - R2
+     - The ROFB loop had 7 dB of gain margin and 1/(1+T) peaked 5.3 dB near 20 MHz.
+     - medium
+     - Rcomp lowered so the flat loop gain above the Rcomp-Ccomp zero falls; gain margin and
+       peaking as figures with rows.
+     - ``loop_rofb`` (rows rofb_gain_margin, rofb_peaking, rofb_crossover)
+   * - R3
+     - No estimated wire loads: 1.3 pF spread over the nets between blocks moves the ROFB
+       crossover under 3 MHz at slow_cold.
+     - medium
+     - One cell of estimated wire capacitance per net between blocks, read by every run; the
+       drawn core's nets carry their extracted capacitance instead.
+     - every bench (cell hyddcc_wires), ``loop_rofb`` (row rofb_crossover)
+   * - R4
+     - The power-up bench could not see oscillation: 20 ns steps and no stimulus.
+     - high
+     - 0.5 ns steps over the judged window, a differential and a common-mode step before it,
+       VCMREF and gain read from the run; the Miller capacitor left out as a planted fault.
+     - ``powerup`` (rows powerup_oscillation, powerup_settles), fault no_miller_cap
+   * - R5
+     - A divider arm was 193.7 kOhm at fast_cold.
+     - medium
+     - Arms of 165 um of rhigh: 213.4 kOhm extracted at fast_cold.
+     - ``ddcc_divider`` (row divider_arm, every corner)
+   * - R6
+     - Judges passed empty or short data, ran without SIGNOFF_DIR and printed stale measures.
+     - high
+     - Post scripts fail on too few samples, data that ends early, a missing SIGNOFF_DIR and an
+       analysis that did not finish.
+     - ``tests/test_meas.py``, ``tests/test_tm.py``, ``tests/test_op.py``
+   * - R7
+     - The README's test command failed on a fresh clone.
+     - medium
+     - ``make test`` builds its own virtual environment.
+     - ``.ci/run`` on a clean clone
+   * - R8
+     - The measurement tests missed swapped real and imaginary parts, dropped guards and a
+       first-crossing phase margin.
+     - medium
+     - Known-answer cases for each, two crossings in both orders, missing and garbled files.
+     - ``tests/test_meas.py``
+   * - R9
+     - The controller bench checked unknowns only at sample instants and never entered mode 0
+       from another mode.
+     - medium
+     - Every change of t1, t2, t3 and SDO after the first reset checked for X and Z; the
+       test-mode transient loads modes 1, 2, 3 and then 0.
+     - ``rtl`` (rows logic_bench, logic_reset_unknowns), ``testmode``
+   * - R10
+     - The test-mode gap is out of reach for an honest design of this architecture.
+     - high
+     - As F1: three recorded attempts, the row unmet with its best figure (+3.8 dB worst of 20).
+     - ``testmode_ac``, ``mismatch``, NOTES.md
+   * - R11
+     - The mismatch bench divided by a stale R2; the power-up bench hard-coded VCMREF and the
+       gain.
+     - medium
+     - Values read from the netlist or the operating point.
+     - ``mismatch``, ``powerup``
+   * - R12
+     - Files cited other documents by number, the block diagram wired INN to Y3, the reference
+       paper was not cited, the review table was not at this path.
+     - low
+     - This table; citations by title and section; the README's diagram corrected.
+     - by reading the documents
+   * - R13
+     - Rows that the specification names were not locked.
+     - medium
+     - gain_typical, logic_bench, logic_reset_unknowns and the flow's three rows locked, with
+       a configuration for the drawn core.
+     - the sign-off run; the flow's rows stand in ``signoff/pending`` until the flow is built
