@@ -43,4 +43,7 @@ Xls1 t1 t1h vddl vdd vss hyddcc_lvlshift
 Xls2 t2 t2h vddl vdd vss hyddcc_lvlshift
 Xls3 t3 t3h vddl vdd vss hyddcc_lvlshift
 Xdrv t1h t2h t3h s1 s2 s3 s4 s5 s1b s2b s3b s4b s5b vdd vss hyddcc_swdrv
+* estimated wire loads of the nets between blocks, until drawn
+Xwires inp inn y1m y2m mid y3c xm xr zm zr fb nsn tpi fbnn out vcmref iref ibm ibr ib2 ib3
++ s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b t1h t2h t3h vss hyddcc_wires
 .ends hyddcc_amp
