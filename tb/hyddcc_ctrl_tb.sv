@@ -1,13 +1,11 @@
-// Self-checking Icarus bench of hyddcc_ctrl: loads every code at 10 MHz SCLK, checks the
-// one-hot test lines against architecture section 3, that shifting never changes the mode,
-// SDO read-back, reserved bits without effect, and both asynchronous resets (rst_n, por_n).
-// Prints "failures = N" and exits non-zero on a failure.
 `timescale 1ns / 1ps
 
 module hyddcc_ctrl_tb;
   logic sclk = 0, sdi = 0, sle = 0, rst_n = 1, por_n = 1;  // resets fall at 1 ns: an edge
   wire  sdo, t1, t2, t3;
   integer failures = 0;
+  integer unknown_outputs = 0;
+  logic armed = 0;
   logic [3:0] rb, rb_load;   // SDO read-back words
   logic [2:0] prev_lines;    // test lines before a shift
 
@@ -22,6 +20,22 @@ module hyddcc_ctrl_tb;
       default: lines = 3'b100;
     endcase
   endfunction
+
+  // unknown or floating outputs, on every change once the first reset has acted
+  always @(t1, t2, t3, sdo)
+    if (armed && (^{t1, t2, t3, sdo}) === 1'bx) begin
+      unknown_outputs++;
+      $display("UNKNOWN t3 t2 t1 sdo = %b%b%b%b at %0t", t3, t2, t1, sdo, $time);
+    end
+
+  initial begin
+    @(negedge rst_n or negedge por_n);
+    #1 armed = 1;
+    if ((^{t1, t2, t3, sdo}) === 1'bx) begin
+      unknown_outputs++;
+      $display("UNKNOWN after the first reset: t3 t2 t1 sdo = %b%b%b%b", t3, t2, t1, sdo);
+    end
+  end
 
   task automatic check(input [2:0] exp, input string what);
     if ({t3, t2, t1} !== exp) begin
@@ -98,7 +112,8 @@ module hyddcc_ctrl_tb;
     end
 
     $display("failures = %0d", failures);
-    if (failures != 0) $fatal(1, "hyddcc_ctrl_tb failed");
+    $display("unknown_outputs = %0d", unknown_outputs);
+    if (failures != 0 || unknown_outputs != 0) $fatal(1, "hyddcc_ctrl_tb failed");
     $finish;
   end
 endmodule
