@@ -1,7 +1,7 @@
 # hyddcc: project make targets (run from the project root).
 #   make main      the main job: the ac bench at typical (gain and bandwidth, both vcm)
 #   make test      the tests: pytest of the measurement code, then the whole sign-off run,
-#                  its last line and the pending list
+#                  its last line and the pending list (makes build/venv first if missing)
 #   make bench B=cmrr [C=typical]   one bench at one corner while designing
 #   make rtl-sim   self-checking Icarus bench of the test-mode controller
 #   make netlist   map the controller with Yosys and remake cells/hyddcc_ctrl.sp
@@ -13,27 +13,38 @@ RTL      := rtl/hyddcc_ctrl.sv
 TB       := tb/hyddcc_ctrl_tb.sv
 CONFIG   := signoff/hyddcc.toml
 C        ?= typical
+VENV     := build/venv
+VENV_BIN := $(abspath $(VENV))/bin
 
-.PHONY: main test pytest signoff bench rtl-sim netlist nodesets clean
+.PHONY: main test pytest signoff bench rtl-sim netlist nodesets venv clean
 
-main:
-	signoff sim $(CONFIG) ac --corner typical
+main: venv
+	PATH="$(VENV_BIN):$$PATH" signoff sim $(CONFIG) ac --corner typical
 
 test: pytest signoff
 
-pytest:
-	python3 -m pytest -q tests
+# numpy, scipy and pytest from PyPI into a venv of the project's own; the post scripts that
+# signoff starts find its python3 first on PATH
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest
+	touch $@
+
+pytest: venv
+	PATH="$(VENV_BIN):$$PATH" python -m pytest -q tests
 
 # signoff's last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0
 # with every unmet item in signoff/pending, printed here.
-signoff:
-	@signoff run $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
+signoff: venv
+	@PATH="$(VENV_BIN):$$PATH" signoff run $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
 	  tail -n 60 build/signoff_run.log; \
 	  echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	  echo "== last line"; tail -n 1 build/signoff_run.log; exit $$rc
 
-bench:
-	signoff sim $(CONFIG) $(B) --corner $(C)
+bench: venv
+	PATH="$(VENV_BIN):$$PATH" signoff sim $(CONFIG) $(B) --corner $(C)
 
 rtl-sim: $(BUILD)/hyddcc_ctrl_tb.vvp
 	vvp -n $<

@@ -74,9 +74,11 @@ Yosys, the IHP kit under PDK_ROOT, and `signoff`):
     make main    # the main job: the ac bench at typical (gain and bandwidth at both vcm)
     make test    # the tests: pytest of the measurement code, then the whole sign-off run
 
-`make test` runs `python3 -m pytest -q tests`, then `signoff run signoff/hyddcc.toml`, and
-prints the run's last line and `signoff/pending`. CI (`.ci/run`) installs numpy, scipy and
-pytest in a virtual environment and runs `make test`.
+Both first make `build/venv` with numpy, scipy and pytest from PyPI when it is missing, and put
+its python3 first on PATH for the benches' post scripts. `make test` then runs pytest on
+`tests/` and `signoff run signoff/hyddcc.toml`, and prints the run's last line and
+`signoff/pending`. CI (`.ci/run`) installs make and python3-venv where missing and runs
+`make test`.
 
 ## Sign-off
 
