@@ -1,9 +1,7 @@
 hyddcc mismatch: one seed a run: CMRR at 10 kHz, input-referred offset, X-referred errors, dIz
-* The same amplifier and conditions as the ac and cmrr benches, with the kit's mismatch models
-* (signoff sets the seed). Operating point: V(out) - V(vcmref), referred to the input by this
-* seed's own gain at 10 kHz, is the offset. dIz of each DDCC (F2) is its Z current less alpha
-* times its X current at zero input, read across R2 (main) and Rin (redundant, into the virtual
-* ground ns) with their nominal values, and across R1, R1r.
+* dIz of each DDCC (F2) is its Z current less its X current at zero input. The currents are read
+* across R1, R2, R1r and Rin with each resistor's own value at the operating point (r_dc of the
+* kit's r3_cmc device), so this seed's resistor mismatch and the corner are counted.
 .param vcm=1.65
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
@@ -15,15 +13,21 @@ Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
 .control
 op
 let vos_out = v(out) - v(vcmref)
-let ixm = (v(xdut.xamp.xm) - v(vcmref))/1k
-let izm = (v(xdut.xamp.zm) - v(vcmref))/17.5k
-let ixr = (v(xdut.xamp.xr) - v(vcmref))/1k
-let izr = (v(xdut.xamp.zr) - v(xdut.ns))/60k
+let r1 = @n.xdut.xamp.xr1.nr1[r_dc]
+let r2 = @n.xdut.xamp.xr2.nr1[r_dc]
+let r1r = @n.xdut.xamp.xr1r.nr1[r_dc]
+let rin = @n.xdut.xamp.xrnet.xrin.nr1[r_dc]
+let ixm = (v(xdut.xamp.xm) - v(vcmref))/r1
+let izm = (v(xdut.xamp.zm) - v(vcmref))/r2
+let ixr = (v(xdut.xamp.xr) - v(vcmref))/r1r
+let izr = (v(xdut.xamp.zr) - v(xdut.ns))/rin
 echo "op_vos_out_v: $&vos_out"
 echo "op_ixm: $&ixm"
 echo "op_izm: $&izm"
 echo "op_ixr: $&ixr"
 echo "op_izr: $&izr"
+echo "op_r2: $&r2"
+echo "op_rin: $&rin"
 ac dec 20 1k 10Meg
 wrdata mm_cm.txt v(out) v(xdut.xamp.xm) v(xdut.xamp.xr) v(xdut.y3) v(xdut.xamp.mid) v(xdut.xamp.y1m) v(xdut.xamp.y2m)
 alter @VIN[acmag] = 0.5
