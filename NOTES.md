@@ -102,3 +102,17 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     RST_N-high transients; the transient decks keep their own options (tm_chain 10 GOhm, the
     others 1 TOhm). A mode-0 nodeset of the switch drives misled the mode-3 loop bench, so the
     analog level's nodeset leaves the test-mode chain out, and testmode_ac takes none.
+25. **Estimated wire loads moved the ROFB crossover under 3 MHz** (loop_rofb, slow_cold: 2.95
+    MHz against 3.12 without them; typical 3.96 to 3.64 MHz). Of the 5.6 pF in hyddcc_wires the
+    loop feels the loads on zr, y3 and fb. Fix:
+    Rcomp 600 to 750 Ohm: 3.32 MHz at slow_cold, 99.8 deg.
+26. **The ROFB loop misses its gain-margin and peaking rows** (loop_rofb with wire loads: 7.96
+    dB and 4.90 dB at slow_hot, 9.23 dB and 4.14 dB at typical, 9.54 dB and 3.96 dB at
+    fast_cold; slow_cold holds with 12.7 dB and 2.84 dB). The phase passes -180 deg near 13 MHz
+    at slow_hot, where the ROFB amplifier's own loop (crossover 19.7 MHz there) and the
+    redundant DDCC add about 60 deg of lag beyond the integrator and the Rcomp zero. Lowering
+    the flat gain above the Rcomp-Ccomp zero does not help: Rcomp 300 and 450 Ohm gave 7.81
+    and 8.00 dB at slow_hot with the crossover at 2.66 and 2.80 MHz, a capacitor across Rf
+    (5 to 15 pF) 4.96 to 7.06 dB, one across Rin 4.55 dB. A ROFB amplifier with Cc 0.6 pF in
+    place of 1.1 pF gave 9.32 dB at slow_hot in a scratch copy of that run. Not fixed: the
+    route is a faster ROFB amplifier, not the network.
