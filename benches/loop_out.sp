@@ -6,8 +6,6 @@ hyddcc loop_out: the output stage's loop gain by a Tian probe at fbn
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
 .include benches/loop_amp_env.inc
-* operating-point guesses for the DUT xdut (generated; see benches/make_nodeset.py)
-.include benches/nodeset_amp.inc
 VIP inp_s 0 {vcm}
 VIN inn_s 0 {vcm}
 CTP tp 0 10p

@@ -9,8 +9,6 @@ hyddcc loop_rofb: ROFB loop gain by a Tian probe at the y3 net; the ROFB amplifi
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
 .include benches/loop_amp_env.inc
-* operating-point guesses for the DUT xdut (generated; see benches/make_nodeset.py)
-.include benches/nodeset_amp.inc
 VIP inp_s 0 {vcm}
 VIN inn_s 0 {vcm}
 CTP tp 0 {tmode == 3 ? 100p : 10p}
