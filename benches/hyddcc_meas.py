@@ -8,6 +8,7 @@ frequency. Frequencies are interpolated on a log axis, magnitudes in dB, phases 
 import math
 import os
 import pathlib
+import warnings
 
 import numpy as np
 
@@ -177,7 +178,9 @@ def _load(path, ncols_per_vector, nvec):
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2)
     except ValueError as err:
         raise MeasureError(f"{path} is not numeric: {err}") from err
     if data.shape[1] != ncols_per_vector * nvec or data.shape[0] < 2:

@@ -116,3 +116,17 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     (5 to 15 pF) 4.96 to 7.06 dB, one across Rin 4.55 dB. A ROFB amplifier with Cc 0.6 pF in
     place of 1.1 pF gave 9.32 dB at slow_hot in a scratch copy of that run. Not fixed: the
     route is a faster ROFB amplifier, not the network.
+27. **0.5 ns steps only in the power-up window** (powerup, typical): ngspice's tmax holds over
+    the whole run, so 0.5 ns over 100 us is about 200k steps (a 20 us trial took 4.4 min at
+    6.6 ms a step); a PULSE of breakpoints every 0.5 ns gave four to nine steps per corner,
+    because ngspice cuts the step to a tenth after each breakpoint, and a PULSE with pw = 0 set
+    no breakpoints at all. Fix: two quadrature 100 MHz sines on RC nodes of their own from
+    80 us hold the steps under 0.43 ns by truncation-error control (68k points in the window,
+    8.8 min a run); a PWL corner at 80 us restarts the step small, since at 100 MHz the 20 ns
+    steps before it aliased the sines and the control never engaged.
+28. **The planted Miller-capacitor fault gives no figure at two corners** (loop_out, slow_cold
+    and fast_cold, with the benches' pseudo-transient operating-point fallback): the
+    uncompensated output amplifier oscillates, the fallback's transient stops mid-swing and T
+    at 100 Hz reads under 1, so no margin can be taken. At typical and slow_hot the row fails
+    as it should (-9.7 and 41.1 deg). The power-up transient of the same copy stalled at iref
+    at 8.2 us (typical). Both need the plain operating point of the design review's R1.
