@@ -232,15 +232,12 @@ def read_wrdata_real(path, nvec, t_stop=None):
 
 def window(time, t0, t1, max_step):
     """Index mask of the samples in [t0, t1]; the data must cover the window with no step
-    longer than max_step."""
+    longer than max_step, so with at least (t1 - t0)/max_step samples."""
     time = np.asarray(time, dtype=float)
     if time[0] > t0 or time[-1] < t1 * (1 - 1e-9):
         raise MeasureError(f"the data span {time[0]:g} to {time[-1]:g} s, not {t0:g} to {t1:g} s")
     inside = (time >= t0) & (time <= t1)
     span = time[inside]
-    need = (t1 - t0) / max_step
-    if len(span) < need:
-        raise MeasureError(f"{len(span)} samples in the window, at least {need:.0f} needed")
     edges = np.concatenate(([t0], span, [t1]))
     step = float(np.max(np.diff(edges)))
     if step > max_step * (1 + 1e-6):

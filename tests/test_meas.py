@@ -260,20 +260,15 @@ def test_wrdata_missing_file_fails(tmp_path):
         m.read_wrdata(tmp_path / "absent.txt", 1)
 
 
-@pytest.mark.parametrize("text, ncols", [
-    ("", 1),
-    ("not a number at all\n", 1),
-    ("1e3 1 0\n", 1),
-    ("1e3 1 0 1e3\n2e3 1 0 2e3\n", 1),
-    ("1e3 1 0\n2e3 nan 0\n", 1),
-    ("2e3 1 0\n1e3 1 0\n", 1),
-    ("1e3 1 0 1e3 1 0\n2e3 1 0 3e3 1 0\n", 2),
-], ids=["empty", "text", "one_row", "extra_column", "nan", "falling", "sweeps_differ"])
-def test_wrdata_garbled_fails(tmp_path, text, ncols):
-    path = tmp_path / "bad.txt"
-    path.write_text(text)
+# garbled wrdata files, each with the number of vectors it claims to hold
+GARBLED = {"empty": 1, "text": 1, "one_row": 1, "extra_column": 1, "nan": 1, "falling": 1,
+           "sweeps_differ": 2, "ragged": 1}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED))
+def test_wrdata_garbled_fails(name):
     with pytest.raises(m.MeasureError):
-        m.read_wrdata(path, ncols)
+        m.read_wrdata(CASES / "wrdata" / f"{name}.txt", GARBLED[name])
 
 
 def test_wrdata_ending_early_fails(tmp_path):
@@ -293,11 +288,13 @@ def test_window_accepts_a_fine_grid():
     assert np.count_nonzero(inside) >= 40000
 
 
-@pytest.mark.parametrize("kind", ["coarse", "ends_early", "starts_late", "gap"])
+@pytest.mark.parametrize("kind", ["coarse", "ends_early", "starts_late", "gap", "dense_with_gap"])
 def test_window_rejects_short_data(kind):
     fine = np.arange(80e-6, 100e-6 + 1e-13, 0.5e-9)
+    finer = np.arange(80e-6, 100e-6 + 1e-13, 0.25e-9)
     time = {
         "coarse": np.arange(0, 100e-6 + 1e-12, 1e-9),
+        "dense_with_gap": finer[(finer < 90e-6) | (finer > 90.005e-6)],
         "ends_early": fine[fine <= 99e-6],
         "starts_late": fine[fine >= 81e-6],
         "gap": np.concatenate((fine[fine < 90e-6], fine[fine > 90.01e-6])),
