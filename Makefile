@@ -1,46 +1,57 @@
-# hyddcc: project make targets (run from the project root).
+# hyddcc make targets, run from the project root
 #   make main      the main job: the ac bench at typical (gain and bandwidth, both vcm)
-#   make test      the tests: pytest of the measurement code, then the whole sign-off run,
-#                  its last line and the pending list
+#   make test      the tests: pytest of the measurement code, the layout from its script, then
+#                  the sign-off of the drawn core and of the amplifier, with the pending list
 #   make bench B=cmrr [C=typical]   one bench at one corner while designing
 #   make rtl-sim   self-checking Icarus bench of the test-mode controller
 #   make netlist   map the controller with Yosys and remake cells/hyddcc_ctrl.sp
 #   make layout    draw the core in KLayout (build/layout/hyddcc_core.gds)
 #   make layout-png  remake doc/core_layout.png from that GDS
+#   make crossings   each block's shortest bench at the corner crossings (not part of CI)
 
 BUILD    := build/rtl
 IVERILOG := iverilog -g2012 -Wall
 RTL      := rtl/hyddcc_ctrl.sv
 TB       := tb/hyddcc_ctrl_tb.sv
 CONFIG   := signoff/hyddcc.toml
+CORE     := signoff/hyddcc_core.toml
 C        ?= typical
+VENV     := build/venv
+VENV_BIN := $(abspath $(VENV))/bin
 PDK_ROOT ?= /opt/pdk
-
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: main test pytest signoff bench rtl-sim netlist layout layout-png clean
+.PHONY: main test pytest signoff bench rtl-sim netlist layout layout-png venv clean
 
-main:
-	signoff sim $(CONFIG) ac --corner typical
+main: venv layout
+	PATH="$(VENV_BIN):$$PATH" signoff sim $(CONFIG) ac --corner typical
 
 test: pytest signoff
 
-pytest:
-	python3 -m pytest -q tests
+# numpy, scipy and pytest from PyPI into a venv of the project's own. The machine's site
+# packages stay visible because the rules script and its tests import KLayout's pya.
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest
+	touch $@
+
+pytest: venv
+	PATH="$(VENV_BIN):$$PATH" python -m pytest -q tests
 
 # signoff's last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0
-# with every unmet item in signoff/pending, printed here.
-signoff: layout
-	@signoff run signoff/hyddcc_core.toml > build/signoff_core.log 2>&1; echo $$? > build/signoff_core.rc; \
-	  tail -n 20 build/signoff_core.log
-	@signoff run $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
+# with every unmet item in signoff/pending, printed here
+signoff: venv layout
+	@PATH="$(VENV_BIN):$$PATH" signoff run $(CORE) > build/signoff_core.log 2>&1; rc=$$?; \
+	  tail -n 20 build/signoff_core.log; exit $$rc
+	@PATH="$(VENV_BIN):$$PATH" signoff run $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
 	  tail -n 60 build/signoff_run.log; \
 	  echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	  echo "== last line"; tail -n 1 build/signoff_run.log; exit $$rc
-	@exit $$(cat build/signoff_core.rc)
 
-bench:
-	signoff sim $(CONFIG) $(B) --corner $(C)
+bench: venv layout
+	PATH="$(VENV_BIN):$$PATH" signoff sim $(CONFIG) $(B) --corner $(C)
 
 rtl-sim: $(BUILD)/hyddcc_ctrl_tb.vvp
 	vvp -n $<

@@ -129,10 +129,38 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     5.8 at best against the 45 the gap needs, as the design review's analysis predicts. The gap
     row stays unmet with its best figure, attempt 3 of 3; the later release's trimmed match is
     the route.
+26. **Estimated wire loads moved the ROFB crossover under 3 MHz** (loop_rofb, slow_cold: 2.95
+    MHz against 3.12 without them; typical 3.96 to 3.64 MHz). Of the 5.6 pF in hyddcc_wires the
+    loop feels the loads on zr, y3 and fb. Fix:
+    Rcomp 600 to 750 Ohm: 3.32 MHz at slow_cold, 99.8 deg.
+27. **The ROFB loop misses its gain-margin and peaking rows** (loop_rofb with wire loads: 7.96
+    dB and 4.90 dB at slow_hot, 9.23 dB and 4.14 dB at typical, 9.54 dB and 3.96 dB at
+    fast_cold; slow_cold holds with 12.7 dB and 2.84 dB). The phase passes -180 deg near 13 MHz
+    at slow_hot, where the ROFB amplifier's own loop (crossover 19.7 MHz there) and the
+    redundant DDCC add about 60 deg of lag beyond the integrator and the Rcomp zero. Lowering
+    the flat gain above the Rcomp-Ccomp zero does not help: Rcomp 300 and 450 Ohm gave 7.81
+    and 8.00 dB at slow_hot with the crossover at 2.66 and 2.80 MHz, a capacitor across Rf
+    (5 to 15 pF) 4.96 to 7.06 dB, one across Rin 4.55 dB. A ROFB amplifier with Cc 0.6 pF in
+    place of 1.1 pF gave 9.32 dB at slow_hot in a scratch copy of that run. Not fixed: the
+    route is a faster ROFB amplifier, not the network.
+28. **0.5 ns steps only in the power-up window** (powerup, typical): ngspice's tmax holds over
+    the whole run, so 0.5 ns over 100 us is about 200k steps (a 20 us trial took 4.4 min at
+    6.6 ms a step); a PULSE of breakpoints every 0.5 ns gave four to nine steps per corner,
+    because ngspice cuts the step to a tenth after each breakpoint, and a PULSE with pw = 0 set
+    no breakpoints at all. Fix: two quadrature 100 MHz sines on RC nodes of their own from
+    80 us hold the steps under 0.43 ns by truncation-error control (68k points in the window,
+    8.8 min a run); a PWL corner at 80 us restarts the step small, since at 100 MHz the 20 ns
+    steps before it aliased the sines and the control never engaged.
+29. **The planted Miller-capacitor fault gives no figure at two corners** (loop_out, slow_cold
+    and fast_cold, with the benches' pseudo-transient operating-point fallback): the
+    uncompensated output amplifier oscillates, the fallback's transient stops mid-swing and T
+    at 100 Hz reads under 1, so no margin can be taken. At typical and slow_hot the row fails
+    as it should (-9.7 and 41.1 deg). The power-up transient of the same copy stalled at iref
+    at 8.2 us (typical). Both need the plain operating point of the design review's R1.
 
 ## Drawn core (layout/core.py, hyddcc_core extracted)
 
-26. **VMID's load grew by half when extracted**: |1 - k| at 1 MHz read 5.4 % at typical
+30. **VMID's load grew by half when extracted**: |1 - k| at 1 MHz read 5.4 % at typical
     (ddcc_core, extracted core) against 4.0 % on the schematic. Cause: the divider's cap_cmim
     had its bottom plate (Metal5, 68 um square) on VMID, and the plate's capacitance to the
     substrate, about 35 fF each, is not in the schematic's model; Magic also gives every gate
@@ -140,12 +168,12 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     TopMetal1 plate) on VMID, so that the bottom plate loads the driven input, and 72 um plates
     (7.8 pF, 11 times the extracted load of about 0.7 pF): 4.0 to 4.9 % at every corner
     (ddcc_core in signoff/hyddcc_core.toml).
-27. **Common-mode error at 1 MHz 18 dB worse when extracted**: the main DDCC's X-referred error
+31. **Common-mode error at 1 MHz 18 dB worse when extracted**: the main DDCC's X-referred error
     read -78 dB at typical (ddcc_core) against -97 dB on the schematic. Cause: the Metal4 tracks
     of a row were stacked in the order the nets first appeared, so ap ran beside ta and y1 while
     bp ran beside y2 only. About 20 fF of coupling from the tail and the inputs, which both move
     with the common mode, reached ap and not bp, and the pair turned it into a differential
     current. Fix: the pair rows' tracks are ordered y1, ap, ta, bp, y2 (the cascode row's and the
     channel's columns alike), so ap and bp have the same neighbours: -96.5 dB extracted.
-28. **Metal3 notch at short jogs** (M3.b in the kit's DRC): a terminal whose track lay within
+32. **Metal3 notch at short jogs** (M3.b in the kit's DRC): a terminal whose track lay within
     0.4 um of it gave two via pads 0.03 um apart. Such jogs are now drawn as wide as their pads.
