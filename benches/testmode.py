@@ -1,35 +1,55 @@
 """Post script of the testmode bench: the four mode figures, switch_errors and overlap_ns.
 
-Reads tm_analog.dat and tm_drives.dat (wrdata with one time column and named vectors) that
-benches/testmode.sp wrote in $SIGNOFF_DIR. Amplitudes at 100 kHz come from a least-squares
-fit of offset + cos + sin at that frequency over whole cycles of each window."""
-import os
+Reads tm_analog.dat and tm_drives.dat, which benches/testmode.sp wrote in $SIGNOFF_DIR.
+Amplitudes at 100 kHz come from a least-squares fit of offset, cosine and sine over whole
+cycles of each window. Nothing is printed unless every figure could be measured."""
 import pathlib
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import hyddcc_meas as m  # noqa: E402
 import tm_post  # noqa: E402
 
 F_SIG = 100e3
-SLE = [15.42e-6, 40.42e-6, 50.42e-6, 62.42e-6]
-MODES = [0, 1, 2, 3]
-ENDS = SLE[1:] + [72e-6]
-run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+END = 80e-6
+SLE = [20.42e-6, 30.42e-6, 42.42e-6, 52.42e-6]
+MODES = [1, 2, 3, 0]
+
+# analog windows (start, end)
+OPEN = (25e-6, 30e-6)
+SHORT = (32e-6, 42e-6)
+TESTPIN = (47e-6, 52e-6)
+GAIN = (60e-6, 80e-6)
+
+# drive windows: the reset state once the power-on reset has released, then 1 us after each
+# SLE to the next
+DRIVES = [(13e-6, SLE[0], 0)] + [(s + 1e-6, e, m) for s, e, m in
+                                 zip(SLE, SLE[1:] + [END], MODES)]
 
 
-def load(name, ncols):
-    data = np.loadtxt(run / name, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != ncols + 1 or data[-1, 0] < 71.9e-6:
-        raise m.MeasureError(f"{name}: {data.shape}, the transient did not reach 72 us")
+def load(folder, name, ncols):
+    data = tm_post.load(folder / name)
+    if data.ndim != 2 or data.shape[1] != ncols + 1 or not np.isfinite(data).all():
+        raise tm_post.JudgeError(f"{name}: data of shape {data.shape}, not {ncols + 1} columns")
+    if data[-1, 0] < END - 1e-9:
+        raise tm_post.JudgeError(f"{name}: the transient stops at {data[-1, 0] * 1e6:.3f} us, "
+                                 f"not {END * 1e6:g} us")
     return data
 
 
-def amplitude(t, y, t0, t1):
-    """Amplitude at F_SIG of y over [t0, t1] by least squares on a uniform 10 ns grid."""
-    grid = np.arange(t0, t1, 10e-9)
+def window(t, y, span):
+    sel = (t >= span[0]) & (t <= span[1])
+    if np.count_nonzero(sel) < tm_post.MIN_SAMPLES:
+        raise tm_post.JudgeError(f"{np.count_nonzero(sel)} samples in {span[0] * 1e6:g} to "
+                                 f"{span[1] * 1e6:g} us")
+    return t[sel], y[sel]
+
+
+def amplitude(t, y, span):
+    """Amplitude at F_SIG over span, on a uniform 10 ns grid."""
+    window(t, y, span)
+    grid = np.arange(span[0], span[1], 10e-9)
     yg = np.interp(grid, t, y)
     w = 2 * np.pi * F_SIG * grid
     basis = np.column_stack([np.ones_like(grid), np.cos(w), np.sin(w)])
@@ -37,28 +57,36 @@ def amplitude(t, y, t0, t1):
     return float(np.hypot(coef[1], coef[2]))
 
 
-def mean(t, y, t0, t1):
-    sel = (t >= t0) & (t <= t1)
-    if sel.sum() < 10:
-        raise m.MeasureError(f"too few points in {t0} to {t1}")
-    return float(np.trapezoid(y[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+def mean(t, y, span):
+    ts, ys = window(t, y, span)
+    return float(np.trapezoid(ys, ts) / (ts[-1] - ts[0]))
 
 
-a = load("tm_analog.dat", 5)
-t = a[:, 0]
-out, vin, vy3, vid, vtp = (a[:, k] for k in range(1, 6))
-gain = amplitude(t, out, 20e-6, 40e-6) / amplitude(t, vin, 20e-6, 40e-6)
-m.emit("normal_gain_db", 20 * np.log10(gain))
-m.emit("open_y3_mv", 1e3 * abs(mean(t, vy3, 45e-6, 50e-6)))
-m.emit("short_vid_pct", 100 * amplitude(t, vid, 52e-6, 62e-6)
-       / amplitude(t, vin, 52e-6, 62e-6))
-m.emit("tp_err_mv", 1e3 * abs(mean(t, vtp, 67e-6, 72e-6)))
+def figures(analog, drives):
+    """All figures of the bench, in print order."""
+    t = analog[:, 0]
+    out, vin, vy3, vid, vtp = (analog[:, k] for k in range(1, 6))
+    gain = amplitude(t, out, GAIN) / amplitude(t, vin, GAIN)
+    errors, overlap, gap, _ = tm_post.judge_drives(drives, DRIVES, SLE[0])
+    return [("normal_gain_db", 20 * np.log10(gain)),
+            ("open_y3_mv", 1e3 * abs(mean(t, vy3, OPEN))),
+            ("short_vid_pct", 100 * amplitude(t, vid, SHORT) / amplitude(t, vin, SHORT)),
+            ("tp_err_mv", 1e3 * abs(mean(t, vtp, TESTPIN))),
+            ("switch_errors", errors), ("overlap_ns", overlap), ("bbm_gap_ns", gap)]
 
-d = load("tm_drives.dat", 11)
-# windows: the reset state once the power-on reset has released (13 us), then 1 us after each
-# SLE to the next
-windows = [(13e-6, SLE[0], 0)] + [(s + 1e-6, e, md) for s, e, md in zip(SLE, ENDS, MODES)]
-errors, overlap, gap, n = tm_post.judge_drives(d, windows, SLE[0])
-m.emit("switch_errors", errors)
-m.emit("overlap_ns", overlap)
-m.emit("bbm_gap_ns", gap)
+
+def main():
+    folder = tm_post.run_folder()
+    result = figures(load(folder, "tm_analog.dat", 5), load(folder, "tm_drives.dat", 11))
+    for name, value in result:
+        if not np.isfinite(value):
+            raise tm_post.JudgeError(f"{name} is not a finite number")
+    for name, value in result:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except tm_post.JudgeError as err:
+        sys.exit(f"testmode.py: {err}")

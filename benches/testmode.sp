@@ -1,22 +1,19 @@
 hyddcc testmode: transistor transient, the serial register loaded four times at 10 MHz
-* The whole amplifier (top level hyddcc: the controller mapped to the kit's standard cells on
-* vddl, its power-on reset, level shifters, switch driver, switches). VDD and vddl ramp from 0
-* in 10 us with VCMREF, IREF, the inputs and RST_N (held high: the power-on reset alone clears
-* the controller), never ahead (F9). The input is vcm plus a 1 mV, 100 kHz differential sine
-* from 12 us. SCLK runs 4 cycles for each word (gated bursts), MSB first; SLE rises after each:
-*   15.42 us  word 0100  mode 0  normal: gain at 100 kHz, fitted over 20 to 40 us (F11)
-*   40.42 us  word 0001  mode 1  ROFB opened: |V(y3) - V(vcmref)|, mean over 45 to 50 us
-*   50.42 us  word 1010  mode 2  inputs to VMID: |V(y1m) - V(y2m)| over the input, 52 to 62 us
-*   62.42 us  word 0011  mode 3  y3 to TP: |V(tp) - V(y3)|, mean over 67 to 72 us
-* Reserved bits [3:2] are mixed in the words. benches/testmode.py fits and judges; it also
-* reads the ten switch drives in each mode window against the mode table (switch_errors, F7)
-* and the time both switches of a pair conduct after each SLE (overlap_ns).
+* The whole amplifier with its controller on vddl, power-on reset, level shifters, switch driver
+* and switches. Supplies, VCMREF, IREF, the inputs and RST_N (held high, so only the power-on
+* reset clears the controller) ramp together over 10 us. From 12 us the input is vcm plus a
+* 1 mV, 100 kHz differential sine. SCLK runs four cycles a word, MSB first, and SLE follows:
+*   20.42 us  0001  mode 1  |V(y3) - V(vcmref)|, mean over 25 to 30 us
+*   30.42 us  1010  mode 2  |V(y1m) - V(y2m)| over the input, 32 to 42 us
+*   42.42 us  0011  mode 3  |V(tp) - V(y3)|, mean over 47 to 52 us
+*   52.42 us  0100  mode 0  gain at 100 kHz, fitted over 60 to 80 us
+* Mode 0 comes last so that it is entered from another mode. The reserved bits [3:2] are mixed.
 .param vcm=1.65
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
 .include cells/hyddcc.sp
-* gear, abstol 100 pA and vntol 10 uV: Newton stalls at SCLK edges otherwise (NOTES.md)
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
+* default abstol and vntol: relaxed ones stalled the power-on reset's nodes at SCLK edges
+.options method=gear reltol=1e-4
 VDD vdd 0 PWL(0 0 10u {vdd})
 VDDL vddl 0 PWL(0 0 10u {vddl})
 VCMREF vcmref 0 PWL(0 0 10u 1.65)
@@ -31,22 +28,22 @@ CL out 0 10p
 RL out 0 10k
 CTP tp 0 10p
 RTP tp 0 10Meg
-* SCLK: a 10 MHz clock (rising at 15.05 us + k 100 ns) gated to four cycles per word
+* SCLK: a 10 MHz clock (rising at 15.05 us + k 100 ns) gated to four cycles a word
 VCK ck 0 PULSE(0 1 15.05u 1n 1n 49n 100n)
-VGT gt 0 PWL(0 0 14.99u 0 15u 1 15.4u 1 15.41u 0 39.99u 0 40u 1 40.4u 1 40.41u 0
-+ 49.99u 0 50u 1 50.4u 1 50.41u 0 61.99u 0 62u 1 62.4u 1 62.41u 0)
+VGT gt 0 PWL(0 0 19.99u 0 20u 1 20.4u 1 20.41u 0 29.99u 0 30u 1 30.4u 1 30.41u 0
++ 41.99u 0 42u 1 42.4u 1 42.41u 0 51.99u 0 52u 1 52.4u 1 52.41u 0)
 BSCLK sclk 0 V = {vddl}*v(ck)*v(gt)
 * SDI: each bit set 2 ns after a falling SCLK edge, 48 ns before the rising one
-VSDI sdi 0 PWL(0 0 15.102u 0 15.103u {vddl} 15.202u {vddl} 15.203u 0 40.302u 0 40.303u {vddl}
-+ 50.102u {vddl} 50.103u 0 50.202u 0 50.203u {vddl} 50.302u {vddl} 50.303u 0
-+ 62.202u 0 62.203u {vddl})
-VSLE sle 0 PWL(0 0 15.42u 0 15.421u {vddl} 15.47u {vddl} 15.471u 0
-+ 40.42u 0 40.421u {vddl} 40.47u {vddl} 40.471u 0 50.42u 0 50.421u {vddl} 50.47u {vddl} 50.471u 0
-+ 62.42u 0 62.421u {vddl} 62.47u {vddl} 62.471u 0)
+VSDI sdi 0 PWL(0 0 20.302u 0 20.303u {vddl} 30.102u {vddl} 30.103u 0 30.202u 0 30.203u {vddl}
++ 30.302u {vddl} 30.303u 0 42.202u 0 42.203u {vddl} 51.992u {vddl} 51.993u 0 52.102u 0
++ 52.103u {vddl} 52.202u {vddl} 52.203u 0)
+VSLE sle 0 PWL(0 0 20.42u 0 20.421u {vddl} 20.47u {vddl} 20.471u 0
++ 30.42u 0 30.421u {vddl} 30.47u {vddl} 30.471u 0 42.42u 0 42.421u {vddl} 42.47u {vddl} 42.471u 0
++ 52.42u 0 52.421u {vddl} 52.47u {vddl} 52.471u 0)
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
 .control
 save v(vdd) v(out) v(vcmref) v(inp) v(inn) v(tp) v(xdut.y3) v(xdut.xamp.y1m) v(xdut.xamp.y2m) v(xdut.xamp.s1) v(xdut.xamp.s2) v(xdut.xamp.s3) v(xdut.xamp.s4) v(xdut.xamp.s5) v(xdut.xamp.s1b) v(xdut.xamp.s2b) v(xdut.xamp.s3b) v(xdut.xamp.s4b) v(xdut.xamp.s5b)
-tran 2n 72u 0 20n uic
+tran 2n 80u 0 20n uic
 set wr_singlescale
 set wr_vecnames
 wrdata tm_drives.dat v(vdd) v(xdut.xamp.s1) v(xdut.xamp.s2) v(xdut.xamp.s3) v(xdut.xamp.s4) v(xdut.xamp.s5) v(xdut.xamp.s1b) v(xdut.xamp.s2b) v(xdut.xamp.s3b) v(xdut.xamp.s4b) v(xdut.xamp.s5b)

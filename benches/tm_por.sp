@@ -34,14 +34,19 @@ meas tran m_hib min v(porb) from=100u to=120u
 let low_after_ramp_us = m_ta*1e6
 let low_after_late_us = m_tb*1e6
 let iq_ua = -m_iq*1e6
+let vfa = v(vddla)[length(v(vddla))-1]
+let high_frac_ramp = m_hia/vfa
+let high_frac_late = m_hib/vfa
+let low_frac_ramp = m_pka/vfa
+let low_frac_late = m_pkb/vfa
 echo "low_after_ramp_us = $&low_after_ramp_us"
 echo "low_after_late_us = $&low_after_late_us"
 echo "release_vddl_ramp_v = $&m_vra"
 echo "release_vddl_late_v = $&m_vrb"
-echo "por_n_max_ramp_v = $&m_pka"
-echo "por_n_max_late_v = $&m_pkb"
-echo "por_n_final_ramp_v = $&m_hia"
-echo "por_n_final_late_v = $&m_hib"
 echo "iq_ua = $&iq_ua"
+echo "high_frac_ramp = $&high_frac_ramp"
+echo "high_frac_late = $&high_frac_late"
+echo "low_frac_ramp = $&low_frac_ramp"
+echo "low_frac_late = $&low_frac_late"
 .endc
 .end

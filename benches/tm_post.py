@@ -1,45 +1,72 @@
 #!/usr/bin/env python3
-"""Judge the ten switch drives of a test-mode transient against architecture section 3.
+"""Judge the ten switch drives of a test-mode transient against the mode table.
 
-Usage (signoff post): python3 benches/tm_post.py BENCH, where BENCH names the schedule below.
+Usage (signoff post): python3 benches/tm_post.py BENCH, where BENCH names a schedule below.
 Reads $SIGNOFF_DIR/tm_drives.dat (wrdata: time, vdd, s1..s5, s1b..s5b) and prints
-  switch_errors = N   drives wrong somewhere in a mode window, counted once per drive and
-                      window (the waveforms resampled on a 50 ps grid)
-  overlap_ns = X      total time both S1 and S2, or both S3 and S4, conduct (chain bench only)
-  bbm_gap_ns = X      least time from one switch of a pair fully off to the other turning on
-A switch counts as conducting as soon as either gate leaves its off rail by 10 % of VDD
-(NMOS gate above 0.1 VDD or PMOS gate below 0.9 VDD): stricter than any real Vth.
-A drive is right when within 10 % of VDD of its expected rail.
-"""
+switch_errors (drives wrong somewhere in a mode window, once per drive and window) and, for the
+chain, overlap_ns (time both S1 and S2, or both S3 and S4, conduct) and bbm_gap_ns (least time
+from one switch of a pair last conducting to the other turning on).
+
+A switch conducts as soon as either gate leaves its off rail by 10 % of VDD, stricter than any
+real threshold; a drive is right when within 10 % of VDD of its rail. Nothing is printed unless
+every window holds enough samples and the data reach the schedule's end."""
 import os
+import pathlib
 import sys
 
 import numpy as np
 
-# expected (S1..S5) on/off for each mode, architecture section 3
+# S1..S5 on (1) or off (0) in each mode
 TABLE = {0: (1, 0, 1, 0, 0), 1: (1, 0, 0, 1, 0), 2: (0, 1, 1, 0, 0), 3: (1, 0, 1, 0, 1)}
 
-# chain bench: SLE rising edges (s) and the mode each loads; windows start 1 us after an SLE
+# least raw samples in a judged window, and the grid the waveforms are resampled on
+MIN_SAMPLES = 100
+GRID = 50e-12
+
+# chain bench: SLE edges and the modes they load; windows start 1 us after each SLE
 SLE = [20.42e-6, 23.42e-6, 26.42e-6, 29.42e-6]
 CHAIN_MODES = [0, 1, 2, 3]
+CHAIN_END = 32e-6
 SCHEDULES = {
-    # (start, end, mode): reset state after POR release, then the four loads
     "chain": [(15e-6, SLE[0], 0)]
-    + [(t + 1e-6, (SLE + [32e-6])[i + 1], m) for i, (t, m) in enumerate(zip(SLE, CHAIN_MODES))],
-    # power-up benches: normal mode from VDD up (11 us) to the end
+    + [(t + 1e-6, (SLE + [CHAIN_END])[i + 1], m) for i, (t, m) in enumerate(zip(SLE, CHAIN_MODES))],
+    # power-up benches: normal mode from VDD up to the end
     "novddl": [(11e-6, 40e-6, 0)],
     "late": [(11e-6, 90e-6, 0)],
     "rsthigh": [(11e-6, 40e-6, 0)],
 }
 
 
+class JudgeError(RuntimeError):
+    """The data cannot be judged: never a pass."""
+
+
+def check_data(data, windows, ncols=12):
+    """Raise JudgeError unless data has ncols finite columns, reaches every window's end and
+    holds MIN_SAMPLES raw samples in each window."""
+    if data.ndim != 2 or data.shape[1] != ncols or data.shape[0] < 2:
+        raise JudgeError(f"data of shape {data.shape}, not {ncols} columns")
+    if not np.isfinite(data).all():
+        raise JudgeError("data hold a value that is not finite")
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise JudgeError("time does not increase")
+    for start, end, _ in windows:
+        if t[0] > start or t[-1] < end - 1e-9:
+            raise JudgeError(f"data span {t[0] * 1e6:.3f} to {t[-1] * 1e6:.3f} us, the window "
+                             f"{start * 1e6:.3f} to {end * 1e6:.3f} us")
+        inside = np.count_nonzero((t >= start) & (t <= end))
+        if inside < MIN_SAMPLES:
+            raise JudgeError(f"{inside} samples in {start * 1e6:.3f} to {end * 1e6:.3f} us")
+
+
 def judge_drives(data, windows, sle_first=None):
-    """Judge drives (wrdata columns: time, vdd, s1..s5, s1b..s5b) in (start, end, mode)
-    windows. Returns (switch_errors, overlap_ns, bbm_gap_ns, transitions); the last three are
-    None unless sle_first (the first SLE edge) is given."""
+    """Judge drives in (start, end, mode) windows. Returns (switch_errors, overlap_ns,
+    bbm_gap_ns, transitions); the last three are None unless sle_first is given."""
+    check_data(data, windows)
     t, vdd = data[:, 0], data[:, 1]
     s, sb = data[:, 2:7], data[:, 7:12]
-    grid = np.arange(t[0], t[-1], 50e-12)
+    grid = np.arange(t[0], t[-1], GRID)
     vg = np.interp(grid, t, vdd)
     sg = np.column_stack([np.interp(grid, t, s[:, k]) for k in range(5)])
     sbg = np.column_stack([np.interp(grid, t, sb[:, k]) for k in range(5)])
@@ -59,11 +86,10 @@ def judge_drives(data, windows, sle_first=None):
                       file=sys.stderr)
     if sle_first is None:
         return errors, None, None, None
-    dt = grid[1] - grid[0]
+
     both = (on[:, 0] & on[:, 1]) | (on[:, 2] & on[:, 3])
     after = grid >= sle_first - 0.1e-6
-    overlap = both[after].sum() * dt * 1e9
-    # break-before-make gap: each turn-on of a pair member vs the other's last conduction
+    overlap = both[after].sum() * GRID * 1e9
     gaps = []
     for a, b in ((0, 1), (1, 0), (2, 3), (3, 2)):
         rise = np.nonzero(on[1:, a] & ~on[:-1, a])[0] + 1
@@ -73,20 +99,40 @@ def judge_drives(data, windows, sle_first=None):
             prev = np.nonzero(on[:i, b])[0]
             if prev.size and grid[i] - grid[prev[-1]] < 2e-6:
                 gaps.append(grid[i] - grid[prev[-1]])
-    return errors, overlap, (min(gaps) * 1e9 if gaps else float("nan")), len(gaps)
+    if not gaps:
+        raise JudgeError("no break-before-make transition after the first SLE")
+    return errors, overlap, min(gaps) * 1e9, len(gaps)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise JudgeError("SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def load(path):
+    try:
+        return np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise JudgeError(f"{path}: {err}") from None
 
 
 def main(bench):
-    data = np.loadtxt(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tm_drives.dat"),
-                      skiprows=1)
-    errors, overlap, gap, n = judge_drives(data, SCHEDULES[bench],
-                                           SLE[0] if bench == "chain" else None)
+    data = load(run_folder() / "tm_drives.dat")
+    chain = bench == "chain"
+    errors, overlap, gap, n = judge_drives(data, SCHEDULES[bench], SLE[0] if chain else None)
     print(f"switch_errors = {errors}")
-    if bench == "chain":
+    if chain:
         print(f"overlap_ns = {overlap:.3f}")
         print(f"bbm_gap_ns = {gap:.3f}")
         print(f"bbm_transitions = {n}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    if len(sys.argv) != 2 or sys.argv[1] not in SCHEDULES:
+        sys.exit(f"usage: tm_post.py {{{','.join(SCHEDULES)}}}")
+    try:
+        main(sys.argv[1])
+    except JudgeError as err:
+        sys.exit(f"tm_post.py: {err}")

@@ -40,9 +40,9 @@ rl5 n5 sig 100k
 csdo sdo 0 20f
 
 .tran 5n 90u
-* gear and abstol 100 pA, vntol 10 uV: with the default tolerances Newton stalls at SCLK edges
-* on the POR's quiet nodes (timestep too small at slow_cold and fast_cold)
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
+* default abstol and vntol: relaxed ones (100 pA, 10 uV) stalled the power-on reset's nodes at
+* SCLK edges (timestep too small at slow_cold and fast_cold)
+.options method=gear reltol=1e-4
 .control
 save v(vdd) v(vddl) v(s1) v(s2) v(s3) v(s4) v(s5) v(s1b) v(s2b) v(s3b) v(s4b) v(s5b) v(por_n) v(t1l) v(t2l) v(t3l) v(sdo)
 run

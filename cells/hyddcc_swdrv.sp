@@ -8,10 +8,10 @@ XMP y a vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 XMN y a vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 .ends hyddcc_swdrv_inv
 
-* slow inverter of the delay line, about 2 ns a stage
+* slow inverter of the delay line: long channels set the break-before-make gap
 .subckt hyddcc_swdrv_dinv a y vdd vss
-XMP y a vdd vdd sg13_hv_pmos w=1u l=2u ng=1
-XMN y a vss vss sg13_hv_nmos w=0.5u l=2u ng=1
+XMP y a vdd vdd sg13_hv_pmos w=1u l=3u ng=1
+XMN y a vss vss sg13_hv_nmos w=0.5u l=3u ng=1
 .ends hyddcc_swdrv_dinv
 
 * series pmos at twice the inverter's width
