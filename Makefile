@@ -5,6 +5,7 @@
 #   make bench B=cmrr [C=typical]   one bench at one corner while designing
 #   make rtl-sim   self-checking Icarus bench of the test-mode controller
 #   make netlist   map the controller with Yosys and remake cells/hyddcc_ctrl.sp
+#   make crossings each block's shortest bench at the crossings of the ranges, outside CI
 
 BUILD    := build/rtl
 IVERILOG := iverilog -g2012 -Wall
@@ -13,7 +14,7 @@ TB       := tb/hyddcc_ctrl_tb.sv
 CONFIG   := signoff/hyddcc.toml
 C        ?= typical
 
-.PHONY: main test pytest signoff bench rtl-sim netlist clean
+.PHONY: main test pytest signoff bench rtl-sim netlist crossings clean
 
 main:
 	signoff sim $(CONFIG) ac --corner typical
@@ -45,6 +46,16 @@ netlist: $(BUILD)/hyddcc_ctrl.json flow/write_spice.py
 
 $(BUILD)/hyddcc_ctrl.json: $(RTL) flow/synth.ys | $(BUILD)
 	yosys -q -l $(BUILD)/synth.log -s flow/synth.ys
+
+# fast process at 3.0 V and 125 C, slow at 3.6 V and -40 C, passives against transistors
+CROSSINGS := fast_hot_low slow_cold_high slow_passives_fast fast_passives_slow
+CROSS_BENCHES := op ac loop_rofb loop_out ddcc_block ddcc_divider ddcc_core amp_rofb amp_out \
+                 amp_bias tm_lvlshift tm_tgate tm_por tm_pwr_novddl
+
+crossings:
+	@mkdir -p build
+	@for b in $(CROSS_BENCHES); do for c in $(CROSSINGS); do \
+	  signoff sim -j 2 benches/crossings.toml $$b --corner $$c; done; done 2>&1 | tee build/crossings.log
 
 $(BUILD):
 	mkdir -p $@

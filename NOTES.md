@@ -102,3 +102,60 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     RST_N-high transients; the transient decks keep their own options (tm_chain 10 GOhm, the
     others 1 TOhm). A mode-0 nodeset of the switch drives misled the mode-3 loop bench, so the
     analog level's nodeset leaves the test-mode chain out, and testmode_ac takes none.
+
+## Plain operating point and corners (design review R1)
+
+25. **No operating point converged from scratch, typical included.** With the nodesets, rshunt,
+    optran and the reference-source clamp removed, the ac deck failed at typical: dynamic and
+    true gmin stepping, source stepping and the transient operating point all failed, with every
+    node at nan. Cause: the test-mode chain. With the latch-free switch driver but the level
+    shifter's 15 uA load, gmin stepping still failed on the analog level alone; with ideal
+    shifter outputs, or ideal switch drives, it completed (typical, vcm 1.3). Fix: switch driver
+    pairs made of plain gates and a delay line (son = t and t delayed, soff = not (t or t
+    delayed)), a level-shifter load of 55 uA typical (30 to 93 uA over corners, only with in
+    high), and a power-on reset charged by a set current with no keeper. op_fallbacks reads 0 at
+    every corner and both vcm, and every AC deck converges by plain Newton or a completed gmin
+    stepping at every corner (ac, alpha, cmrr, loop_out, loop_rofb, testmode_ac with 20 seeds,
+    mismatch with 3 seeds, ddcc_block). The convergence is not robust to small changes of the
+    deck: a 0.3/2 um shifter load failed and 0.3/1 um passed at typical (see also the noise
+    deck at fast_cold, below).
+26. **Power-on reset, first cut without a keeper**: the transient stalled at its first
+    inverter's output (tm_chain, typical, timestep too small as the charged node crossed the
+    trip point). A 24 fF cap_cmim there fixed it; taken to vss it let por_n rise to 0.3 V during
+    the vddl ramp (tm_por, typical), taken to vddl it holds por_n at 17 mV. por_n now stays low
+    1.8 us (fast_cold) to 9.7 us (slow_hot) after vddl is within 10 % of its final value. The
+    reset times from the moment vddl passes the lv PMOS threshold, so a vddl ramp far slower
+    than the benches' 10 us would shorten it; no bench covers slow ramps.
+27. **Relaxed tolerances stalled the chain transients**: with abstol 100 pA and vntol 10 uV,
+    tm_chain stopped at slow_cold and fast_cold (timestep too small at the power-on reset's nodes
+    on SCLK edges), with the reset's current source replaced by an rhigh resistor as well. With
+    ngspice's default tolerances both corners run through (3.5 to 4 min). The test-mode decks
+    keep only gear integration.
+28. **Break-before-make gap 1.15 ns at fast_cold** (tm_chain) with 2 um delay-line devices; 3 um
+    gives 3.2 ns (fast_cold) to 7.75 ns (slow_hot), with no overlap at any corner.
+29. **The X loop crosses at 20 MHz at slow_hot** (ddcc_block, both vcm), under the bandwidth
+    budget's 30 MHz; the bandwidth row still holds there (9.08 MHz). Its phase margin is 62.5 to
+    77.4 deg over the corners, against the row's 50 deg.
+30. **The noise deck at fast_cold has no plain operating point**: gmin stepping, source
+    stepping and the transient operating point fail, and ngspice names iref. The deck's second
+    circuit, a lone 1 kOhm rppd driven by IRN for the resistor-noise check, is the trigger: the
+    same deck without it converges by gmin stepping, and so does the op deck at that corner.
+    Neither a 1 uA bias on IRN nor extra dummy resistors elsewhere changed the pattern in a way
+    that pointed at a device, so the amplifier's gmin path is marginal rather than broken. Open;
+    the noise rows are set at typical, where the deck converges.
+31. **Crossings, run once with `make crossings`'s corners** (benches/crossings.toml adds them to
+    the project's configuration): fast process at 3.0 V and 125 C (vddl 1.32 V), slow process at
+    3.6 V and -40 C (vddl 1.08 V), ss devices with bcs passives and ff devices with wcs passives,
+    both at 3.3 V and 27 C. Run: op, ac, loop_rofb, loop_out, ddcc_block, ddcc_divider,
+    ddcc_core, amp_rofb, amp_out, amp_bias, tm_lvlshift, tm_tgate and tm_por; not run:
+    tm_pwr_novddl. Every operating point converged with no fallback (op_fallbacks 0 at all four,
+    both vcm). Gain 39.89 to 40.12 dB, bandwidth 11.1 to 13.6 MHz, ROFB margin 78.3 to 104.6
+    deg with crossover 3.15 to 5.27 MHz, output loop 68.0 to 74.8 deg, X loop 68.5 to 73.0 deg.
+    The review's case, fast 3.0 V 125 C at vcm 2.0, now converges: pair A's Vds is 0.29 V there
+    (0.50 V at typical) and its gm/gds 59 (105 at typical), and the gain holds at 39.94 dB.
+    Two figures miss there. A divider arm is 132.3 kOhm at fast 3.0 V 125 C and 166.5 kOhm with
+    ss devices and bcs passives (rhigh bcs and hot), under the specification's 200 kOhm: listed,
+    since the divider's arms are being lengthened for the divider-arm row. por_n rises to
+    0.148 V (11 % of vddl) during the vddl ramp at fast 3.0 V 125 C, over the por_low_at_start
+    row's 10 %, from the output stage's leakage while vddl is low; the controller's reset gate
+    still reads it as low. Listed.
