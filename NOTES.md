@@ -136,26 +136,31 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
 29. **The X loop crosses at 20 MHz at slow_hot** (ddcc_block, both vcm), under the bandwidth
     budget's 30 MHz; the bandwidth row still holds there (9.08 MHz). Its phase margin is 62.5 to
     77.4 deg over the corners, against the row's 50 deg.
-30. **The noise deck at fast_cold has no plain operating point**: gmin stepping, source
-    stepping and the transient operating point fail, and ngspice names iref. The deck's second
-    circuit, a lone 1 kOhm rppd driven by IRN for the resistor-noise check, is the trigger: the
-    same deck without it converges by gmin stepping, and so does the op deck at that corner.
-    Neither a 1 uA bias on IRN nor extra dummy resistors elsewhere changed the pattern in a way
-    that pointed at a device, so the amplifier's gmin path is marginal rather than broken. Open;
-    the noise rows are set at typical, where the deck converges.
+30. **The noise deck at fast_cold had no plain operating point**: gmin stepping, source
+    stepping and the transient operating point failed, and ngspice named iref. The deck's second
+    circuit, a lone 1 kOhm rppd driven by IRN for the resistor-noise check, was the trigger: the
+    same deck without it converged by gmin stepping, and so did the op deck at that corner.
+    Neither a 1 uA bias on IRN nor extra dummy resistors elsewhere showed a device at fault, so
+    the amplifier's gmin path is marginal rather than broken. Fix: the resistor check is a bench
+    of its own (rppd_noise); noise converges at every corner (17.9 to 26.3 nV/rtHz).
 31. **Crossings, run once with `make crossings`'s corners** (benches/crossings.toml adds them to
     the project's configuration): fast process at 3.0 V and 125 C (vddl 1.32 V), slow process at
     3.6 V and -40 C (vddl 1.08 V), ss devices with bcs passives and ff devices with wcs passives,
     both at 3.3 V and 27 C. Run: op, ac, loop_rofb, loop_out, ddcc_block, ddcc_divider,
-    ddcc_core, amp_rofb, amp_out, amp_bias, tm_lvlshift, tm_tgate and tm_por; not run:
-    tm_pwr_novddl. Every operating point converged with no fallback (op_fallbacks 0 at all four,
-    both vcm). Gain 39.89 to 40.12 dB, bandwidth 11.1 to 13.6 MHz, ROFB margin 78.3 to 104.6
-    deg with crossover 3.15 to 5.27 MHz, output loop 68.0 to 74.8 deg, X loop 68.5 to 73.0 deg.
+    ddcc_core, amp_rofb, amp_out, amp_bias, tm_lvlshift, tm_tgate, tm_por and tm_pwr_novddl,
+    and tm_chain at the two supply crossings. Every operating point converged with no fallback
+    (op_fallbacks 0 at all four, both vcm), and tm_pwr_novddl read 0 wrong drives at all four.
+    Gain 39.89 to 40.12 dB, bandwidth 11.1 to 13.6 MHz, ROFB margin 78.3 to 104.6 deg with
+    crossover 3.15 to 5.27 MHz, output loop 68.0 to 74.8 deg, X loop 68.5 to 73.0 deg.
     The review's case, fast 3.0 V 125 C at vcm 2.0, now converges: pair A's Vds is 0.29 V there
     (0.50 V at typical) and its gm/gds 59 (105 at typical), and the gain holds at 39.94 dB.
-    Two figures miss there. A divider arm is 132.3 kOhm at fast 3.0 V 125 C and 166.5 kOhm with
-    ss devices and bcs passives (rhigh bcs and hot), under the specification's 200 kOhm: listed,
+    Two figures miss and one transient stops. A divider arm is 132.3 kOhm at fast 3.0 V 125 C
+    and 166.5 kOhm with ss devices and bcs passives (rhigh bcs, and hot at the first), under the
+    specification's 200 kOhm: listed,
     since the divider's arms are being lengthened for the divider-arm row. por_n rises to
     0.148 V (11 % of vddl) during the vddl ramp at fast 3.0 V 125 C, over the por_low_at_start
     row's 10 %, from the output stage's leakage while vddl is low; the controller's reset gate
-    still reads it as low. Listed.
+    still reads it as low. Listed. tm_chain passes at fast 3.0 V 125 C (0 wrong drives, no
+    overlap, a 7.05 ns gap) and stops at slow 3.6 V -40 C with vddl 1.08 V (timestep too small
+    at an internal node of a mode flop, a kit standard cell, on an SCLK edge at 26.25 us).
+    Listed; not chased further.
