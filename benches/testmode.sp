@@ -43,9 +43,7 @@ VSLE sle 0 PWL(0 0 20.42u 0 20.421u {vddl} 20.47u {vddl} 20.471u 0
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
 .control
 save v(vdd) v(out) v(vcmref) v(inp) v(inn) v(tp) v(xdut.y3) v(xdut.xamp.y1m) v(xdut.xamp.y2m) v(xdut.xamp.s1) v(xdut.xamp.s2) v(xdut.xamp.s3) v(xdut.xamp.s4) v(xdut.xamp.s5) v(xdut.xamp.s1b) v(xdut.xamp.s2b) v(xdut.xamp.s3b) v(xdut.xamp.s4b) v(xdut.xamp.s5b)
-* steps of 5 ns at most: with 20 ns the run stopped at slow_cold as the power-on reset
-* released (timestep too small at t1)
-tran 2n 80u 0 5n uic
+tran 2n 80u 0 20n uic
 set wr_singlescale
 set wr_vecnames
 wrdata tm_drives.dat v(vdd) v(xdut.xamp.s1) v(xdut.xamp.s2) v(xdut.xamp.s3) v(xdut.xamp.s4) v(xdut.xamp.s5) v(xdut.xamp.s1b) v(xdut.xamp.s2b) v(xdut.xamp.s3b) v(xdut.xamp.s4b) v(xdut.xamp.s5b)

@@ -164,3 +164,11 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     overlap, a 7.05 ns gap) and stops at slow 3.6 V -40 C with vddl 1.08 V (timestep too small
     at an internal node of a mode flop, a kit standard cell, on an SCLK edge at 26.25 us).
     Listed; not chased further.
+32. **The whole amplifier's test-mode transient stops at slow_cold** (testmode, timestep too
+    small at the controller output t1 as the power-on reset releases, 15.7 us); typical and
+    fast_cold run through with 20 ns steps. A 5 ns step limit passed slow_cold once outside
+    signoff and then stopped at slow_cold (42.0 us, a level shifter's n1) and typical (52.4 us,
+    t1) under signoff; 2 ns passed slow_cold outside signoff and stopped at typical (42.4 us,
+    the power-on reset's n1). The failure moves with the step limit and the header, at nodes
+    that are quiet during a control edge, as in the chain transients before their tolerances
+    were restored. Open, in the pending list; the deck keeps 20 ns.
