@@ -21,7 +21,7 @@ VENV_BIN := $(abspath $(VENV))/bin
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: main test pytest signoff bench rtl-sim netlist layout layout-png venv clean
+.PHONY: main test pytest signoff bench rtl-sim netlist layout layout-png venv crossings clean
 
 main: venv layout
 	PATH="$(VENV_BIN):$$PATH" signoff sim $(CONFIG) ac --corner typical
@@ -70,6 +70,16 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py
+
+# fast process at 3.0 V and 125 C, slow at 3.6 V and -40 C, passives against transistors
+CROSSINGS := fast_hot_low slow_cold_high slow_passives_fast fast_passives_slow
+CROSS_BENCHES := op ac loop_rofb loop_out ddcc_block ddcc_divider ddcc_core amp_rofb amp_out \
+                 amp_bias tm_lvlshift tm_tgate tm_por tm_pwr_novddl
+
+crossings: venv layout
+	@mkdir -p build
+	@for b in $(CROSS_BENCHES); do for c in $(CROSSINGS); do \
+	  PATH="$(VENV_BIN):$$PATH" signoff sim -j 2 benches/crossings.toml $$b --corner $$c; done; done 2>&1 | tee build/crossings.log
 
 $(BUILD):
 	mkdir -p $@

@@ -158,9 +158,79 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     as it should (-9.7 and 41.1 deg). The power-up transient of the same copy stalled at iref
     at 8.2 us (typical). Both need the plain operating point of the design review's R1.
 
+## Plain operating point and corners (design review R1)
+
+30. **No operating point converged from scratch, typical included.** With the nodesets, rshunt,
+    optran and the reference-source clamp removed, the ac deck failed at typical: dynamic and
+    true gmin stepping, source stepping and the transient operating point all failed, with every
+    node at nan. Cause: the test-mode chain. With the latch-free switch driver but the level
+    shifter's 15 uA load, gmin stepping still failed on the analog level alone; with ideal
+    shifter outputs, or ideal switch drives, it completed (typical, vcm 1.3). Fix: switch driver
+    pairs made of plain gates and a delay line (son = t and t delayed, soff = not (t or t
+    delayed)), a level-shifter load of 55 uA typical (30 to 93 uA over corners, only with in
+    high), and a power-on reset charged by a set current with no keeper. op_fallbacks reads 0 at
+    every corner and both vcm, and every AC deck converges by plain Newton or a completed gmin
+    stepping at every corner (ac, alpha, cmrr, loop_out, loop_rofb, testmode_ac with 20 seeds,
+    mismatch with 3 seeds, ddcc_block). The convergence is not robust to small changes of the
+    deck: a 0.3/2 um shifter load failed and 0.3/1 um passed at typical (see also the noise
+    deck at fast_cold, below).
+31. **Power-on reset, first cut without a keeper**: the transient stalled at its first
+    inverter's output (tm_chain, typical, timestep too small as the charged node crossed the
+    trip point). A 24 fF cap_cmim there fixed it; taken to vss it let por_n rise to 0.3 V during
+    the vddl ramp (tm_por, typical), taken to vddl it holds por_n at 17 mV. por_n now stays low
+    1.8 us (fast_cold) to 9.7 us (slow_hot) after vddl is within 10 % of its final value. The
+    reset times from the moment vddl passes the lv PMOS threshold, so a vddl ramp far slower
+    than the benches' 10 us would shorten it; no bench covers slow ramps.
+32. **Relaxed tolerances stalled the chain transients**: with abstol 100 pA and vntol 10 uV,
+    tm_chain stopped at slow_cold and fast_cold (timestep too small at the power-on reset's nodes
+    on SCLK edges), with the reset's current source replaced by an rhigh resistor as well. With
+    ngspice's default tolerances both corners run through (3.5 to 4 min). The test-mode decks
+    keep only gear integration.
+33. **Break-before-make gap 1.15 ns at fast_cold** (tm_chain) with 2 um delay-line devices; 3 um
+    gives 3.2 ns (fast_cold) to 7.75 ns (slow_hot), with no overlap at any corner.
+34. **The X loop crosses at 20 MHz at slow_hot** (ddcc_block, both vcm), under the bandwidth
+    budget's 30 MHz; the bandwidth row still holds there (9.08 MHz). Its phase margin is 62.5 to
+    77.4 deg over the corners, against the row's 50 deg.
+35. **The noise deck at fast_cold had no plain operating point**: gmin stepping, source
+    stepping and the transient operating point failed, and ngspice named iref. The deck's second
+    circuit, a lone 1 kOhm rppd driven by IRN for the resistor-noise check, was the trigger: the
+    same deck without it converged by gmin stepping, and so did the op deck at that corner.
+    Neither a 1 uA bias on IRN nor extra dummy resistors elsewhere showed a device at fault, so
+    the amplifier's gmin path is marginal rather than broken. Fix: the resistor check is a bench
+    of its own (rppd_noise); noise converges at every corner (17.9 to 26.3 nV/rtHz).
+36. **Crossings, run once with `make crossings`'s corners** (benches/crossings.toml adds them to
+    the project's configuration): fast process at 3.0 V and 125 C (vddl 1.32 V), slow process at
+    3.6 V and -40 C (vddl 1.08 V), ss devices with bcs passives and ff devices with wcs passives,
+    both at 3.3 V and 27 C. Run: op, ac, loop_rofb, loop_out, ddcc_block, ddcc_divider,
+    ddcc_core, amp_rofb, amp_out, amp_bias, tm_lvlshift, tm_tgate, tm_por and tm_pwr_novddl,
+    and tm_chain at the two supply crossings. Every operating point converged with no fallback
+    (op_fallbacks 0 at all four, both vcm), and tm_pwr_novddl read 0 wrong drives at all four.
+    Gain 39.89 to 40.12 dB, bandwidth 11.1 to 13.6 MHz, ROFB margin 78.3 to 104.6 deg with
+    crossover 3.15 to 5.27 MHz, output loop 68.0 to 74.8 deg, X loop 68.5 to 73.0 deg.
+    The review's case, fast 3.0 V 125 C at vcm 2.0, now converges: pair A's Vds is 0.29 V there
+    (0.50 V at typical) and its gm/gds 59 (105 at typical), and the gain holds at 39.94 dB.
+    Two figures miss and one transient stops. A divider arm is 132.3 kOhm at fast 3.0 V 125 C
+    and 166.5 kOhm with ss devices and bcs passives (rhigh bcs, and hot at the first), under the
+    specification's 200 kOhm: listed,
+    since the divider's arms are being lengthened for the divider-arm row. por_n rises to
+    0.148 V (11 % of vddl) during the vddl ramp at fast 3.0 V 125 C, over the por_low_at_start
+    row's 10 %, from the output stage's leakage while vddl is low; the controller's reset gate
+    still reads it as low. Listed. tm_chain passes at fast 3.0 V 125 C (0 wrong drives, no
+    overlap, a 7.05 ns gap) and stops at slow 3.6 V -40 C with vddl 1.08 V (timestep too small
+    at an internal node of a mode flop, a kit standard cell, on an SCLK edge at 26.25 us).
+    Listed; not chased further.
+37. **The whole amplifier's test-mode transient stops at slow_cold** (testmode, timestep too
+    small at the controller output t1 as the power-on reset releases, 15.7 us); typical and
+    fast_cold run through with 20 ns steps. A 5 ns step limit passed slow_cold once outside
+    signoff and then stopped at slow_cold (42.0 us, a level shifter's n1) and typical (52.4 us,
+    t1) under signoff; 2 ns passed slow_cold outside signoff and stopped at typical (42.4 us,
+    the power-on reset's n1). The failure moves with the step limit and the header, at nodes
+    that are quiet during a control edge, as in the chain transients before their tolerances
+    were restored. Open, in the pending list; the deck keeps 20 ns.
+
 ## Drawn core (layout/core.py, hyddcc_core extracted)
 
-30. **VMID's load grew by half when extracted**: |1 - k| at 1 MHz read 5.4 % at typical
+38. **VMID's load grew by half when extracted**: |1 - k| at 1 MHz read 5.4 % at typical
     (ddcc_core, extracted core) against 4.0 % on the schematic. Cause: the divider's cap_cmim
     had its bottom plate (Metal5, 68 um square) on VMID, and the plate's capacitance to the
     substrate, about 35 fF each, is not in the schematic's model; Magic also gives every gate
@@ -168,12 +238,12 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     TopMetal1 plate) on VMID, so that the bottom plate loads the driven input, and 72 um plates
     (7.8 pF, 11 times the extracted load of about 0.7 pF): 4.0 to 4.9 % at every corner
     (ddcc_core in signoff/hyddcc_core.toml).
-31. **Common-mode error at 1 MHz 18 dB worse when extracted**: the main DDCC's X-referred error
+39. **Common-mode error at 1 MHz 18 dB worse when extracted**: the main DDCC's X-referred error
     read -78 dB at typical (ddcc_core) against -97 dB on the schematic. Cause: the Metal4 tracks
     of a row were stacked in the order the nets first appeared, so ap ran beside ta and y1 while
     bp ran beside y2 only. About 20 fF of coupling from the tail and the inputs, which both move
     with the common mode, reached ap and not bp, and the pair turned it into a differential
     current. Fix: the pair rows' tracks are ordered y1, ap, ta, bp, y2 (the cascode row's and the
     channel's columns alike), so ap and bp have the same neighbours: -96.5 dB extracted.
-32. **Metal3 notch at short jogs** (M3.b in the kit's DRC): a terminal whose track lay within
+40. **Metal3 notch at short jogs** (M3.b in the kit's DRC): a terminal whose track lay within
     0.4 um of it gave two via pads 0.03 um apart. Such jogs are now drawn as wide as their pads.
