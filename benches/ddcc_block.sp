@@ -2,6 +2,7 @@ hyddcc_ddcc block bench: alpha, X loop, r_x, r_oz, Cz, Cy3, supply, offset, dIz,
 * X into R1 = 1 kOhm to VCMREF; Z held at VCMREF by Vz (its current is Iz, out of Z).
 * Y1 = vcm + vd/2, Y2 = vcm - vd/2, Y3 = VCMREF. Ideal elements are the bench's only.
 .param vcm=1.65
+.include cells/hyddcc_core.sp
 .param r1=1k
 Vdd vdd 0 {vdd}
 Vcmr vcmref 0 1.65

@@ -8,13 +8,12 @@ XRin zr ns vss rppd w=1u l=232u b=0
 * Rf 36 kOhm: T0 = alpha Rf/R1r = 36 with R1r = 1 kOhm
 XRf ns fb vss rppd w=1u l=139.1u b=0
 
-* Rcomp 750 Ohm, (750 - 34)/129.25 = 5.54 um: zero at 4.0 MHz, near the zr pole (Rin with
-* about 0.75 pF of Z node and wire). Lowering it does not buy gain margin: at 300 Ohm the
-* slow_hot margin fell from 8.0 to 7.8 dB and the slow_cold crossover to 2.6 MHz, because the
-* lag near 13 MHz comes from the amplifier's own closed loop, not from the flat gain.
+* Rcomp 750 Ohm, (750 - 34)/129.25 = 5.54 um: zero at 4.4 MHz, near the zr pole (Rin with
+* about 0.75 pF of Z node and wire). The gain margin comes from the amplifier's speed, not from
+* a lower Rcomp, which only pulls the crossover under 3 MHz.
 XRc ns nc vss rppd w=2u l=5.54u b=0
 
-* Ccomp 53 pF (188 x 188 um): crossover near alpha/(2 pi R1r Ccomp) = 3 MHz, 3.3 MHz at
+* Ccomp 48 pF (178 x 178 um): crossover near alpha/(2 pi R1r Ccomp), 3.3 MHz at slow_hot and
 * slow_cold with the wire loads
-XCc nc fb cap_cmim w=188u l=188u
+XCc nc fb cap_cmim w=178u l=178u
 .ends hyddcc_rofb_net
