@@ -73,11 +73,11 @@ XMCZ z ncs sz vss sg13_hv_nmos w=40u l=1u ng=4
 .ends hyddcc_ddcc
 
 .subckt hyddcc_divider inp inn mid vss
-* arm P: 1360 Ohm/sq x 165 sq, 213 kOhm at fast_cold (rhigh bcs, -40 C), the lowest corner;
-* drawn as three 55 um segments in series
-XRP inp mid vss rhigh w=1u l=165u b=0
-* arm N drawn as arm P (5 % mismatch coefficient: 165 um^2 gives 0.4 %)
-XRN inn mid vss rhigh w=1u l=165u b=0
+* arm P: 1360 Ohm/sq x 255 sq, above 200 kOhm with bcs resistors at 125 C (225 kOhm at
+* fast process, 3.0 V, 125 C), the lowest point of the ranges; drawn as three 85 um segments
+XRP inp mid vss rhigh w=1u l=255u b=0
+* arm N drawn as arm P (5 % mismatch coefficient: 255 um^2 gives 0.3 %)
+XRN inn mid vss rhigh w=1u l=255u b=0
 * shunt 7.8 pF, 11 x VMID's extracted load (0.7 pF: the redundant pair A gates in common
 * mode and wiring), so |1 - k| at 1 MHz, about C_mid/(2 C + C_mid), stays under 5 %;
 * PLUS on mid, so the bottom plate's substrate capacitance loads the driven input
