@@ -52,7 +52,7 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     cross-coupling came from an inverter tripping at VDD/2 while the old PMOS gate was still
     below 0.9 VDD. A skewed feedback inverter (trips near 0.8 VDD) gives no overlap and a gap of
     0.25 ns or more (tm_chain).
-15. **Power-on reset missing** (second review, case 1): with RST_N high the mode register powers
+15. **Power-on reset missing** (the design review, G1): with RST_N high the mode register powers
     up from whatever the flops settle to; tm_pwr_rsthigh with the flops started from codes 1, 2,
     3 and no POR read 2, 2 and 1 wrong drives. Fix: hyddcc_por on vddl, ANDed with RST_N in the
     controller: 0 wrong drives for every code at typical.
@@ -79,11 +79,11 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     probe's (F3).
 19. **Gain 39.78 to 39.92 dB with R2 = 16.7 kOhm** (ac, typical): the network's loss (r_x, R2
     against r_oz and the output stage) was not counted. R2 = 17.0 kOhm: 39.94 to 40.08 dB.
-20. **The ROFB crossover for 1 MHz cancellation needs a large Ccomp** (second review, case 2):
+20. **The ROFB crossover for 1 MHz cancellation needs a large Ccomp** (the design review, G2):
     the crossover is alpha/(2 pi R1r Ccomp), set by R1r and Ccomp alone, so 0.3 to 1 MHz would
     need 160 to 530 pF; 53 pF (188 x 188 um of cap_cmim) puts it at 4.0 MHz with 97 deg
     (loop_rofb, typical), |T(1 MHz)| = 2.96, and CMRR at 1 MHz 100 to 106 dB (cmrr, typical).
-21. **The test-mode gap is not met** (F1, architecture risk 1), attempt 1 of 3: the gap read
+21. **The test-mode gap is not met** (the design review, F1; the architecture, section 8), attempt 1 of 3: the gap read
     -21.9 to +10.4 dB on the 17 of 20 seeds that converged (testmode_ac, typical, the README's
     sign-off run; -35.1 to +10.4 dB on all 20 in an earlier `signoff sim` with other
     operating-point options). Cause: the DDCC's shared common-mode
@@ -228,9 +228,16 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     that are quiet during a control edge, as in the chain transients before their tolerances
     were restored. Open, in the pending list; the deck keeps 20 ns.
 
+38. **A four-inverter power-on reset buffer** (in place of the two-inverter one) let the whole
+    amplifier's test-mode transient run through at slow_cold, typical and fast_cold (0 wrong
+    drives, 0 ns overlap), but tm_chain then stopped at slow_cold (timestep too small at the
+    buffer's inner node n3, 29.5 us, on an SCLK edge). Not kept: the stop moves between decks
+    with small nodes in the reset path, as it moved with the step limit. The test-mode
+    transient at slow_cold stays open.
+
 ## Drawn core (layout/core.py, hyddcc_core extracted)
 
-38. **VMID's load grew by half when extracted**: |1 - k| at 1 MHz read 5.4 % at typical
+39. **VMID's load grew by half when extracted**: |1 - k| at 1 MHz read 5.4 % at typical
     (ddcc_core, extracted core) against 4.0 % on the schematic. Cause: the divider's cap_cmim
     had its bottom plate (Metal5, 68 um square) on VMID, and the plate's capacitance to the
     substrate, about 35 fF each, is not in the schematic's model; Magic also gives every gate
@@ -238,12 +245,12 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     TopMetal1 plate) on VMID, so that the bottom plate loads the driven input, and 72 um plates
     (7.8 pF, 11 times the extracted load of about 0.7 pF): 4.0 to 4.9 % at every corner
     (ddcc_core in signoff/hyddcc_core.toml).
-39. **Common-mode error at 1 MHz 18 dB worse when extracted**: the main DDCC's X-referred error
+40. **Common-mode error at 1 MHz 18 dB worse when extracted**: the main DDCC's X-referred error
     read -78 dB at typical (ddcc_core) against -97 dB on the schematic. Cause: the Metal4 tracks
     of a row were stacked in the order the nets first appeared, so ap ran beside ta and y1 while
     bp ran beside y2 only. About 20 fF of coupling from the tail and the inputs, which both move
     with the common mode, reached ap and not bp, and the pair turned it into a differential
     current. Fix: the pair rows' tracks are ordered y1, ap, ta, bp, y2 (the cascode row's and the
     channel's columns alike), so ap and bp have the same neighbours: -96.5 dB extracted.
-40. **Metal3 notch at short jogs** (M3.b in the kit's DRC): a terminal whose track lay within
+41. **Metal3 notch at short jogs** (M3.b in the kit's DRC): a terminal whose track lay within
     0.4 um of it gave two via pads 0.03 um apart. Such jogs are now drawn as wide as their pads.
