@@ -102,12 +102,15 @@ margin or a measurement's truth, *low* costs clarity.
      - high
      - Break-before-make through a delay line and plain gates, level-shifter load holding n1 in
        both states, power-on reset charging a cap_cmim from a set current; every crutch removed.
-     - ``op`` (row op_fallbacks, every corner and vcm), every deck at every corner
+     - ``op`` (row op_fallbacks, every corner and vcm), every deck at every corner; the
+       whole amplifier's test-mode transient still stops at slow_cold (listed as pending)
    * - R2
      - The ROFB loop had 7 dB of gain margin and 1/(1+T) peaked 5.3 dB near 20 MHz.
      - medium
-     - Rcomp lowered so the flat loop gain above the Rcomp-Ccomp zero falls; gain margin and
-       peaking as figures with rows.
+     - Gain margin, peaking and the worst phase margin over every crossing as figures with
+       rows. The lag near 13 MHz came from the ROFB amplifier's own closed loop, not from the
+       flat gain, so the amplifier runs twice as fast (40 uA pair, 240 uA output stage, Rz
+       2.2 kOhm) and Ccomp is 48 pF: 13.0 dB and 2.7 dB at slow_hot, the worst corner.
      - ``loop_rofb`` (rows rofb_gain_margin, rofb_peaking, rofb_crossover)
    * - R3
      - No estimated wire loads: 1.3 pF spread over the nets between blocks moves the ROFB
@@ -125,8 +128,9 @@ margin or a measurement's truth, *low* costs clarity.
    * - R5
      - A divider arm was 193.7 kOhm at fast_cold.
      - medium
-     - Arms of 165 um of rhigh: 213.4 kOhm extracted at fast_cold.
-     - ``ddcc_divider`` (row divider_arm, every corner)
+     - Arms of 255 um of rhigh: 329.5 kOhm at fast_cold, and 225 kOhm at the crossing of fast
+       process, 3.0 V and 125 C, the lowest point of the ranges.
+     - ``ddcc_divider`` (row divider_arm, every corner), ``make crossings``
    * - R6
      - Judges passed empty or short data, ran without SIGNOFF_DIR and printed stale measures.
      - high

@@ -141,8 +141,12 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     the flat gain above the Rcomp-Ccomp zero does not help: Rcomp 300 and 450 Ohm gave 7.81
     and 8.00 dB at slow_hot with the crossover at 2.66 and 2.80 MHz, a capacitor across Rf
     (5 to 15 pF) 4.96 to 7.06 dB, one across Rin 4.55 dB. A ROFB amplifier with Cc 0.6 pF in
-    place of 1.1 pF gave 9.32 dB at slow_hot in a scratch copy of that run. Not fixed: the
-    route is a faster ROFB amplifier, not the network.
+    place of 1.1 pF gave 9.32 dB at slow_hot in a scratch copy of that run. Fix: a ROFB
+    amplifier twice as fast (40 uA tail, 240 uA output stage, Cc 1.1 pF, Rz 2.2 kOhm) and
+    Ccomp 48 pF, which brings the crossover back over 3.3 MHz: gain margin 13.0 dB and peaking
+    2.7 dB at slow_hot, 13.0 to 16.6 dB and 1.8 to 2.7 dB over the corners (loop_rofb). With
+    that amplifier and Rz at 4.2 kOhm its own loop read 41 deg at slow_cold (pm_local), since
+    the Miller path flattens above 1/(2 pi Rz Cc).
 28. **0.5 ns steps only in the power-up window** (powerup, typical): ngspice's tmax holds over
     the whole run, so 0.5 ns over 100 us is about 200k steps (a 20 us trial took 4.4 min at
     6.6 ms a step); a PULSE of breakpoints every 0.5 ns gave four to nine steps per corner,
@@ -150,7 +154,9 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     no breakpoints at all. Fix: two quadrature 100 MHz sines on RC nodes of their own from
     80 us hold the steps under 0.43 ns by truncation-error control (68k points in the window,
     8.8 min a run); a PWL corner at 80 us restarts the step small, since at 100 MHz the 20 ns
-    steps before it aliased the sines and the control never engaged.
+    steps before it aliased the sines and the control never engaged. On the extracted core,
+    whose every finger is a device of its own, a run takes over 20 minutes (typical, three
+    runs side by side), so the bench's limit is 60 minutes.
 29. **The planted Miller-capacitor fault gives no figure at two corners** (loop_out, slow_cold
     and fast_cold, with the benches' pseudo-transient operating-point fallback): the
     uncompensated output amplifier oscillates, the fallback's transient stops mid-swing and T
@@ -211,8 +217,8 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     (0.50 V at typical) and its gm/gds 59 (105 at typical), and the gain holds at 39.94 dB.
     Two figures miss and one transient stops. A divider arm is 132.3 kOhm at fast 3.0 V 125 C
     and 166.5 kOhm with ss devices and bcs passives (rhigh bcs, and hot at the first), under the
-    specification's 200 kOhm: listed,
-    since the divider's arms are being lengthened for the divider-arm row. por_n rises to
+    specification's 200 kOhm. Fixed with arms of 255 um (ddcc_divider: 225 kOhm at fast
+    3.0 V 125 C, 283 kOhm with ss devices and bcs passives). por_n rises to
     0.148 V (11 % of vddl) during the vddl ramp at fast 3.0 V 125 C, over the por_low_at_start
     row's 10 %, from the output stage's leakage while vddl is low; the controller's reset gate
     still reads it as low. Listed. tm_chain passes at fast 3.0 V 125 C (0 wrong drives, no

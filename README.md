@@ -1,103 +1,143 @@
 # hyddcc
 
 hyddcc is a current-mode instrumentation amplifier IP on IHP SG13G2 (sg13_hv devices, rppd and
-rhigh resistors, cap_cmim), for data-acquisition and measurement chips: a gain of 40 dB that
-holds its common-mode rejection out to 1 MHz, for a small differential signal on a common mode
-of 1.3 to 2.0 V, from 3.0 to 3.6 V and -40 to 125 C. It is built on a differential difference
-current conveyor (DDCC); a matched redundant DDCC and redundant output feedback (ROFB) cancel
-the common-mode error that the two DDCCs share. A 1.2 V test controller (SystemVerilog, mapped
-to the kit's sg13g2 standard cells) selects four modes for production screening. This is a
-first cut: every block on transistors at the typical corner, every row of the specification on
-a bench; the corners, mismatch closure, the drawn core, the Verilog-A model and the datasheet
-come in later issues.
+rhigh resistors, cap_cmim) for data-acquisition and measurement chips. It has a gain of 40 dB
+and holds its common-mode rejection out to 1 MHz, for a small differential signal on a common
+mode of 1.3 to 2.0 V, from 3.0 to 3.6 V and -40 to 125 C. It is built on a differential
+difference current conveyor (DDCC). A matched redundant DDCC and redundant output feedback
+(ROFB) cancel the common-mode error that the two DDCCs share, following "A Low-Offset High CMRR
+Current-Mode Instrumentation Amplifier Using Differential Difference Current Conveyor",
+sections II and III. A 1.2 V test controller (SystemVerilog, mapped to the kit's sg13g2
+standard cells) selects four modes for production screening.
+
+The core (both DDCCs and the input common-mode divider) is drawn in KLayout from the kit's
+PCells, passes the kit's DRC and LVS, and its extracted netlist replaces the schematic in every
+row. The other blocks are simulated from their SPICE netlists with estimated wire loads on the
+nets between blocks. The Verilog-A model, the controller's OpenROAD flow and the datasheet are
+not built yet; they stand in `signoff/pending`.
 
 ## Block diagram
 
 ```
  INP -1k-+--[S1p]-- Y1 ┐ main DDCC      X --R1 1k-- VCMREF      Z --R2 17k-- VCMREF
-         |          Y2 ┤ Vx=Y1-Y2+Y3    Iz = alpha Ix            |
- INN -1k-+--[S1n]-- Y3 ┘ <-----------------------+               +--> out amp x6 --> OUT
-         |                                      | y3 net             (R3 10k, R4 50k)
-  rhigh||Cmim  VMID  rhigh||Cmim                +--[S3]-- FB <-- ROFB amp (gain -0.6 about
-    222k         |     222k                     |          |      VCMREF, Rcomp-Ccomp 53 pF)
-                 +-- Y1, Y2 ┐ redundant DDCC    +--[S4]-- VCMREF (mode 1)
-                 y3 -> Y3   ┘ X --R1r 1k-- VCMREF, Z --Rin 60k--> ROFB amp (-)
- S2p/S2n tie Y1, Y2 to VMID (mode 2); S5 and Riso 4k take FB to TP (mode 3).
+         |             │ Vx=Y1-Y2+Y3    Iz = alpha Ix            |
+ INN -1k-+--[S1n]-- Y2 ┤                                         +--> out amp x6 --> OUT
+         |          Y3 ┘ <-------------------+                       (R3 10k, R4 50k)
+  rhigh||Cmim  VMID  rhigh||Cmim             | y3 net
+    >=200k       |     >=200k                +--[S3]-- FB <-- ROFB amp (gain -0.6 about
+                 |                           |                 VCMREF, Rcomp-Ccomp 48 pF)
+                 +-- Y1, Y2 ┐ redundant      +--[S4]-- VCMREF (mode 1)
+        y3 net ---------> Y3 ┘ DDCC   X --R1r 1k-- VCMREF, Z --Rin 60k--> ROFB amp (-)
+ S2p/S2n tie Y1, Y2 to VMID (mode 2). S5 and Riso 4k take FB to TP (mode 3).
  Test controller on vddl (4-bit shift register, mode register, RST_N AND power-on reset)
  -> level shifters -> break-before-make switch driver -> S1..S5.
 ```
 
+## Test modes
+
+| bits[1:0] | mode | S1 | S2 | S3 | S4 | S5 |
+|---|---|---|---|---|---|---|
+| 00 | normal (reset state) | on | off | on | off | off |
+| 01 | ROFB loop opened, Y3 at VCMREF | on | off | off | on | off |
+| 10 | inputs shorted to VMID (offset) | off | on | on | off | off |
+| 11 | Y3 to the test pin | on | off | on | off | on |
+
+The register is loaded MSB first on SDI at rising SCLK and copied to the mode register on a
+rising SLE. RST_N (asynchronous, active low, with an on-chip pull-down) and the power-on reset
+clear both registers.
+
 ## Results
 
-From the sign-off run named below; "schematic": the row was simulated on the schematic. The
-core (both DDCCs and the divider) is now drawn, and every row simulates its extraction; the
-bandwidth and cmrr_1mhz rows below are from `signoff sim` runs on the extracted core.
+From `.ci/run` on a clean clone of commit e8d0c47 (2026-12-25, signoff 1.6c, 8 cores, 47
+minutes), which ran `signoff run` on both configurations. `signoff/hyddcc_core.toml` ended
+SIGNOFF PASS: DRC clean, LVS match, extraction, the VMID transfer row and
+the project's own rule check (largest distance to a substrate tie 14.9 um against LU.b's 20 um,
+no wide-metal spacing violation). `signoff/hyddcc.toml` ended SIGNOFF OPEN, with every failed
+item in `signoff/pending`.
 
-Run: `signoff run signoff/hyddcc.toml` on commit 4ded3a1, 2026-12-24 (signoff 1.6c, 8 cores,
-6.6 minutes); SIGNOFF FAIL before `signoff/pending` was written, whose rows are exactly the items
-that failed there. Figures: typical first, then the range over the corners that converged.
+In every row that simulates the amplifier, the core is Magic's C-only extraction of the drawn
+layout (signoff's table labels these runs "schematic" because the other cells are); the bias,
+op-amps, networks, switches, test-mode chain and controller are their SPICE netlists with the
+estimated wire loads. Figures give typical at vcm 1.3 / 2.0 V, then the range over the four
+corners (typical, slow_hot, slow_cold, fast_cold) and both vcm.
 
-| row | limit | typical (vcm 1.3 / 2.0) | corners measured | status |
+| row | limit | typical | over the corners | status |
 |---|---|---|---|---|
-| gain | 38.5 to 41.5 dB | 39.94 / 40.08 dB | 39.94 to 40.12 dB; no value at slow_hot 1.3 V, fast_cold | pending (convergence) |
-| bandwidth (core extracted) | >= 3 MHz | 11.64 / 11.61 MHz | 8.73 to 14.84 MHz; no value at slow_hot 2.0 V | extracted; pending (convergence) |
-| cmrr_1mhz (core extracted) | >= 70 dB | 93.3 / 91.6 dB | 90.2 to 93.8 dB; no value at slow_hot 2.0 V | extracted; pending (convergence) |
-| cmrr_mismatch, 20 seeds | >= 60 dB | lowest 76.5 dB | typical only | met (schematic) |
-| offset, 20 seeds | <= 5 mV | worst 3.56 mV | typical only | met (schematic) |
-| pm_rofb | >= 50 deg | 97.3 / 97.3 deg | 94.3 to 104.2 deg; no value at fast_cold 2.0 V | pending (convergence) |
-| pm_output | >= 50 deg | 71.3 deg | 66.5 to 75.6 deg | met (schematic) |
-| powerup_oscillation | <= 5 mV pp | 0 / 0 mV | 0 mV; no value at slow_cold 1.3 V | pending (convergence) |
-| powerup_settles | <= 5 mV | 0.034 / 0.034 mV | 0.028 to 0.041 mV | pending (convergence) |
-| power | <= 10 mW | 5.68 mW | typical only | met (schematic) |
-| cmrr_1mhz_stretch | >= 100 dB | 106.3 / 100.4 dB | typical only | met (stretch) |
-| noise (stretch) | <= 25 nV/rtHz | 21.3 nV/rtHz | typical only | met (stretch) |
-| testmode_normal | 38.5 to 41.5 dB | 40.07 dB | typical only | met (schematic) |
-| testmode_open | <= 1 mV | 1.3e-5 mV | typical only | met (schematic) |
-| testmode_short | <= 1 % | 1e-9 % | typical only | met (schematic) |
-| testmode_testpin | <= 1 mV | 0.69 mV | typical only | met (schematic) |
-| testmode_cmrr_gap, 20 seeds | >= 20 dB | -21.9 to +10.4 dB (17 seeds) | typical only | unmet; pending |
+| gain | 38.5 to 41.5 dB | 39.96 / 40.10 dB | 39.92 to 40.13 dB | met |
+| gain_typical | 38.5 to 41.5 dB | 39.96 / 40.10 dB | typical only | met |
+| bandwidth | >= 3 MHz | 10.92 / 10.89 MHz | 8.35 (slow_hot) to 13.69 MHz | met, core extracted |
+| cmrr_1mhz | >= 70 dB | 93.4 / 91.7 dB | 89.7 (slow_hot, vcm 2.0) to 93.9 dB | met, core extracted |
+| cmrr_mismatch, 20 seeds | >= 60 dB | lowest 77.5 dB | typical only | met |
+| offset, 20 seeds | <= 5 mV | worst 2.48 mV | typical only | met |
+| pm_rofb | >= 50 deg | 96.3 / 96.3 deg | 95.1 to 102.3 deg | met |
+| pm_output | >= 50 deg | 68.8 deg | 63.9 (fast_cold) to 73.2 deg | met |
+| powerup_oscillation | <= 5 mV pp | 3.1e-5 / 4.9e-5 mV | 9.4e-6 to 2.6e-4 mV | met |
+| powerup_settles | <= 5 mV | 0.034 / 0.034 mV | 0.027 to 0.040 mV | met |
+| power | <= 10 mW | 6.15 mW | typical only | met |
+| cmrr_1mhz_stretch | >= 100 dB | 93.4 / 91.7 dB | typical only | missed (stretch, gates nothing) |
+| noise (stretch) | <= 25 nV/rtHz | 21.0 nV/rtHz | typical only | met (stretch) |
+| testmode_normal | 38.5 to 41.5 dB | 40.07 dB | typical only | met |
+| testmode_open | <= 1 mV | 1.3e-5 mV | typical only | met |
+| testmode_short | <= 1 % | 1.7e-6 % | typical only | met |
+| testmode_testpin | <= 1 mV | 0.69 mV | typical only | met |
+| testmode_cmrr_gap, 20 seeds | >= 20 dB | -16.6 to +25.8 dB | typical only | unmet after three attempts (pending) |
 | model_cmrr | <= 6 dB | no model yet | | pending |
+| logic_bench, logic_reset_unknowns | 0 | 0, 0 | once | met |
+| flow_setup_slack, flow_hold_slack, flow_violations | | no flow yet | | pending |
 
-At typical every operating point converged directly. At slow_hot vcm 2.0 (ac, cmrr) and
-slow_cold (cmrr) it converged only through ngspice's transient fallback, which `signoff` notes
-(a node may float or be unsettled there): those corner figures stand until the corner work makes
-a plain operating point converge (NOTES.md entry 17; read from the run logs of the CI run on
-commit a505103, which gave the same verdict).
+The project's own rows hold at every corner they name (op_fallbacks 0 everywhere, ROFB gain
+margin 13.0 to 16.6 dB, peaking 1.8 to 2.7 dB, crossover 3.31 to 4.92 MHz, X loop 62.5 to
+77.4 deg, divider arms 329.5 to 548.8 kOhm, the power-on reset and the test-mode chain), except
+alpha (1.005 at slow_cold, vcm 2.0, against the budget's 1.0) and the whole amplifier's
+test-mode transient at slow_cold, which stops before its end. Both stand in `signoff/pending`.
+The gap row is out of reach for this architecture: each DDCC's shared common-mode error is
+comparable to its random part, not the 45 times the row needs. NOTES.md records the three
+attempts and the crossings of the ranges, which were run once outside CI. `doc/design_review.rst`
+lists every finding of the design review with the run that covers it.
 
-The project's own rows (design review findings) are in `docs/review.md`; all hold at typical
-but alpha (1.003 at vcm 2.0 against the budget's 1.0), which stands in `signoff/pending`.
+![drawn core](doc/core_layout.png)
 
 ## Commands
 
 The two commands do all set-up beyond the tools that the machine provides (ngspice, Icarus,
-Yosys, KLayout, the IHP kit under PDK_ROOT, and `signoff`):
+Yosys, KLayout with the IHP PCells, the IHP kit under PDK_ROOT, and `signoff`):
 
     make main    # the main job: the ac bench at typical (gain and bandwidth at both vcm)
-    make test    # the tests: pytest of the measurement code, then the whole sign-off run
+    make test    # the tests: pytest, the layout, then the whole sign-off of both configurations
 
-Both first make `build/venv` with numpy, scipy and pytest from PyPI when it is missing, and put
-its python3 first on PATH for the benches' post scripts. `make test` then runs pytest on
-`tests/`, draws the core (`make layout`), runs `signoff run signoff/hyddcc_core.toml` and
-`signoff run signoff/hyddcc.toml`, and prints the runs' last lines and `signoff/pending`. CI
-(`.ci/run`) installs make and python3-venv where missing and runs `make test`.
+Both first make `build/venv` with numpy, scipy and pytest from PyPI when it is missing (the
+machine's site packages stay visible for KLayout's `pya`) and put its python3 first on PATH for
+the benches' post scripts. `make test` then runs pytest on `tests/`, draws the core
+(`make layout`), runs `signoff run signoff/hyddcc_core.toml` and `signoff run
+signoff/hyddcc.toml`, and prints the runs' last lines and `signoff/pending`. CI (`.ci/run`)
+installs make and python3-venv where missing and runs `make test`.
+
+Other targets: `make bench B=cmrr C=slow_hot` runs one bench at one corner, `make rtl-sim` the
+controller's Icarus bench, `make netlist` maps the controller with Yosys and rewrites the
+generated `cells/hyddcc_ctrl.sp`, `make layout-png` redraws `doc/core_layout.png`, and
+`make crossings` runs each block's shortest bench at the four crossings of the ranges (fast
+process at 3.0 V and 125 C, slow process at 3.6 V and -40 C, and passives against transistors),
+which is not part of CI.
 
 ## Sign-off
 
 The project needs `signoff` (the sign-off tool on the machine's PATH). Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every item that failed
-stands in `signoff/pending` with its reason: this first cut ends OPEN, not PASS. The locked
-limits are `signoff/hyddcc.limits.toml`, an equal copy of the lock; `signoff/hyddcc.toml` adds the
-cells, benches and the project's own rows.
+stands in `signoff/pending` with its reason. The locked limits are `signoff/hyddcc.limits.toml`
+and `signoff/hyddcc_core.limits.toml`, equal copies of the lock. `signoff/hyddcc.toml` adds the
+cells, the benches, the project's own rows and the planted Miller-capacitor fault.
+`signoff/hyddcc_core.toml` judges the drawn core alone (DRC, LVS, extraction, the VMID transfer
+row, the project's own LU.b and wide-metal spacing check, and the planted label-swap fault).
 
-## Layout of the repository
+## Repository
 
-`cells/` one SPICE subcircuit a block (hyddcc_ctrl.sp is generated by `make netlist`,
-hyddcc_wires.sp holds the estimated wire capacitance of the nets between blocks);
-`benches/` ngspice decks and their Python post scripts (`hyddcc_meas.py` holds the shared
-measurement code); `rtl/`, `tb/` the controller and its bench; `flow/` its Yosys script and
-netlist writer; `signoff/` configuration, locked limits, pending list; `tests/` pytest of the
-measurement code on analytic cases in `tests/cases/`; `docs/review.md` the project's review
-table; `NOTES.md` each design failure with its cause and fix; `layout/` the core's layout script
-(`make layout` writes build/layout/hyddcc_core.gds), the picture script that made
-`doc/core_layout.png` (`make layout-png`) and the project's own check of LU.b and wide-metal
-spacing; `signoff/hyddcc_core.toml` the core's DRC, LVS, extraction and rows.
+| path | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `hyddcc_core.sp` is the drawn core's schematic, `hyddcc_ctrl.sp` is generated by `make netlist`, `hyddcc_wires.sp` holds the estimated wire loads |
+| `benches/` | ngspice decks and their Python post scripts (`hyddcc_meas.py` is the shared measurement code), `crossings.toml` for `make crossings` |
+| `layout/` | `core.py` draws the core, `png.py` its picture, `rules.py` the project's LU.b and wide-metal check |
+| `rtl/`, `tb/`, `flow/` | the controller, its self-checking bench, its Yosys script and netlist writer |
+| `signoff/` | configurations, locked limits, the pending list |
+| `tests/` | pytest of the measurement and rules code; `cases/` own inputs, `faults/` the planted patches |
+| `doc/` | `design_review.rst` (the review table), `core_layout.png` |
+| `NOTES.md` | each design failure with its cause and fix, and the records of runs made outside CI |
