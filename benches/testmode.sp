@@ -12,8 +12,10 @@ hyddcc testmode: transistor transient, the serial register loaded four times at 
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
 .include cells/hyddcc.sp
-* default abstol and vntol: relaxed ones stalled the power-on reset's nodes at SCLK edges
-.options method=gear reltol=1e-4
+* default abstol and vntol: relaxed ones stalled the power-on reset's nodes at SCLK edges.
+* first-order gear (backward Euler): second-order gear stopped at slow_cold as the reset
+* released, trapezoidal at fast_cold on an SCLK edge; this one runs through at every corner
+.options method=gear maxord=1 reltol=1e-4
 VDD vdd 0 PWL(0 0 10u {vdd})
 VDDL vddl 0 PWL(0 0 10u {vddl})
 VCMREF vcmref 0 PWL(0 0 10u 1.65)

@@ -38,7 +38,8 @@ margin or a measurement's truth, *low* costs clarity.
    * - F3
      - A probe at ``ns`` reads the op-amp's own loop, not the ROFB loop.
      - high
-     - Tian probe at the y3 net; ``ns`` probe kept as pm_local_deg with the ROFB loop opened.
+     - Tian probe at the y3 net; the ``ns`` probe kept as pm_local_deg in use: mode 0, with the
+       ROFB loop cut for AC alone by a bench inductor and capacitor in the y3 net.
      - ``loop_rofb`` (pm_deg, pm_local_deg), rows pm_rofb, pm_local
    * - F4
      - VMID lags the common mode at 1 MHz at slow_cold, capping the ROFB cancellation.
@@ -103,7 +104,8 @@ margin or a measurement's truth, *low* costs clarity.
      - Break-before-make through a delay line and plain gates, level-shifter load holding n1 in
        both states, power-on reset charging a cap_cmim from a set current; every crutch removed.
      - ``op`` (row op_fallbacks, every corner and vcm), every deck at every corner; the
-       whole amplifier's test-mode transient still stops at slow_cold (listed as pending)
+       whole amplifier's test-mode transient runs through at every corner it names with
+       first-order gear
    * - R2
      - The ROFB loop had 7 dB of gain margin and 1/(1+T) peaked 5.3 dB near 20 MHz.
      - medium

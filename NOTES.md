@@ -260,3 +260,29 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     channel's columns alike), so ap and bp have the same neighbours: -96.5 dB extracted.
 41. **Metal3 notch at short jogs** (M3.b in the kit's DRC): a terminal whose track lay within
     0.4 um of it gave two via pads 0.03 um apart. Such jogs are now drawn as wide as their pads.
+
+## Loops in use and the test-mode transient
+
+42. **The ROFB amplifier's own loop was read with the ROFB loop opened by mode 1**, not in use.
+    Cut at ns alone with the y3 net closed, the loop reads T = -1e4 at 100 Hz (typical): the ROFB
+    amplifier's output resistance and the redundant Z current, fed back through y3, Rin and Rf
+    to fb, form a positive loop of their own once ns is broken (entry 18), so no margin can be
+    read there. Fix: the ns probe runs in mode 0 with the ROFB loop cut for AC alone by a bench
+    inductor (1 MH) and capacitor (1 F) in the y3 net, which change no operating point; the y3
+    runs see 1 fH and 1 aF. pm_local reads 90.4 deg (typical), 91.8 (slow_hot), 97.5
+    (slow_cold) and 86.6 (fast_cold), crossover 44 to 59 MHz (loop_rofb, one corner a run).
+    The core's y3 pin sits on the capacitor's side, so its input capacitance is off fb's load
+    in these runs.
+43. **The whole amplifier's test-mode transient at slow_cold, fixed by the integration order.**
+    Run with the same deck at typical, slow_cold and fast_cold (one ngspice run each, outside
+    signoff): second-order gear with reltol 1e-3 stopped at typical (13.6 us, iref, as the
+    power-on reset released) and slow_cold (30.35 us, a level shifter's n1, on an SCLK edge);
+    trapezoidal with reltol 1e-4 ran typical and slow_cold through and stopped at fast_cold
+    (30.35 us, s3, the same SCLK edge); first-order gear (maxord 1) with reltol 1e-4 ran all
+    three through: 0 wrong drives, 0 ns overlap, gain 40.03 to 40.08 dB, within 0.0005 dB of the
+    trapezoidal runs where both finished. The stops fall on the reset's release and on SCLK
+    edges, at whichever node is quiet then, and move with the method, the tolerance and the
+    step limit (entries 37 and 38), which is how the second-order truncation-error estimate
+    behaves at a kink of the models rather than how a weak node does. The deck keeps first-order
+    gear; it takes about 13 minutes a corner, against about 6 with second-order gear.
+    testmode at slow_cold under signoff: gain 40.08 dB, 0 wrong drives, 0 ns overlap.
