@@ -35,24 +35,26 @@ XMNC2R ncs ncs ns2 vss sg13_hv_nmos w=6.7u l=1u ng=1
 XMNS2R ns2 ns2 vss vss sg13_hv_nmos w=7u l=7u ng=1
 
 * input stage
-* tails, 150 uA each (15 x MNB0); uncascoded for headroom at vcm 1.3 V, 3.0 V
-XMTA ta ib vss vss sg13_hv_nmos w=420u l=4u ng=30
-XMTB tb ib vss vss sg13_hv_nmos w=420u l=4u ng=30
+* tails, 150 uA each (15 x MNB0); uncascoded for headroom at vcm 1.3 V, 3.0 V.
+* tail A 1 % narrower: at vcm 2.0 V its higher Vds raises its current about 2 % over tail B's,
+* and the pairs' gm with it, so alpha stays under 1.0 over vcm (0.98 to 1.0)
+XMTA ta ib vss vss sg13_hv_nmos w=415.8u l=4u ng=14
+XMTB tb ib vss vss sg13_hv_nmos w=420u l=4u ng=14
 * pair A (y1, y2): W L = 270 um^2 each for 0.6 mV sigma(dVt); weak/moderate inversion for gm
-XMA1 ap y1 ta vss sg13_hv_nmos w=180u l=1.5u ng=18
-XMA2 bp y2 ta vss sg13_hv_nmos w=180u l=1.5u ng=18
+XMA1 ap y1 ta vss sg13_hv_nmos w=180u l=1.5u ng=6
+XMA2 bp y2 ta vss sg13_hv_nmos w=180u l=1.5u ng=6
 * pair B (y3, x): same as pair A, so the two pairs' gm ratio is 1
-XMB1 ap y3 tb vss sg13_hv_nmos w=180u l=1.5u ng=18
-XMB2 bp x  tb vss sg13_hv_nmos w=180u l=1.5u ng=18
+XMB1 ap y3 tb vss sg13_hv_nmos w=180u l=1.5u ng=6
+XMB2 bp x  tb vss sg13_hv_nmos w=180u l=1.5u ng=6
 * shared cascodes: 150 uA each side, raise node a's resistance to the PMOS mirror's ro;
 * W 120: Vgs - Vt near 0.12 V, so the cascode gate fits under VDD at 3.0 V, and gm_c puts
 * the a'/b' poles well above the X-loop crossover
-XMC1 a ncp ap vss sg13_hv_nmos w=120u l=1u ng=12
-XMC2 b ncp bp vss sg13_hv_nmos w=120u l=1u ng=12
+XMC1 a ncp ap vss sg13_hv_nmos w=120u l=1u ng=8
+XMC2 b ncp bp vss sg13_hv_nmos w=120u l=1u ng=8
 * PMOS mirror load, 150 uA each; 180 um^2 for the load's share of offset (0.4 mV);
 * L 1.5 keeps the mirror pole near 100 MHz
-XMPM1 b b vdd vdd sg13_hv_pmos w=120u l=1.5u ng=12
-XMPM2 a b vdd vdd sg13_hv_pmos w=120u l=1.5u ng=12
+XMPM1 b b vdd vdd sg13_hv_pmos w=120u l=1.5u ng=8
+XMPM2 a b vdd vdd sg13_hv_pmos w=120u l=1.5u ng=8
 
 * X-loop compensation at node a: C_A (with the X/Z PMOS gates) sets the dominant pole,
 * R_A in series adds a zero near 100 MHz against the X-node pole (R1 x C_x)
@@ -62,11 +64,11 @@ XRA na a vss rppd w=2u l=11u b=0
 * X stage and its Z copy
 * X PMOS, 60 uA quiescent (class A: X sinks up to 60 uA, VCMREF - 50 mV into 1 kOhm at
 * slow_hot); 300 um^2: copy error about 0.3 mV sigma with the sinks; Z PMOS drawn identically
-XMPX x a vdd vdd sg13_hv_pmos w=200u l=1.5u ng=20
-XMPZ z a vdd vdd sg13_hv_pmos w=200u l=1.5u ng=20
+XMPX x a vdd vdd sg13_hv_pmos w=200u l=1.5u ng=16
+XMPZ z a vdd vdd sg13_hv_pmos w=200u l=1.5u ng=16
 * NMOS sinks, 60 uA (6 x MNB2), 294 um^2 each, strong inversion (gm/Id ~4) for the copy error
-XMSX sx nb2 vss vss sg13_hv_nmos w=42u l=7u ng=6
-XMSZ sz nb2 vss vss sg13_hv_nmos w=42u l=7u ng=6
+XMSX sx nb2 vss vss sg13_hv_nmos w=42u l=7u ng=4
+XMSZ sz nb2 vss vss sg13_hv_nmos w=42u l=7u ng=4
 * sink cascodes: raise r_oz; X drawn as Z so the copies see equal Vds
 XMCX x ncs sx vss sg13_hv_nmos w=40u l=1u ng=4
 XMCZ z ncs sz vss sg13_hv_nmos w=40u l=1u ng=4

@@ -51,7 +51,8 @@ margin or a measurement's truth, *low* costs clarity.
        r_oz and the pairs' gm ratio out of the gain.
      - medium
      - X-referred errors, r_oz in T, alpha as Iz R1/Vd with Z at VCMREF, R2 centred on the
-       measured loss.
+       measured loss; pair A's tail 1 % narrower than pair B's, so alpha stays under 1.0 at
+       vcm 2.0, where that tail's Vds is highest.
      - ``alpha`` (row alpha), ``loop_rofb`` (t_10khz), rows gain and gain_typical
    * - F6
      - VDD up with vddl absent or late, or RST_N never pulsed, leaves a random test mode unseen.

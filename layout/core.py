@@ -4,12 +4,12 @@ import sys
 import pya
 
 # device sizes (um); keep equal to cells/hyddcc_core.sp
-PAIR_W, PAIR_L, PAIR_NG = 180, 1.5, 18
-TAIL_W, TAIL_L, TAIL_NG = 420, 4, 30
-CASC_W, CASC_L, CASC_NG = 120, 1, 12
-LOAD_W, LOAD_L, LOAD_NG = 120, 1.5, 12
-XZ_W, XZ_L, XZ_NG = 200, 1.5, 20
-SINK_W, SINK_L, SINK_NG = 42, 7, 6
+PAIR_W, PAIR_L, PAIR_NG = 180, 1.5, 6
+TAIL_A_W, TAIL_W, TAIL_L, TAIL_NG = 415.8, 420, 4, 14
+CASC_W, CASC_L, CASC_NG = 120, 1, 8
+LOAD_W, LOAD_L, LOAD_NG = 120, 1.5, 8
+XZ_W, XZ_L, XZ_NG = 200, 1.5, 16
+SINK_W, SINK_L, SINK_NG = 42, 7, 4
 SINK_CASC_W, SINK_CASC_L, SINK_CASC_NG = 40, 1, 4
 BIAS_N_W, BIAS_N_L = 28, 4
 BIAS_P_W, BIAS_P_L = 20, 1
@@ -293,8 +293,8 @@ def ddcc_bands(drawing, nets, trans):
             pair.mos("M", finger * half, PAIR_L, half, n(drain), n(gate), n(tail))
         pair.dummy(2 * finger, PAIR_L, 2, "vss")
 
-    for name, tail in (("MTA", "ta"), ("MTB", "tb")):
-        row("n").mos(name, TAIL_W, TAIL_L, TAIL_NG, n(tail), n("ib"), "vss")
+    for name, tail, width in (("MTA", "ta", TAIL_A_W), ("MTB", "tb", TAIL_W)):
+        row("n").mos(name, width, TAIL_L, TAIL_NG, n(tail), n("ib"), "vss")
 
     bias = row("n")
     bias.mos("MNB0", BIAS_N_W, BIAS_N_L, 2, n("ib"), n("ib"), "vss")

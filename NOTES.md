@@ -286,3 +286,19 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     behaves at a kink of the models rather than how a weak node does. The deck keeps first-order
     gear; it takes about 13 minutes a corner, against about 6 with second-order gear.
     testmode at slow_cold under signoff: gain 40.08 dB, 0 wrong drives, 0 ns overlap.
+44. **Every transient on the extracted core cost twice the schematic's**: the power-up deck to
+    82 us (14.1k steps) took 172 s with the extracted core and 88 s with the schematic core, for
+    the same steps (typical, one ngspice run each). Magic extracts each finger as a device of its
+    own, so the core's 52 schematic devices became 528 of the amplifier's 920, and the matrix
+    load (the models) was 80 % of the time. Fix: wider fingers where a row has a tie row above
+    it: the pairs 6 x 30 um (were 18 x 10), the tails 14 x 30 (30 x 14), the cascodes and the
+    mirror 8 x 15 (12 x 10), the X and Z devices 16 x 12.5 (20 x 10); 312 extracted devices.
+    Sinks and their cascodes at 2 x 21 um first put a sink's corner 21.9 um from the nearest
+    substrate tie (LU.b); at 4 x 10.5 it is 19.2 um. DRC, LVS and pex pass; vmid_transfer 4.8 %
+    (was 4.99), gain 39.87 to 40.08 dB, cmrr_1mhz 91.2 to 95.9 dB, cmrr_mismatch lowest 80.9 dB
+    and offset worst 2.95 mV on the 20 seeds (other draws, since the extracted devices changed).
+45. **alpha over 1.0 at vcm 2.0** (1.0015 to 1.0053 at every corner with the wider fingers, and
+    1.0052 at slow_cold before): pair A's tail sits at a Vds 0.7 V higher there than pair B's,
+    and with L = 4 um its current, and the pair's gm in weak and moderate inversion with it,
+    rises about 2 % over tail B's. Fix: tail A drawn 1 % narrower (415.8 um): alpha 0.978 to
+    0.999 over the corners and both vcm (alpha, one corner a run); the gain moves by -0.09 dB.
