@@ -7,7 +7,7 @@ hyddcc_out_amp block bench: loop gain (Tian probe at fbn), open loop, closed loo
 vdd   vdd 0 {vdd}
 vcm   vcmref 0 {vcmref}
 
-* ---- A: the amplifier in its use, gain 6; Tian probe in the feedback net fbn ----
+* A: the amplifier in its use, gain 6; Tian probe in the feedback net fbn
 vsupa vdd vdda 0
 iiba  vdd iba 10u
 vsig  zsa vcmref dc {vzo} ac 0
@@ -21,7 +21,7 @@ ii    0 fbna dc 0 ac 0
 cla   outa 0 10p
 rla   outa 0 10k
 
-* ---- B: open loop; DC closed through 1 GH, AC drive on inn through 1 F ----
+* B: open loop; DC closed through 1 GH, AC drive on inn through 1 F
 vsupb vdd vddb 0
 iibb  vdd ibb 10u
 XB    vcmref fbxb outb ibb vddb 0 hyddcc_out_amp
@@ -32,7 +32,7 @@ vacb  acb 0 dc 0 ac 0
 clb   outb 0 10p
 rlb   outb 0 10k
 
-* ---- C: noise and swing, gain 6 with noiseless 50k/10k so the op-amp's own noise is read ----
+* C: noise and swing, gain 6 with noiseless 50k/10k so the op-amp's own noise is read
 iibc  vdd ibc 10u
 vinc  inc 0 dc {vcmref} ac 1
 XC    inc fbc outc ibc vdd 0 hyddcc_out_amp

@@ -6,7 +6,7 @@ hyddcc_rofb_amp block bench: follower loop gain (Tian probe) with 3 pF and with 
 vdd   vdd 0 {vdd}
 vcm   vcmref 0 {vcmref}
 
-* ---- A: unity-gain follower into the y3 net (3 pF); Tian probe between out and inn ----
+* A: unity-gain follower into the y3 net (3 pF); Tian probe between out and inn
 vsupa vdd vdda 0
 iiba  vdd iba 10u
 vsig  ina vcmref dc 0 ac 0
@@ -15,7 +15,7 @@ via   fxa outa dc 0 ac 0
 iia   0 outa dc 0 ac 0
 cla   outa 0 3p
 
-* ---- B: follower with the test-mode-3 load: 3 pF plus 4 kOhm + 100 pF ----
+* B: follower with the test-mode-3 load: 3 pF plus 4 kOhm + 100 pF
 iibb  vdd ibb 10u
 XB    vcmref fxb outb ibb vdd 0 hyddcc_rofb_amp
 vib   fxb outb dc 0 ac 0
@@ -24,7 +24,7 @@ clb   outb 0 3p
 rtb   outb tpb 4k
 ctb   tpb 0 100p
 
-* ---- C: open loop, DC closed through 1 GH, AC on inn through 1 F, 3 pF ----
+* C: open loop, DC closed through 1 GH, AC on inn through 1 F, 3 pF
 iibc  vdd ibc 10u
 XC    vcmref fxc outc ibc vdd 0 hyddcc_rofb_amp
 lbrk  outc fxc 1g
@@ -32,8 +32,8 @@ cbrk  fxc acc 1
 vacc  acc 0 dc 0 ac 0
 clc   outc 0 3p
 
-* ---- D: in its use: inp = VCMREF, Rf 36k out to ns, Rin 60k ns to the Z node (0.5 pF,
-*      high impedance); probe at ns between the network and inn ----
+* D: in its use: inp = VCMREF, Rf 36k out to ns, Rin 60k ns to the Z node (0.5 pF,
+*      high impedance); probe at ns between the network and inn
 iibd  vdd ibd 10u
 XD    vcmref fxd outd ibd vdd 0 hyddcc_rofb_amp
 rfd   outd nsd 36k
@@ -44,7 +44,7 @@ vid   fxd nsd dc 0 ac 0
 iid   0 nsd dc 0 ac 0
 cld   outd 0 3p
 
-* ---- E: noise and swing, follower ----
+* E: noise and swing, follower
 iibe  vdd ibe 10u
 vine  ine 0 dc {vcmref} ac 1
 XE    ine oute oute ibe vdd 0 hyddcc_rofb_amp

@@ -21,19 +21,19 @@ X1 y1 y2n y3 x z ib vdd 0 hyddcc_ddcc
 .options savecurrents=0
 .control
 set num_threads=1
-* ---- operating point at vcm ----
+* operating point at vcm
 op
 let idd_ma = -i(vdd)*1000
 echo "idd_ma = $&idd_ma"
 let vx_vcm_mv = (v(x)-1.65)*1000
 echo "vx_at_vcm_mv = $&vx_vcm_mv"
-* ---- alpha: Iz R1 / Vd at vd = -5 and +5 mV, Z at VCMREF ----
+* alpha: Iz R1 / Vd at vd = -5 and +5 mV, Z at VCMREF
 dc vvd -0.005 0.005 0.01
 let diz = i(vz)
 let alpha = (diz[1]-diz[0])*1000/0.01
 echo "alpha = $&alpha"
 destroy all
-* ---- X loop from Y2 alone: vx/vy2 = -L/(1+L) since y2 and x enter the same way ----
+* X loop from Y2 alone: vx/vy2 = -L/(1+L) since y2 and x enter the same way
 * (exact where the two pairs' gm are equal: good near crossover, not at DC, where the
 * loop gain is read from r_x instead)
 alter vy2n ac = 1
@@ -50,7 +50,7 @@ echo "xloop_fu_mhz = $&fu_mhz"
 echo "xloop_pm_deg = $&pm_deg"
 destroy all
 alter vy2n ac = 0
-* ---- r_x: AC current into X, with R1; r_x = 1/(1/Zx - 1/R1) ----
+* r_x: AC current into X, with R1; r_x = 1/(1/Zx - 1/R1)
 alter ixi ac = 1
 ac lin 1 1k 1k
 let zx = mag(v(x))
@@ -60,7 +60,7 @@ echo "rx_ohm = $&rx_ohm"
 echo "xloop_gain_dc = $&xloop_gain_dc"
 alter ixi ac = 0
 destroy all
-* ---- r_oz and Cz: AC voltage on Z ----
+* r_oz and Cz: AC voltage on Z
 alter vz ac = 1
 ac dec 10 100 10meg
 let izr = real(i(vz))
@@ -73,14 +73,14 @@ echo "roz_mohm = $&roz_mohm"
 echo "cz_pf = $&cz_pf"
 alter vz ac = 0
 destroy all
-* ---- Y3 input capacitance, X loop closed into R1 ----
+* Y3 input capacitance, X loop closed into R1
 alter vy3 ac = 1
 ac lin 1 1meg 1meg
 let cy3_pf = abs(imag(i(vy3)))/(2*pi*1e6)*1e12
 echo "cy3_pf = $&cy3_pf"
 alter vy3 ac = 0
 destroy all
-* ---- common-mode error e = dVx/dVcm, Y3 held ----
+* common-mode error e = dVx/dVcm, Y3 held
 alter vy1 ac = 1
 ac dec 20 1k 10meg
 let edb = db(v(x))
@@ -96,7 +96,7 @@ meas ac e_10khz_im_ppm find eim at=10k
 meas ac e_1mhz_re_ppm find ere at=1meg
 meas ac e_1mhz_im_ppm find eim at=1meg
 destroy all
-* ---- noise at Iz, referred to the differential input Vd (R1 noiseless) ----
+* noise at Iz, referred to the differential input Vd (R1 noiseless)
 alter vy1 ac = 0
 alter vvd ac = 1
 noise v(no) vvd lin 1 100k 100k
@@ -105,7 +105,7 @@ let vn_100khz_nv = inoise_spectrum*1e9
 echo "vn_100khz_nv = $&vn_100khz_nv"
 alter vvd ac = 0
 destroy all
-* ---- offset and copy error at Y1 = Y2 = Y3 = VCMREF ----
+* offset and copy error at Y1 = Y2 = Y3 = VCMREF
 alter vy1 dc = 1.65
 op
 let offset_x_mv = (v(x)-1.65)*1000
@@ -117,7 +117,7 @@ echo "diz_r1_mv = $&diz_mv"
 * the X-to-Z copy's own error, referred to the input: dIz R1 less the offset at X
 let copy_err_mv = diz_mv - offset_x_mv
 echo "copy_err_mv = $&copy_err_mv"
-* ---- X range: Y3 at VCMREF -50, 0, +50 mV; X tracking error and Z copy error at the ends ----
+* X range: Y3 at VCMREF -50, 0, +50 mV; X tracking error and Z copy error at the ends
 dc vy3 -0.05 0.05 0.05
 let xerr = (v(x)-v(y3))*1000
 let zerr = (i(vz) - (v(x)-1.65)/1000)*1e6

@@ -12,10 +12,8 @@ hyddcc testmode: transistor transient, the serial register loaded four times at 
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
 .include cells/hyddcc.sp
-* default abstol and vntol: relaxed ones stalled the power-on reset's nodes at SCLK edges.
-* first-order gear (backward Euler): second-order gear stopped at slow_cold as the reset
-* released, trapezoidal at fast_cold on an SCLK edge; this one runs through at every corner
-.options method=gear maxord=1 reltol=1e-4
+* default abstol and vntol: relaxed ones stalled the power-on reset's nodes at SCLK edges
+.options method=gear reltol=1e-4
 VDD vdd 0 PWL(0 0 10u {vdd})
 VDDL vddl 0 PWL(0 0 10u {vddl})
 VCMREF vcmref 0 PWL(0 0 10u 1.65)
@@ -30,10 +28,11 @@ CL out 0 10p
 RL out 0 10k
 CTP tp 0 10p
 RTP tp 0 10Meg
-* SCLK: a 10 MHz clock (rising at 15.05 us + k 100 ns) gated to four cycles a word
+* SCLK: a 10 MHz clock (rising at 15.05 us + k 100 ns) gated to four cycles a word; the gate
+* opens and closes while the clock is low, so that it cuts no runt pulse
 VCK ck 0 PULSE(0 1 15.05u 1n 1n 49n 100n)
-VGT gt 0 PWL(0 0 19.99u 0 20u 1 20.4u 1 20.41u 0 29.99u 0 30u 1 30.4u 1 30.41u 0
-+ 41.99u 0 42u 1 42.4u 1 42.41u 0 51.99u 0 52u 1 52.4u 1 52.41u 0)
+VGT gt 0 PWL(0 0 20.01u 0 20.02u 1 20.41u 1 20.42u 0 30.01u 0 30.02u 1 30.41u 1 30.42u 0
++ 42.01u 0 42.02u 1 42.41u 1 42.42u 0 52.01u 0 52.02u 1 52.41u 1 52.42u 0)
 BSCLK sclk 0 V = {vddl}*v(ck)*v(gt)
 * SDI: each bit set 2 ns after a falling SCLK edge, 48 ns before the rising one
 VSDI sdi 0 PWL(0 0 20.302u 0 20.303u {vddl} 30.102u {vddl} 30.103u 0 30.202u 0 30.203u {vddl}

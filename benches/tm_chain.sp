@@ -16,7 +16,7 @@ vsdi sdi 0 pwl(0 0 19.9u 0 20.1000u 0 20.1010u {vddl} 20.2000u {vddl} 20.2010u 0
 + 20.4010u {vddl} 23.0000u {vddl} 23.0010u 0 23.3000u 0 23.3010u {vddl} 26.1000u {vddl}
 + 26.1010u 0 26.2000u 0 26.2010u {vddl} 26.3000u {vddl} 26.3010u 0 26.4000u 0 26.4010u {vddl}
 + 29.0000u {vddl} 29.0010u 0 29.2000u 0 29.2010u {vddl})
-* ---- test-mode chain: POR, mapped controller on vddl, three level shifters, swdrv, switches
+* test-mode chain: POR, mapped controller on vddl, three level shifters, swdrv, switches
 xpor vddl por_out 0 hyddcc_por
 * por_n of the controller: the POR's output (use_por=1), or tied to vddl (use_por=0, to show the
 * case the POR fixes); bench-only resistors

@@ -9,7 +9,7 @@ vsig sig 0 pwl(0 0 {tr} 1.65)
 vsclk sclk 0 0
 vsle sle 0 0
 vsdi sdi 0 0
-* ---- test-mode chain: POR, mapped controller on vddl, three level shifters, swdrv, switches
+* test-mode chain: POR, mapped controller on vddl, three level shifters, swdrv, switches
 xpor vddl por_out 0 hyddcc_por
 * por_n of the controller: the POR's output (use_por=1), or tied to vddl (use_por=0, to show the
 * case the POR fixes); bench-only resistors

@@ -273,19 +273,23 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     (slow_cold) and 86.6 (fast_cold), crossover 44 to 59 MHz (loop_rofb, one corner a run).
     The core's y3 pin sits on the capacitor's side, so its input capacitance is off fb's load
     in these runs.
-43. **The whole amplifier's test-mode transient at slow_cold, fixed by the integration order.**
-    Run with the same deck at typical, slow_cold and fast_cold (one ngspice run each, outside
-    signoff): second-order gear with reltol 1e-3 stopped at typical (13.6 us, iref, as the
-    power-on reset released) and slow_cold (30.35 us, a level shifter's n1, on an SCLK edge);
-    trapezoidal with reltol 1e-4 ran typical and slow_cold through and stopped at fast_cold
-    (30.35 us, s3, the same SCLK edge); first-order gear (maxord 1) with reltol 1e-4 ran all
-    three through: 0 wrong drives, 0 ns overlap, gain 40.03 to 40.08 dB, within 0.0005 dB of the
-    trapezoidal runs where both finished. The stops fall on the reset's release and on SCLK
-    edges, at whichever node is quiet then, and move with the method, the tolerance and the
-    step limit (entries 37 and 38), which is how the second-order truncation-error estimate
-    behaves at a kink of the models rather than how a weak node does. The deck keeps first-order
-    gear; it takes about 13 minutes a corner, against about 6 with second-order gear.
-    testmode at slow_cold under signoff: gain 40.08 dB, 0 wrong drives, 0 ns overlap.
+43. **The whole amplifier's test-mode transient at slow_cold: a runt SCLK pulse in the bench.**
+    First read as the integration method. On the core as drawn first, the same deck at typical,
+    slow_cold and fast_cold (one ngspice run each, outside signoff): second-order gear with
+    reltol 1e-3 stopped at typical (13.6 us, iref) and slow_cold (30.35 us, a level shifter's
+    n1); trapezoidal with reltol 1e-4 stopped at fast_cold (30.35 us, s3); first-order gear ran
+    all three through (gain 40.03 to 40.08 dB, 0 wrong drives, 0 ns overlap) and was kept. CI on
+    the core with wider fingers (entry 44) then stopped it at slow_cold at 29.999 us, inside the
+    10 ns in which the SCLK gate opened: the gate rose while the 10 MHz clock was high, so each
+    word began with a runt pulse, rising over 10 ns and cut by the clock's fall, that the
+    controller's flops took as a slow clock edge. Fix: the gate opens and closes while the clock
+    is low. With it, second-order gear runs typical, slow_cold and fast_cold through under
+    signoff (gain 39.98 to 40.02 dB, 0 wrong drives, 0 ns overlap, about 4 minutes a run), while
+    first-order gear still stopped at typical (30.25 us, tp, an SCLK edge), so the deck is back
+    on second-order gear. The deck is not robust beyond its corners: at slow_hot, which no row
+    names, it stops at 42.35 us (a level shifter's n1, on an SCLK edge). The stops fall on clock
+    edges at whichever node is quiet then and move with the method, tolerance, step limit and
+    netlist (entries 37 and 38); their cause is not found.
 44. **Every transient on the extracted core cost twice the schematic's**: the power-up deck to
     82 us (14.1k steps) took 172 s with the extracted core and 88 s with the schematic core, for
     the same steps (typical, one ngspice run each). Magic extracts each finger as a device of its
@@ -302,3 +306,7 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     and with L = 4 um its current, and the pair's gm in weak and moderate inversion with it,
     rises about 2 % over tail B's. Fix: tail A drawn 1 % narrower (415.8 um): alpha 0.978 to
     0.999 over the corners and both vcm (alpha, one corner a run); the gain moves by -0.09 dB.
+46. **tm_chain at slow process, 3.6 V, -40 C** (the crossing of entry 36) stops again with
+    second-order gear on the core with wider fingers (26.25 us, a mode flop's inner node, on an
+    SCLK edge); the same deck with first-order gear runs through: 0 wrong drives, 0 ns overlap,
+    a 3.45 ns break-before-make gap, 308 s (one ngspice run outside signoff).
