@@ -40,12 +40,16 @@ $(VENV)/.done:
 pytest: venv
 	PATH="$(VENV_BIN):$$PATH" python -m pytest -q tests
 
+# one job more than cores: the nine power-up runs (about 17 minutes each beside one another)
+# then start together instead of in two rounds
+JOBS     := $(shell echo $$(( $$(nproc) + 1 )))
+
 # signoff's last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0
 # with every unmet item in signoff/pending, printed here
 signoff: venv layout
 	@PATH="$(VENV_BIN):$$PATH" signoff run $(CORE) > build/signoff_core.log 2>&1; rc=$$?; \
 	  tail -n 20 build/signoff_core.log; exit $$rc
-	@PATH="$(VENV_BIN):$$PATH" signoff run $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
+	@PATH="$(VENV_BIN):$$PATH" signoff run -j $(JOBS) $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
 	  tail -n 60 build/signoff_run.log; \
 	  echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	  echo "== last line"; tail -n 1 build/signoff_run.log; exit $$rc
