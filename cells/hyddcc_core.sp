@@ -35,6 +35,8 @@ XMNC2R ncs ncs ns2 vss sg13_hv_nmos w=6.7u l=1u ng=1
 XMNS2R ns2 ns2 vss vss sg13_hv_nmos w=7u l=7u ng=1
 
 * input stage
+* fingers up to 30 um where a tied row lies above, 15 um under the PMOS rows (LU.b), for
+* fewer extracted devices
 * tails, 150 uA each (15 x MNB0); uncascoded for headroom at vcm 1.3 V, 3.0 V.
 * tail A 1 % narrower: at vcm 2.0 V its higher Vds raises its current about 2 % over tail B's,
 * and the pairs' gm with it, so alpha stays under 1.0 over vcm (0.98 to 1.0)

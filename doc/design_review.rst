@@ -87,7 +87,7 @@ margin or a measurement's truth, *low* costs clarity.
        minutes long.
      - medium
      - Mode-0 gain at 100 kHz.
-     - ``testmode``, run time in the sign-off run
+     - ``testmode``, about 5 minutes a corner in the sign-off run
    * - G1
      - RST_N tied high at power-up leaves the mode register random.
      - high

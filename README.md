@@ -48,10 +48,10 @@ clear both registers.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit e8d0c47 (2026-12-25, signoff 1.6c, 8 cores, 47
+From `.ci/run` on a clean clone of commit b463fd0 (2026-12-25, signoff 1.6c, 8 cores, 32
 minutes), which ran `signoff run` on both configurations. `signoff/hyddcc_core.toml` ended
 SIGNOFF PASS: DRC clean, LVS match, extraction, the VMID transfer row and
-the project's own rule check (largest distance to a substrate tie 14.9 um against LU.b's 20 um,
+the project's own rule check (largest distance to a substrate tie 19.2 um against LU.b's 20 um,
 no wide-metal spacing violation). `signoff/hyddcc.toml` ended SIGNOFF OPEN, with every failed
 item in `signoff/pending`.
 
@@ -63,33 +63,33 @@ corners (typical, slow_hot, slow_cold, fast_cold) and both vcm.
 
 | row | limit | typical | over the corners | status |
 |---|---|---|---|---|
-| gain | 38.5 to 41.5 dB | 39.96 / 40.10 dB | 39.92 to 40.13 dB | met |
-| gain_typical | 38.5 to 41.5 dB | 39.96 / 40.10 dB | typical only | met |
-| bandwidth | >= 3 MHz | 10.92 / 10.89 MHz | 8.35 (slow_hot) to 13.69 MHz | met, core extracted |
-| cmrr_1mhz | >= 70 dB | 93.4 / 91.7 dB | 89.7 (slow_hot, vcm 2.0) to 93.9 dB | met, core extracted |
-| cmrr_mismatch, 20 seeds | >= 60 dB | lowest 77.5 dB | typical only | met |
-| offset, 20 seeds | <= 5 mV | worst 2.48 mV | typical only | met |
-| pm_rofb | >= 50 deg | 96.3 / 96.3 deg | 95.1 to 102.3 deg | met |
-| pm_output | >= 50 deg | 68.8 deg | 63.9 (fast_cold) to 73.2 deg | met |
-| powerup_oscillation | <= 5 mV pp | 3.1e-5 / 4.9e-5 mV | 9.4e-6 to 2.6e-4 mV | met |
-| powerup_settles | <= 5 mV | 0.034 / 0.034 mV | 0.027 to 0.040 mV | met |
-| power | <= 10 mW | 6.15 mW | typical only | met |
-| cmrr_1mhz_stretch | >= 100 dB | 93.4 / 91.7 dB | typical only | missed (stretch, gates nothing) |
-| noise (stretch) | <= 25 nV/rtHz | 21.0 nV/rtHz | typical only | met (stretch) |
-| testmode_normal | 38.5 to 41.5 dB | 40.07 dB | typical only | met |
-| testmode_open | <= 1 mV | 1.3e-5 mV | typical only | met |
-| testmode_short | <= 1 % | 1.7e-6 % | typical only | met |
+| gain | 38.5 to 41.5 dB | 39.90 / 40.04 dB | 39.87 (fast_cold) to 40.08 dB | met |
+| gain_typical | 38.5 to 41.5 dB | 39.90 / 40.04 dB | typical only | met |
+| bandwidth | >= 3 MHz | 11.01 / 10.98 MHz | 8.42 (slow_hot) to 13.81 MHz | met, core extracted |
+| cmrr_1mhz | >= 70 dB | 95.3 / 93.6 dB | 91.2 (slow_hot, vcm 2.0) to 95.9 dB | met, core extracted |
+| cmrr_mismatch, 20 seeds | >= 60 dB | lowest 80.9 dB | typical only | met |
+| offset, 20 seeds | <= 5 mV | worst 2.95 mV | typical only | met |
+| pm_rofb | >= 50 deg | 97.0 / 97.0 deg | 95.7 to 102.9 deg | met |
+| pm_output | >= 50 deg | 68.7 deg | 63.9 (fast_cold) to 73.2 deg | met |
+| powerup_oscillation | <= 5 mV pp | 2.7e-5 / 4.4e-5 mV | 8.5e-6 to 2.3e-4 mV | met |
+| powerup_settles | <= 5 mV | 0.034 / 0.034 mV | 0.027 to 0.041 mV | met |
+| power | <= 10 mW | 6.16 mW | typical only | met |
+| cmrr_1mhz_stretch | >= 100 dB | 95.3 / 93.6 dB | typical only | missed (stretch, gates nothing) |
+| noise (stretch) | <= 25 nV/rtHz | 21.1 nV/rtHz | typical only | met (stretch) |
+| testmode_normal | 38.5 to 41.5 dB | 40.02 dB | typical only | met |
+| testmode_open | <= 1 mV | 1.2e-5 mV | typical only | met |
+| testmode_short | <= 1 % | 1.1e-6 % | typical only | met |
 | testmode_testpin | <= 1 mV | 0.69 mV | typical only | met |
-| testmode_cmrr_gap, 20 seeds | >= 20 dB | -16.6 to +25.8 dB | typical only | unmet after three attempts (pending) |
+| testmode_cmrr_gap, 20 seeds | >= 20 dB | -34.4 to +33.8 dB | typical only | unmet after three attempts (pending) |
 | model_cmrr | <= 6 dB | no model yet | | pending |
 | logic_bench, logic_reset_unknowns | 0 | 0, 0 | once | met |
 | flow_setup_slack, flow_hold_slack, flow_violations | | no flow yet | | pending |
 
-The project's own rows hold at every corner they name (op_fallbacks 0 everywhere, ROFB gain
-margin 13.0 to 16.6 dB, peaking 1.8 to 2.7 dB, crossover 3.31 to 4.92 MHz, X loop 62.5 to
-77.4 deg, divider arms 329.5 to 548.8 kOhm, the power-on reset and the test-mode chain), except
-alpha (1.005 at slow_cold, vcm 2.0, against the budget's 1.0) and the whole amplifier's
-test-mode transient at slow_cold, which stops before its end. Both stand in `signoff/pending`.
+The project's own rows hold at every corner they name: op_fallbacks 0 everywhere, alpha 0.978
+to 0.999, ROFB gain margin 12.8 to 16.4 dB, peaking 1.8 to 2.7 dB, crossover 3.34 to 4.96 MHz,
+the ROFB amplifier's own loop in use 86.6 to 97.5 deg, X loop 62.3 to 77.4 deg, divider arms
+329.5 to 548.8 kOhm, the power-on reset, the test-mode chain, and the whole amplifier's
+test-mode transient at typical, slow_cold and fast_cold (0 wrong drives, 0 ns overlap).
 The gap row is out of reach for this architecture: each DDCC's shared common-mode error is
 comparable to its random part, not the 45 times the row needs. NOTES.md records the three
 attempts and the crossings of the ranges, which were run once outside CI. `doc/design_review.rst`
@@ -109,7 +109,8 @@ Both first make `build/venv` with numpy, scipy and pytest from PyPI when it is m
 machine's site packages stay visible for KLayout's `pya`) and put its python3 first on PATH for
 the benches' post scripts. `make test` then runs pytest on `tests/`, draws the core
 (`make layout`), runs `signoff run signoff/hyddcc_core.toml` and `signoff run
-signoff/hyddcc.toml`, and prints the runs' last lines and `signoff/pending`. CI (`.ci/run`)
+signoff/hyddcc.toml` (with one job more than the machine has cores, so that the nine power-up
+runs start together), and prints the runs' last lines and `signoff/pending`. CI (`.ci/run`)
 installs make and python3-venv where missing and runs `make test`.
 
 Other targets: `make bench B=cmrr C=slow_hot` runs one bench at one corner, `make rtl-sim` the
