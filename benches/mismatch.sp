@@ -13,9 +13,9 @@ Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
 .control
 op
 let vos_out = v(out) - v(vcmref)
-let r1 = @n.xdut.xamp.xr1.nr1[r_dc]
-let r2 = @n.xdut.xamp.xr2.nr1[r_dc]
-let r1r = @n.xdut.xamp.xr1r.nr1[r_dc]
+let r1 = @n.xdut.xamp.xgnet.xr1.nr1[r_dc]
+let r2 = @n.xdut.xamp.xgnet.xr2.nr1[r_dc]
+let r1r = @n.xdut.xamp.xgnet.xr1r.nr1[r_dc]
 let rin = @n.xdut.xamp.xrnet.xrin.nr1[r_dc]
 let ixm = (v(xdut.xamp.xm) - v(vcmref))/r1
 let izm = (v(xdut.xamp.zm) - v(vcmref))/r2
