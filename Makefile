@@ -5,6 +5,7 @@
 #   make bench B=cmrr [C=typical]   one bench at one corner while designing
 #   make rtl-sim   self-checking Icarus bench of the test-mode controller
 #   make netlist   map the controller with Yosys and remake cells/hyddcc_ctrl.sp
+#   make flow      the controller through ORFS for ihp-sg13g2 (build/flow)
 #   make layout    draw the core in KLayout (build/layout/hyddcc_core.gds)
 #   make layout-png  remake doc/core_layout.png from that GDS
 #   make crossings   each block's shortest bench at the corner crossings (not part of CI)
@@ -21,7 +22,7 @@ VENV_BIN := $(abspath $(VENV))/bin
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: main test pytest signoff bench rtl-sim netlist layout layout-png venv crossings clean
+.PHONY: main test pytest signoff bench rtl-sim netlist flow layout layout-png venv crossings clean
 
 main: venv layout
 	PATH="$(VENV_BIN):$$PATH" signoff sim $(CONFIG) ac --corner typical
@@ -68,6 +69,10 @@ netlist: $(BUILD)/hyddcc_ctrl.json flow/write_spice.py
 
 $(BUILD)/hyddcc_ctrl.json: $(RTL) flow/synth.ys | $(BUILD)
 	yosys -q -l $(BUILD)/synth.log -s flow/synth.ys
+
+# the flow's own lvs target fails as installed and is not run
+flow:
+	flow/run_flow.sh build/flow
 
 layout:
 	$(KLAYOUT) -r layout/core.py
