@@ -5,7 +5,8 @@
 #   make bench B=cmrr [C=typical]   one bench at one corner while designing
 #   make rtl-sim   self-checking Icarus bench of the test-mode controller
 #   make netlist   map the controller with Yosys and remake cells/hyddcc_ctrl.sp
-#   make flow      the controller through ORFS for ihp-sg13g2 (build/flow)
+#   make flow      the controller through ORFS for ihp-sg13g2 (build/flow), then its slack
+#                  and violations
 #   make layout    draw the core in KLayout (build/layout/hyddcc_core.gds)
 #   make layout-png  remake doc/core_layout.png from that GDS
 #   make crossings   each block's shortest bench at the corner crossings (not part of CI)
@@ -73,6 +74,7 @@ $(BUILD)/hyddcc_ctrl.json: $(RTL) flow/synth.ys | $(BUILD)
 # the flow's own lvs target fails as installed and is not run
 flow:
 	flow/run_flow.sh build/flow
+	python3 flow/flow_figures.py build/flow
 
 layout:
 	$(KLAYOUT) -r layout/core.py
