@@ -71,7 +71,7 @@ netlist: $(BUILD)/hyddcc_ctrl.json flow/write_spice.py
 $(BUILD)/hyddcc_ctrl.json: $(RTL) flow/synth.ys | $(BUILD)
 	yosys -q -l $(BUILD)/synth.log -s flow/synth.ys
 
-# the flow's own lvs target fails as installed and is not run
+# the flow's own lvs target is not run: as installed it compares nothing on ihp-sg13g2
 flow:
 	flow/run_flow.sh build/flow
 	python3 flow/flow_figures.py build/flow

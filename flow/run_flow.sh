@@ -1,5 +1,6 @@
 #!/bin/sh
-# The flow's own "make lvs" fails as installed, so it is not run here.
+# The flow's own "make lvs" is left out: as installed it compares nothing on ihp-sg13g2 and
+# only writes "LVS not supported on this platform" as its result.
 set -eu
 : "${FLOW_HOME:?FLOW_HOME must name the ORFS flow directory}"
 

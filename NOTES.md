@@ -310,3 +310,26 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     second-order gear on the core with wider fingers (26.25 us, a mode flop's inner node, on an
     SCLK edge); the same deck with first-order gear runs through: 0 wrong drives, 0 ns overlap,
     a 3.45 ns break-before-make gap, 308 s (one ngspice run outside signoff).
+
+## Controller flow (ORFS, ihp-sg13g2)
+
+47. **The reserved mode flops left the layout.** The first run of flow/run_flow.sh placed six
+    flops, not eight: OpenROAD's dead-logic pass in the floorplan step removed mode_q[3:2], which
+    load nothing, although Yosys keeps them for the RTL's keep attribute. Fix: a floorplan hook
+    (flow/keep_reserved.tcl) marks both dont_touch ahead of that pass.
+48. **The clock tree stopped on the kept flops** (ODB-0370, an attempt to disconnect the CLK pin
+    of a dont_touch instance), because the tree builder rewires every sink's clock pin. Fix:
+    flow/release_reserved.tcl clears dont_touch at the end of the floorplan step. The flow then
+    routes eight flops with no violation: setup slack 19.21 ns, hold slack 0.21 ns (flow).
+49. **A failed controller check left logic_bench unmeasured instead of failed.** With the planted
+    fault (the power-on reset left out of the clear) the bench printed failures = 3 and then
+    stopped on $fatal; signoff read the non-zero exit and the FATAL line as a run that could not
+    run, and a fault counts as caught only when its row goes from pass to fail. Fix: the bench
+    ends normally after printing its two counts. logic_bench then reads 3 (missed) with the fault
+    and 0 without (rtl, signoff sim at every corner).
+50. **The flow's own KLayout DRC (make drc) flags 15 items on the routed controller**, all
+    whole-die density rules (Metal1 to Metal5, TopMetal1 and TopMetal2, gate poly, active and the
+    fill rules) over the 120 x 120 um die, none of width, spacing or enclosure. The flow's density
+    fill (USE_FILL = 1, tried outside the committed configuration) left the same 15. These rules
+    are judged on the whole chip after its fill, so flow.violations counts route DRC, antenna and
+    unrouted nets only.
