@@ -8,6 +8,7 @@
 #   make layout    draw the core in KLayout (build/layout/hyddcc_core.gds)
 #   make layout-png  remake doc/core_layout.png from that GDS
 #   make crossings   each block's shortest bench at the corner crossings (not part of CI)
+#   make datasheet RUN=build/signoff/hyddcc NAME=<commit of the run>   doc/datasheet.md and plots
 
 BUILD    := build/rtl
 IVERILOG := iverilog -g2012 -Wall
@@ -21,20 +22,21 @@ VENV_BIN := $(abspath $(VENV))/bin
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: main test pytest signoff bench rtl-sim netlist layout layout-png venv crossings clean
+.PHONY: main test pytest signoff bench rtl-sim netlist layout layout-png venv crossings datasheet clean
 
 main: venv layout
 	PATH="$(VENV_BIN):$$PATH" signoff sim $(CONFIG) ac --corner typical
 
 test: pytest signoff
 
-# numpy, scipy and pytest from PyPI into a venv of the project's own. The machine's site
-# packages stay visible because the rules script and its tests import KLayout's pya.
+# numpy, scipy, matplotlib and pytest from PyPI into a venv of the project's own. The
+# machine's site packages stay visible because the rules script and its tests import KLayout's
+# pya.
 venv: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy matplotlib pytest
 	touch $@
 
 pytest: venv
@@ -84,6 +86,17 @@ crossings: venv layout
 	@mkdir -p build
 	@for b in $(CROSS_BENCHES); do for c in $(CROSSINGS); do \
 	  PATH="$(VENV_BIN):$$PATH" signoff sim -j 2 benches/crossings.toml $$b --corner $$c; done; done 2>&1 | tee build/crossings.log
+
+# the core's run is taken from beside the amplifier's when it is there
+RUN      ?= build/signoff/hyddcc
+CORE_RUN ?= $(dir $(RUN))hyddcc_core
+
+# a venv made before matplotlib joined the list gets it here
+datasheet: venv
+	@test -n "$(NAME)" || { echo "make datasheet: give NAME, the commit that the run was made on"; exit 2; }
+	@$(VENV_BIN)/python -c 'import matplotlib' 2>/dev/null || \
+	  $(VENV_BIN)/python -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
+	$(VENV_BIN)/python doc/datasheet.py $(RUN) $(NAME) $(wildcard $(CORE_RUN))
 
 $(BUILD):
 	mkdir -p $@
