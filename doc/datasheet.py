@@ -719,6 +719,14 @@ def gap_section(summary, report):
     lines = [
         "### Common-mode screen",
         "",
+        f"In this run the drop ranges from {fmt(min(values))} to {fmt(max(values))} dB over "
+        f"the {len(values)} seeds, and {under} of them fall short of "
+        f"{summary.row.minimum:g} dB.",
+        "",
+    ]
+    if summary.status != "unmet":
+        return lines
+    lines += [
         "The screen compares the CMRR at 10 kHz in mode 0 with the CMRR in mode 1, where the "
         "ROFB loop is opened. It can only show a drop when the common-mode error that both "
         "DDCCs share is much larger than their random part, because ROFB cancels the shared "
@@ -727,10 +735,6 @@ def gap_section(summary, report):
         "part, not the 45 times that a 20 dB drop on every seed needs, so the row is out of "
         "reach and is printed as unmet. A trimmed match between the main and redundant DDCCs "
         "is the route to it.",
-        "",
-        f"In this run the drop ranges from {fmt(min(values))} to {fmt(max(values))} dB over "
-        f"the {len(values)} seeds, and {under} of them fall short of "
-        f"{fmt(summary.row.minimum)} dB.",
     ]
     if summary.reason:
         lines += ["", f"Open item: {summary.reason}."]
@@ -744,10 +748,11 @@ def model_section(model, name):
     if model is None:
         return lines + ["The Verilog-A model is not in this run, so no figure of this datasheet "
                         "comes from it and the model_cmrr row is printed as not run.", ""]
+    source = " and ".join(sorted({point["source"] for point in model}))
     lines += [
-        "The Verilog-A model takes its parameters from block simulations of the extracted core "
-        "and the op-amps at the same corner. The table gives its figures beside those of the "
-        "extracted amplifier in the same testbench.",
+        "The Verilog-A model takes its parameters from block simulations of the core and the "
+        "op-amps at the same corner. The table gives its figures beside those of the amplifier "
+        f"({source}) in the same testbench.",
         "",
         f"Model bench of the sign-off run on commit {name}.",
         "",
@@ -763,7 +768,7 @@ def model_section(model, name):
     lines.append(table(["Corner", "vcm (V)", "Gain (dB)", "Bandwidth (MHz)",
                         "CMRR 10 kHz (dB)", "CMRR 1 MHz (dB)", "CMRR error at 1 MHz (dB)"],
                        body))
-    lines += ["", "Each pair reads model / extracted. The model's curves are drawn dashed in "
+    lines += ["", f"Each pair reads model / {source}. The model's curves are drawn dashed in "
               "the frequency plots.", ""]
     return lines
 
@@ -893,15 +898,23 @@ def features(by_name):
     return lines
 
 
-def build(run, name, core=None, config=None, plots=True):
-    """The datasheet's text and its PNGs (name to bytes); nothing is written here."""
+@dataclass
+class Run:
+    values: list
+    rows: list
+    summaries: list
+    model: list | None
+    report: dict | None
+    sources: dict
+
+
+def collect(run, config):
     run = pathlib.Path(run)
-    config = pathlib.Path(config or ROOT / "signoff" / "hyddcc.toml")
     if not run.is_dir():
         raise DatasheetError(f"{run} is not a folder")
     values = read_values(run / "spec" / "values.csv")
     rows = load_rows(config)
-    pending, _ = read_pending(config.parent / "pending")
+    pending, _ = read_pending(pathlib.Path(config).parent / "pending")
     report = read_report(run)
     model = read_model(run)
 
@@ -913,7 +926,20 @@ def build(run, name, core=None, config=None, plots=True):
             source = "model"
         summaries.append(summarize(row, values, source, pending.get(row.name, "")))
     check_report(summaries, report)
+    for bench in ("ac", "cmrr", "mismatch", "testmode_ac", "powerup", "testmode"):
+        bench_source(run, bench, cache)
+    return Run(values, rows, summaries, model, report, cache)
+
+
+def build(run, name, core=None, config=None, plots=True):
+    """The datasheet's text and its PNGs (name to bytes); nothing is written here."""
+    run = pathlib.Path(run)
+    config = pathlib.Path(config or ROOT / "signoff" / "hyddcc.toml")
+    data = collect(run, config)
+    values, rows, summaries, model, report = (data.values, data.rows, data.summaries,
+                                              data.model, data.report)
     by_name = {s.row.name: s for s in summaries}
+    sources = data.sources
     rows_by_name = {row.name: row for row in rows}
 
     signoff = f"signoff {report['version']}, verdict {report['verdict']}" if report else \
@@ -921,15 +947,15 @@ def build(run, name, core=None, config=None, plots=True):
     caption = f"Sign-off run on commit {name} ({signoff})."
 
     images = {}
-    curves = frequency_curves(run)
+    has_curves = bool(point_folders(run, "ac") or point_folders(run, "cmrr"))
     tm_typical = run / "spec" / "testmode" / "typical"
     has_modes = (tm_typical / "tm_analog.dat").is_file() and \
         (tm_typical / "tm_drives.dat").is_file()
     powerup = [f for f in point_folders(run, "powerup")
                if folder_point(f)[0] == "typical" and "vcm" in folder_point(f)[1]]
     if plots:
-        if curves:
-            images["datasheet_frequency.png"] = plot_frequency(curves, model)
+        if has_curves:
+            images["datasheet_frequency.png"] = plot_frequency(frequency_curves(run), model)
         if any(v.row in ("cmrr_mismatch", "offset") for v in values):
             images["datasheet_mismatch.png"] = plot_mismatch(values, rows_by_name)
         if powerup:
@@ -1015,22 +1041,31 @@ def build(run, name, core=None, config=None, plots=True):
         out += ["### Open and unmet rows", ""] + notes + [""]
 
     out += ["## Typical performance", "", caption, ""]
-    if "datasheet_frequency.png" in images or (not plots and curves):
-        out += ["Differential gain (ac bench, 1 V differential input) and CMRR (cmrr bench) "
-                "against frequency at each corner, extracted core."
+    if has_curves:
+        shown = []
+        if sources["ac"]:
+            shown.append(f"Differential gain (ac bench, {sources['ac']}, 1 V differential "
+                         "input)")
+        if sources["cmrr"]:
+            shown.append(f"CMRR (cmrr bench, {sources['cmrr']})")
+        out += [" and ".join(shown) + " against frequency at each corner and common mode."
                 + (" Dashed lines are the model." if model else
                    " The model is not in this run."), "",
                 "![gain and CMRR against frequency](datasheet_frequency.png)", ""]
     else:
         out += ["The ac and cmrr benches are not in this run.", ""]
-    if "datasheet_mismatch.png" in images or not plots:
-        out += ["The 20-seed mismatch run at typical: CMRR at 10 kHz and input offset at both "
-                "common modes (mismatch bench), and the production screen's CMRR drop "
-                "(testmode_ac bench), extracted core. Dotted lines are the limits.", "",
+    if any(v.row in ("cmrr_mismatch", "offset") for v in values):
+        count = len({v.sample for v in values if v.row in ("cmrr_mismatch", "offset")})
+        out += [f"The {count}-seed mismatch run at typical: CMRR at 10 kHz and input offset at "
+                f"each common mode (mismatch bench, {sources['mismatch']}), and the production "
+                f"screen's CMRR drop (testmode_ac bench, {sources['testmode_ac'] or 'not run'}). "
+                "Dotted lines are the limits.", "",
                 "![mismatch run](datasheet_mismatch.png)", ""]
+    else:
+        out += ["The mismatch run is not in this run.", ""]
     if powerup:
         out += ["Power-up at typical from a cold start with RST_N open (powerup bench, "
-                "extracted core).", "", "![power-up](datasheet_powerup.png)", ""]
+                f"{sources['powerup']}).", "", "![power-up](datasheet_powerup.png)", ""]
     else:
         out += ["The power-up bench is not in this run.", ""]
 
@@ -1055,8 +1090,9 @@ def build(run, name, core=None, config=None, plots=True):
         "",
     ]
     if has_modes:
-        out += [f"{caption} Test-mode transient at typical (testmode bench, extracted core, "
-                "controller from its standard-cell netlist): the register is loaded with modes "
+        out += [f"{caption} Test-mode transient at typical (testmode bench, "
+                f"{sources['testmode']}, the controller as its standard-cell netlist): the "
+                "register is loaded with modes "
                 "1, 2, 3 and 0 in turn. The mode of each window is read from the switch "
                 "drives.", "", "![mode changes](datasheet_modes.png)", ""]
     else:
