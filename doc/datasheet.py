@@ -88,9 +88,6 @@ OWN_SHOWN = ["pm_rofb_mode3", "rofb_crossover", "rofb_gain_margin", "rofb_peakin
              "divider_arm", "powerup_drives", "powerup_no_vddl", "powerup_vddl_late",
              "powerup_rstn_high", "testmode_switch_errors", "testmode_overlap"]
 
-UNITS = {"deg": "deg", "nV/rtHz": "nV/rtHz", "Ohm": "Ohm", "kOhm": "kOhm"}
-
-
 class DatasheetError(RuntimeError):
     """The run folder cannot give a datasheet (missing, garbled or inconsistent input)."""
 
@@ -217,20 +214,18 @@ def load_rows(config):
 
 
 def read_pending(path):
-    """Reasons of open rows (hyddcc:spec:ROW) and of parts not built (keys with no colon)."""
-    rows, parts = {}, {}
+    """Reasons of the open rows (hyddcc:spec:ROW); parts not built have keys with no colon."""
+    rows = {}
     path = pathlib.Path(path)
     if not path.is_file():
-        return rows, parts
+        return rows
     for line in path.read_text().splitlines():
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         key, _, reason = line.strip().partition(" ")
         if key.count(":") == 2:
             rows[key.split(":")[2]] = reason.strip()
-        else:
-            parts[key] = reason.strip()
-    return rows, parts
+    return rows
 
 
 def read_report(run):
@@ -521,7 +516,7 @@ COLOURS = {"typical": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purpl
            "fast_cold": "tab:green"}
 
 
-def figure(width=8.0, height=5.0):
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -538,7 +533,7 @@ def png(plt, fig):
 
 
 def plot_frequency(curves, model):
-    plt = figure()
+    plt = pyplot()
     vcms = sorted({vcm for _, vcm in curves}, key=lambda v: float(v) if v else 0.0)
     fig, axes = plt.subplots(2, len(vcms), figsize=(8, 5), sharex=True, squeeze=False)
     for column, vcm in enumerate(vcms):
@@ -580,7 +575,7 @@ def seeds(values, row):
 
 
 def plot_mismatch(values, rows):
-    plt = figure()
+    plt = pyplot()
     panels = [("cmrr_mismatch", "CMRR at 10 kHz", "dB"), ("offset", "offset magnitude", "mV"),
               ("testmode_cmrr_gap", "CMRR drop, loop opened", "dB")]
     panels = [p for p in panels if any(v.row == p[0] for v in values)]
@@ -604,7 +599,7 @@ def plot_mismatch(values, rows):
 
 
 def plot_powerup(folders):
-    plt = figure()
+    plt = pyplot()
     fig, (upper, lower) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
     for folder in folders:
         _, params = folder_point(folder)
@@ -638,7 +633,7 @@ def modes_from_drives(drives):
 
 
 def plot_mode_change(folder):
-    plt = figure()
+    plt = pyplot()
     analog = load_numbers(folder / "tm_analog.dat", 6, skip=1)
     drives = load_numbers(folder / "tm_drives.dat", 12, skip=1)
     time, out = analog[:, 0] * 1e6, analog[:, 1]
@@ -658,12 +653,16 @@ def plot_mode_change(folder):
     changes = list(np.nonzero(np.diff(mode))[0] + 1) + [len(mode)]
     for end in changes:
         t0, t1 = max(drives[start, 0] * 1e6, shown_from), drives[end - 1, 0] * 1e6
-        if t1 - t0 > 2:
-            upper.text((t0 + t1) / 2, 0.04, f"mode {mode[start]}, {MODE_NAMES[mode[start]]}",
-                       ha="center", va="bottom", fontsize=7,
+        if t1 - t0 > 4:
+            upper.text((t0 + t1) / 2, 0.96, f"mode {mode[start]}\n{MODE_NAMES[mode[start]]}",
+                       ha="center", va="top", fontsize=7,
                        transform=upper.get_xaxis_transform())
+        if t0 > shown_from:
             upper.axvline(t0, color="k", lw=0.5, ls=":")
         start = end
+    visible = out[time >= shown_from]
+    spread = np.ptp(visible)
+    upper.set_ylim(visible.min() - 0.1 * spread, visible.max() + 0.35 * spread)
     upper.set_xlim(shown_from, time[-1])
     return png(plt, fig)
 
@@ -686,7 +685,7 @@ def row_line(summary):
     parameter, condition = PARAMETERS.get(row.name, (row.about or row.name, ""))
     conditions = ", ".join(part for part in (condition, where_text(row)) if part)
     return [f"{parameter} (`{row.name}`)", conditions, fmt(summary.low, row), summary.typical,
-            fmt(summary.high, row), UNITS.get(row.unit, row.unit), limit_text(row),
+            fmt(summary.high, row), row.unit, limit_text(row),
             status_cell(summary), summary.source]
 
 
@@ -711,7 +710,7 @@ def open_notes(summaries):
     return notes
 
 
-def gap_section(summary, report):
+def gap_section(summary):
     if summary is None or not summary.values:
         return []
     values = [v.value for v in summary.values]
@@ -884,11 +883,12 @@ def features(by_name):
     if gain:
         lines.append(f"- Gain 40 dB ({fmt(gain.low)} to {fmt(gain.high)} dB over the corners)")
     if bandwidth:
-        lines.append(f"- Bandwidth {fmt(bandwidth.low)} MHz or more")
+        lines.append(f"- -3 dB bandwidth of {fmt(bandwidth.low)} MHz or more at every corner")
     if cmrr:
-        lines.append(f"- CMRR at 1 MHz {fmt(cmrr.low)} dB or more")
+        lines.append(f"- CMRR at 1 MHz of {fmt(cmrr.low)} dB or more at every corner")
     if offset:
-        lines.append(f"- Untrimmed offset {fmt(offset.high)} mV or less over 20 mismatch seeds")
+        lines.append(f"- Untrimmed offset of {fmt(offset.high)} mV or less over "
+                     f"{offset.row.samples or 1} mismatch seeds")
     if power:
         lines.append(f"- Power {fmt(power.high)} mW at 3.3 V")
     if noise:
@@ -914,7 +914,7 @@ def collect(run, config):
         raise DatasheetError(f"{run} is not a folder")
     values = read_values(run / "spec" / "values.csv")
     rows = load_rows(config)
-    pending, _ = read_pending(pathlib.Path(config).parent / "pending")
+    pending = read_pending(pathlib.Path(config).parent / "pending")
     report = read_report(run)
     model = read_model(run)
 
@@ -1097,7 +1097,7 @@ def build(run, name, core=None, config=None, plots=True):
                 "drives.", "", "![mode changes](datasheet_modes.png)", ""]
     else:
         out += ["The test-mode transient's waveforms are not in this run.", ""]
-    out += gap_section(by_name.get("testmode_cmrr_gap"), report)
+    out += gap_section(by_name.get("testmode_cmrr_gap"))
     out += model_section(model, name)
     out += layout_section(core, name, config.parent / "hyddcc_core.toml")
     return "\n".join(out).rstrip() + "\n", images
