@@ -35,8 +35,8 @@ PARAMETERS = {
     "gain_typical": ("Differential gain at the typical corner", "10 kHz"),
     "bandwidth": ("-3 dB bandwidth", "differential"),
     "cmrr_1mhz": ("CMRR", "1 MHz"),
-    "cmrr_mismatch": ("CMRR with device mismatch", "10 kHz, each seed"),
-    "offset": ("Input offset voltage, magnitude", "untrimmed, each seed"),
+    "cmrr_mismatch": ("CMRR with device mismatch", "10 kHz"),
+    "offset": ("Input offset voltage, magnitude", "untrimmed"),
     "power": ("Power from VDD", "3.3 V, load included"),
     "cmrr_1mhz_stretch": ("CMRR, nominal devices", "1 MHz"),
     "noise": ("Input noise density", "100 kHz, sources included, .noise"),
@@ -48,7 +48,7 @@ PARAMETERS = {
     "testmode_open": ("|V(Y3) - VCMREF| in mode 1", "transient"),
     "testmode_short": ("Main DDCC input difference in mode 2", "share of the input"),
     "testmode_testpin": ("|V(TP) - V(Y3)| in mode 3", "transient, TP 10 MOhm"),
-    "testmode_cmrr_gap": ("CMRR drop with the ROFB loop opened", "10 kHz, each seed"),
+    "testmode_cmrr_gap": ("CMRR drop with the ROFB loop opened", "10 kHz"),
     "model_cmrr": ("Model CMRR error", "1 MHz, against extraction"),
     "logic_bench": ("Controller bench failures", "Icarus"),
     "logic_reset_unknowns": ("Unknown controller outputs after reset", "Icarus"),
@@ -714,32 +714,35 @@ def gap_section(summary):
     if summary is None or not summary.values:
         return []
     values = [v.value for v in summary.values]
-    under = sum(1 for v in values if summary.row.minimum is not None and v < summary.row.minimum)
+    limit = summary.row.minimum
+    under = sum(1 for v in values if limit is not None and v < limit)
     lines = [
         "### Common-mode screen",
         "",
-        f"In this run the drop ranges from {fmt(min(values))} to {fmt(max(values))} dB over "
-        f"the {len(values)} seeds, and {under} of them fall short of "
-        f"{summary.row.minimum:g} dB.",
+        "The screen compares the CMRR at 10 kHz in mode 0 with the CMRR in mode 1, where the "
+        "ROFB loop is opened, on every seed of the mismatch run. It can only show a drop when "
+        "the common-mode error that both DDCCs share is much larger than their random part, "
+        "because ROFB cancels the shared part alone. The ROFB loop must also hold the CMRR at "
+        "1 MHz, which caps the shared error.",
         "",
     ]
-    if summary.status != "unmet":
-        return lines
-    lines += [
-        "The screen compares the CMRR at 10 kHz in mode 0 with the CMRR in mode 1, where the "
-        "ROFB loop is opened. It can only show a drop when the common-mode error that both "
-        "DDCCs share is much larger than their random part, because ROFB cancels the shared "
-        "part alone. The ROFB loop must also hold the CMRR at 1 MHz, which caps the shared "
-        "error. In this architecture the shared error of each DDCC is comparable to its random "
-        "part, not the 45 times that a 20 dB drop on every seed needs, so the row is out of "
-        "reach and is printed as unmet. A trimmed match between the main and redundant DDCCs "
-        "is the route to it.",
-    ]
-    if summary.reason:
-        lines += ["", f"Open item: {summary.reason}."]
-    else:
-        lines += ["", "No reason for this row is recorded in the pending list."]
-    return lines + [""]
+    if summary.status == "unmet":
+        lines += [
+            "In this architecture the shared error of each DDCC is comparable to its random "
+            "part, not the 45 times that a 20 dB drop on every seed needs, so the row is out of "
+            "reach and is printed as unmet. A trimmed match between the main and redundant "
+            "DDCCs is the route to it.",
+            "",
+        ]
+    lines += [f"In this run the drop ranges from {fmt(min(values))} to {fmt(max(values))} dB "
+              f"over the {len(values)} seeds, and {under} of them fall short of {limit:g} dB.",
+              ""]
+    if summary.status == "unmet":
+        if summary.reason:
+            lines += [f"Open item: {summary.reason}.", ""]
+        else:
+            lines += ["No reason for this row is recorded in the pending list.", ""]
+    return lines
 
 
 def model_section(model, name):
@@ -1015,9 +1018,8 @@ def build(run, name, core=None, config=None, plots=True):
         "Typ is the typical corner, at vcm 1.3 / 2.0 V where the row is held at both, and the "
         "median of the seeds for a mismatch row. The source says whether the figure comes from "
         "the model, the schematic, or the extracted layout of the core (with the other blocks "
-        "as schematics). It is read from each run's deck and cell netlist: a run is marked "
-        "extracted when its deck instantiates hyddcc_core and its cell netlist holds Magic's "
-        "extraction of it.",
+        "as schematics). A run is marked extracted when its deck instantiates hyddcc_core and "
+        "the cell netlist that signoff wrote for it holds Magic's extraction of the core.",
         "",
     ]
 
@@ -1107,7 +1109,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write doc/datasheet.md from a sign-off run")
     parser.add_argument("run", help="the run's folder, for example build/signoff/hyddcc")
     parser.add_argument("name", help="the commit the run was made on")
-    parser.add_argument("core", nargs="?", help="the core's run folder")
+    parser.add_argument("core", nargs="?", help="the core's run folder, made on the same "
+                        "commit")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "hyddcc.toml"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)

@@ -81,7 +81,7 @@ Every figure below is simulated at these four corners. Rows held at two common m
 
 ## Electrical characteristics
 
-Sign-off run on commit 7616e40 (signoff 1.6c, verdict OPEN). Min and Max span every corner, common mode and seed that the row names. Typ is the typical corner, at vcm 1.3 / 2.0 V where the row is held at both, and the median of the seeds for a mismatch row. The source says whether the figure comes from the model, the schematic, or the extracted layout of the core (with the other blocks as schematics). It is read from each run's deck and cell netlist: a run is marked extracted when its deck instantiates hyddcc_core and its cell netlist holds Magic's extraction of it.
+Sign-off run on commit 7616e40 (signoff 1.6c, verdict OPEN). Min and Max span every corner, common mode and seed that the row names. Typ is the typical corner, at vcm 1.3 / 2.0 V where the row is held at both, and the median of the seeds for a mismatch row. The source says whether the figure comes from the model, the schematic, or the extracted layout of the core (with the other blocks as schematics). A run is marked extracted when its deck instantiates hyddcc_core and the cell netlist that signoff wrote for it holds Magic's extraction of the core.
 
 ### Amplifier
 
@@ -91,8 +91,8 @@ Sign-off run on commit 7616e40 (signoff 1.6c, verdict OPEN). Min and Max span ev
 | Differential gain at the typical corner (`gain_typical`) | 10 kHz, typical, vcm 1.3 and 2.0 V | 39.90 | 39.90 / 40.04 | 40.04 | dB | 38.5 to 41.5 | met | extracted |
 | -3 dB bandwidth (`bandwidth`) | differential, every corner, vcm 1.3 and 2.0 V | 8.421 | 11.01 / 10.98 | 13.81 | MHz | >= 3 | met | extracted |
 | CMRR (`cmrr_1mhz`) | 1 MHz, every corner, vcm 1.3 and 2.0 V | 91.23 | 95.28 / 93.57 | 95.88 | dB | >= 70 | met | extracted |
-| CMRR with device mismatch (`cmrr_mismatch`) | 10 kHz, each seed, typical, 20 seeds, vcm 1.3 and 2.0 V | 80.92 | 92.20 / 97.30 | 124.8 | dB | >= 60 | met | extracted |
-| Input offset voltage, magnitude (`offset`) | untrimmed, each seed, typical, 20 seeds, vcm 1.3 and 2.0 V | 0.02310 | 0.9688 / 0.9352 | 2.946 | mV | <= 5 | met | extracted |
+| CMRR with device mismatch (`cmrr_mismatch`) | 10 kHz, typical, 20 seeds, vcm 1.3 and 2.0 V | 80.92 | 92.20 / 97.30 | 124.8 | dB | >= 60 | met | extracted |
+| Input offset voltage, magnitude (`offset`) | untrimmed, typical, 20 seeds, vcm 1.3 and 2.0 V | 0.02310 | 0.9688 / 0.9352 | 2.946 | mV | <= 5 | met | extracted |
 | Power from VDD (`power`) | 3.3 V, load included, typical | 6.160 | 6.160 | 6.160 | mW | <= 10 | met | extracted |
 | CMRR, nominal devices (`cmrr_1mhz_stretch`) | 1 MHz, typical, vcm 1.3 and 2.0 V | 93.57 | 95.28 / 93.57 | 95.28 | dB | >= 100 | missed (stretch) | extracted |
 | Input noise density (`noise`) | 100 kHz, sources included, .noise, typical | 21.10 | 21.10 | 21.10 | nV/rtHz | <= 25 | met (stretch) | extracted |
@@ -114,7 +114,7 @@ Sign-off run on commit 7616e40 (signoff 1.6c, verdict OPEN). Min and Max span ev
 | \|V(Y3) - VCMREF\| in mode 1 (`testmode_open`) | transient, typical | 1.25e-05 | 1.25e-05 | 1.25e-05 | mV | <= 1 | met | extracted |
 | Main DDCC input difference in mode 2 (`testmode_short`) | share of the input, typical | 1.13e-06 | 1.13e-06 | 1.13e-06 | % | <= 1 | met | extracted |
 | \|V(TP) - V(Y3)\| in mode 3 (`testmode_testpin`) | transient, TP 10 MOhm, typical | 0.6853 | 0.6853 | 0.6853 | mV | <= 1 | met | extracted |
-| CMRR drop with the ROFB loop opened (`testmode_cmrr_gap`) | 10 kHz, each seed, typical, 20 seeds | -34.39 | 1.575 | 33.80 | dB | >= 20 | **unmet** | extracted |
+| CMRR drop with the ROFB loop opened (`testmode_cmrr_gap`) | 10 kHz, typical, 20 seeds | -34.39 | 1.575 | 33.80 | dB | >= 20 | **unmet** | extracted |
 
 ### Model
 
@@ -199,9 +199,11 @@ Sign-off run on commit 7616e40 (signoff 1.6c, verdict OPEN). Test-mode transient
 
 ### Common-mode screen
 
-In this run the drop ranges from -34.39 to 33.80 dB over the 20 seeds, and 18 of them fall short of 20 dB.
+The screen compares the CMRR at 10 kHz in mode 0 with the CMRR in mode 1, where the ROFB loop is opened, on every seed of the mismatch run. It can only show a drop when the common-mode error that both DDCCs share is much larger than their random part, because ROFB cancels the shared part alone. The ROFB loop must also hold the CMRR at 1 MHz, which caps the shared error.
 
-The screen compares the CMRR at 10 kHz in mode 0 with the CMRR in mode 1, where the ROFB loop is opened. It can only show a drop when the common-mode error that both DDCCs share is much larger than their random part, because ROFB cancels the shared part alone. The ROFB loop must also hold the CMRR at 1 MHz, which caps the shared error. In this architecture the shared error of each DDCC is comparable to its random part, not the 45 times that a 20 dB drop on every seed needs, so the row is out of reach and is printed as unmet. A trimmed match between the main and redundant DDCCs is the route to it.
+In this architecture the shared error of each DDCC is comparable to its random part, not the 45 times that a 20 dB drop on every seed needs, so the row is out of reach and is printed as unmet. A trimmed match between the main and redundant DDCCs is the route to it.
+
+In this run the drop ranges from -34.39 to 33.80 dB over the 20 seeds, and 18 of them fall short of 20 dB.
 
 Open item: unmet, attempt 3 of 3, out of reach for this architecture (design review F1 and R10; design notes, the test-mode gap): best worst-of-20 gap +3.8 dB (attempt 3, not kept, since it breaks cmrr_1mhz at slow_hot vcm 2.0); the product's core gives -34.4 to +33.8 dB on the 20 seeds with its extracted core, because each DDCC's shared common-mode error is comparable to its random part, not 45 times larger.
 
