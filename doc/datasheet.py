@@ -419,7 +419,7 @@ def read_figures(folder):
                     try:
                         figures[match.group(1)] = float(match.group(2))
                     except ValueError:
-                        raise DatasheetError(f"{log}: '{line.strip()}' is not a figure") from None
+                        continue
             return figures
     raise DatasheetError(f"{folder}: no log with the bench's figures")
 
@@ -453,7 +453,8 @@ def read_model(run):
     for folder in folders:
         corner, params = folder_point(folder)
         figures = read_figures(folder)
-        missing = [name for name in MODEL_FIGURES if name not in figures]
+        missing = [name for name in MODEL_FIGURES
+                   if not math.isfinite(figures.get(name, math.nan))]
         if missing:
             raise DatasheetError(f"{folder}: the model bench printed no {', '.join(missing)}")
         points.append({"corner": corner, "vcm": params.get("vcm"), "figures": figures,
@@ -488,7 +489,13 @@ def read_ac(path, vectors):
 
 def read_tran(path, vectors):
     data = load_numbers(path, 2 * vectors)
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(vectors)]
+    time = data[:, 0]
+    for k in range(1, vectors):
+        if not np.array_equal(data[:, 2 * k], time):
+            raise DatasheetError(f"{path}: the vectors have different time points")
+    if np.any(np.diff(time) <= 0):
+        raise DatasheetError(f"{path}: the time does not rise")
+    return time, [data[:, 2 * k + 1] for k in range(vectors)]
 
 
 def frequency_curves(run):

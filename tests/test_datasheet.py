@@ -219,6 +219,13 @@ def test_model_figure_missing_fails(case):
         summaries(case)
 
 
+def test_model_figure_not_a_number_fails(case):
+    log = case / "run" / "spec" / "model" / "typical_vcm_1.3" / "command.log"
+    log.write_text(log.read_text().replace("cmrr_err_db = 2.5", "cmrr_err_db = nan"))
+    with pytest.raises(datasheet.DatasheetError, match="cmrr_err_db"):
+        summaries(case)
+
+
 def test_model_curves_garbled_fails(case):
     curves = case / "run" / "spec" / "model" / "typical_vcm_1.3" / "model_curves.txt"
     curves.write_text(curves.read_text() + "2e7 40.0 90.0\n")
@@ -348,6 +355,24 @@ def write_waves(case):
     np.savetxt(folder / "tm_analog.dat", analog, header="time out vin vy3 vid vtp", comments="")
     np.savetxt(folder / "tm_drives.dat", drives, header="time vdd s1 s2 s3 s4 s5 s1b s2b s3b "
                "s4b s5b", comments="")
+
+
+def test_frequency_curves(case):
+    write_waves(case)
+    curves = datasheet.frequency_curves(case / "run")
+    freq, gain = curves[("typical", "1.3")]["gain"]
+    assert gain[0] == pytest.approx(40.0, abs=1e-3)
+    assert gain[np.argmin(abs(freq - 1e7))] == pytest.approx(40.0 - 3.01, abs=0.05)
+    freq, cmrr = curves[("typical", "1.3")]["cmrr"]
+    assert cmrr[0] == pytest.approx(140.0, abs=1e-3)
+    assert ("slow_hot", "2.0") in curves and "cmrr" not in curves[("slow_hot", "2.0")]
+
+
+def test_transient_time_points_must_agree(tmp_path):
+    data = np.array([[0.0, 1.0, 0.0, 2.0], [1e-9, 1.1, 2e-9, 2.1]])
+    np.savetxt(tmp_path / "wave.txt", data)
+    with pytest.raises(datasheet.DatasheetError, match="time points"):
+        datasheet.read_tran(tmp_path / "wave.txt", 2)
 
 
 def test_plots_written(case, tmp_path):
