@@ -11,6 +11,7 @@
 #   make layout-png  remake doc/core_layout.png from that GDS
 #   make crossings   each block's shortest bench at the corner crossings (not part of CI)
 #   make datasheet RUN=build/signoff/hyddcc NAME=<commit of the run>   doc/datasheet.md and plots
+#   make model-records   records too long for CI, from the model (doc/model_records.md)
 
 BUILD    := build/rtl
 IVERILOG := iverilog -g2012 -Wall
@@ -24,7 +25,7 @@ VENV_BIN := $(abspath $(VENV))/bin
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: main test pytest signoff bench rtl-sim netlist flow layout layout-png venv crossings datasheet clean
+.PHONY: main test pytest signoff bench rtl-sim netlist flow layout layout-png venv crossings datasheet model-records clean
 
 main: venv layout
 	PATH="$(VENV_BIN):$$PATH" signoff sim $(CONFIG) ac --corner typical
@@ -110,3 +111,11 @@ $(BUILD):
 
 clean:
 	rm -rf build
+
+# records too long for CI, from the model: CMRR against frequency at every corner, gain
+# against temperature, output swing and linearity; doc/model_records.md is committed
+REC := build/records
+model-records: venv layout
+	-PATH="$(VENV_BIN):$$PATH" signoff sim -j $(JOBS) $(CONFIG) model --corner typical,slow_hot,slow_cold,fast_cold --at vcm=1.3,2.0 --out $(REC)/corners
+	-PATH="$(VENV_BIN):$$PATH" signoff sim -j $(JOBS) $(CONFIG) model --corner typical --at temp=-40,0,27,85,125 --out $(REC)/temperature
+	PATH="$(VENV_BIN):$$PATH" python3 model/records.py $(REC)/corners $(REC)/temperature $$(git rev-parse --short HEAD)

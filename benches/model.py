@@ -129,12 +129,17 @@ def blocks(run):
     p["ar0"], p["tr1"], p["tr2"] = fit.two_pole(fa, -rout / rinn, 3e7)
     p["ao0"], p["to1"], p["to2"] = fit.two_pole(fa, -oout / oinn, 3e7)
 
+    # output swing of the output amplifier in use, gain 6, against both rails
+    _, (swing,) = m.read_wrdata_real(run / "blk_swing.txt", 1, 2.1)
+    p["dlo"] = float(swing.min())
+    p["dhi"] = float(os.environ["SIGNOFF_VDD"]) - float(swing.max())
+
     checks = {"e_main": e_main, "e_red": e_red, "k": k}
     return p, f, checks
 
 
-def card(p, vcm0, dlo, dhi):
-    values = dict(p, vcm0=vcm0, dlo=dlo, dhi=dhi)
+def card(p, vcm0):
+    values = dict(p, vcm0=vcm0)
     body = " ".join(f"{name}={value:.10g}" for name, value in values.items())
     return f".model hyddcc_fit hyddcc {body}\n"
 
@@ -159,9 +164,7 @@ def main():
     # block simulations and the fit
     ngspice(run, "blocks.sp", deck("model_blocks.sp", run, header, netlist))
     params, f, checks = blocks(run)
-    params["dlo"], params["dhi"] = 0.2, 0.2
-    (run / "model_card.spice").write_text(card({k: v for k, v in params.items() if k not in ("dlo", "dhi")},
-                                               vcm0, params["dlo"], params["dhi"]))
+    (run / "model_card.spice").write_text(card(params, vcm0))
 
     # the model
     built = subprocess.run(["openvaf", str(ROOT / "model/hyddcc.va"), "-o", str(run / "hyddcc.osdi")],
@@ -192,6 +195,8 @@ def main():
         "e_red_1mhz_db": float(m.db(m.value_at(f, checks["e_red"], 1e6))),
         "rofb_amp_a0_db": float(m.db(params["ar0"])),
         "out_amp_a0_db": float(m.db(params["ao0"])),
+        "out_low_v": params["dlo"],
+        "out_high_v": float(os.environ["SIGNOFF_VDD"]) - params["dhi"],
     }
 
     curves = np.column_stack([fm, m.db(mdm), m.db(mdm / mcm), m.db(tdm), m.db(tdm / tcm)])

@@ -73,6 +73,14 @@ RLo oout 0 10k
 XWo 0 0 0 0 0 0 0 0 0 0 0 0 0 ofbn oout 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hyddcc_wires
 
+* output amplifier in use, gain 6, for its output swing
+Iibs vdd ibs 10u
+Vsw sin 0 dc 1.65
+XSA sin sfbn sout ibs vdd 0 hyddcc_out_amp
+XSN sout sfbn vcmref 0 hyddcc_out_net
+CLs sout 0 10p
+RLs sout 0 10k
+
 .control
 op
 echo "op_done = 1"
@@ -126,5 +134,7 @@ alter vrac acmag=1
 alter voac acmag=1
 ac dec 20 1k 100meg
 wrdata blk_amp.txt v(rout) v(rinn) v(oout) v(oinn)
+dc vsw 1.2 2.1 0.01
+wrdata blk_swing.txt v(sout)
 .endc
 .end

@@ -165,16 +165,14 @@ def rational_eval(freq, b, a, tau0):
 
 
 def divider(freq, k):
-    """VMID's transfer (1 + s tz)/(1 + s tp) from the inputs' common mode: (tz, tp)."""
+    """VMID's transfer (1 + s tz)/(1 + s tp) from the inputs' common mode: (tz, tp).
+
+    k (1 + s tp) = 1 + s tz is linear in tz and tp, so it is solved by least squares."""
     freq, k = _check(freq, k)
     s = 2j * np.pi * freq
-
-    def residual(t):
-        r = (1 + s * t[0]) / (1 + s * t[1]) - k
-        return np.concatenate([r.real, r.imag])
-
-    guess = 1 / (2 * np.pi * freq[-1])
-    fit = optimize.least_squares(residual, [guess, guess * 1.05], bounds=([0, 0], [1, 1]), x_scale=[guess, guess])
-    if not fit.success:
-        raise FitError("the divider fit did not converge")
-    return float(fit.x[0]), float(fit.x[1])
+    m = np.array([s, -s * k]).T
+    rhs = k - 1
+    (tz, tp), *_ = np.linalg.lstsq(np.vstack([m.real, m.imag]), np.concatenate([rhs.real, rhs.imag]), rcond=None)
+    if not (tz > 0 and tp > 0):
+        raise FitError("the divider's zero and pole must both lie in the left half plane")
+    return float(tz), float(tp)
