@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of hyddcc was reviewed before any circuit existed (F1 to F11), again on two later
-cases (G1, G2), and once more on the first cut (R1 to R13). Each finding was a failing case
+cases (G1, G2), and once more on the first cut (R1 to R13). The model, the controller's flow
+and the datasheet added four cases of their own (M1 to M4). Each finding was a failing case
 worked through the plan or the circuit. The table gives that case, its severity, the fix or the
 reason for none, and the bench or run that covers it. Figures name the run that made them: "the
 sign-off run" is the run named in the README's results table; a bench named with a corner is a
@@ -44,16 +45,19 @@ margin or a measurement's truth, *low* costs clarity.
    * - F4
      - VMID lags the common mode at 1 MHz at slow_cold, capping the ROFB cancellation.
      - high
-     - cap_cmim across each rhigh arm, about ten times VMID's extracted load, PLUS on VMID.
-     - ``cmrr`` (k_mid_1mhz), ``ddcc_core`` on the drawn core (row vmid_transfer)
+     - cap_cmim across each rhigh arm, about ten times VMID's extracted load, PLUS on VMID. The
+       model carries VMID's RC, fitted to the core's own transfer from inp and inn.
+     - ``cmrr`` (k_mid_1mhz), ``ddcc_core`` on the drawn core (row vmid_transfer), ``model``
+       (row model_cmrr)
    * - F5
      - The equations left r_oz out of T, mis-weighted the redundant DDCC's error and left r_x,
        r_oz and the pairs' gm ratio out of the gain.
      - medium
      - X-referred errors, r_oz in T, alpha as Iz R1/Vd with Z at VCMREF, R2 centred on the
        measured loss; pair A's tail 1 % narrower than pair B's, so alpha stays under 1.0 at
-       vcm 2.0, where that tail's Vds is highest.
-     - ``alpha`` (row alpha), ``loop_rofb`` (t_10khz), rows gain and gain_typical
+       vcm 2.0, where that tail's Vds is highest. The model reads like these equations, with
+       each DDCC's error referred to X and fitted against the Z current.
+     - ``alpha`` (row alpha), ``loop_rofb`` (t_10khz), rows gain and gain_typical, ``model``
    * - F6
      - VDD up with vddl absent or late, or RST_N never pulsed, leaves a random test mode unseen.
      - high
@@ -180,4 +184,32 @@ margin or a measurement's truth, *low* costs clarity.
      - medium
      - gain_typical, logic_bench, logic_reset_unknowns and the flow's three rows locked, with
        a configuration for the drawn core.
-     - the sign-off run; the flow's rows stand in ``signoff/pending`` until the flow is built
+     - the sign-off run; ``flow`` (rows flow_setup_slack, flow_hold_slack, flow_violations)
+   * - M1
+     - The model's block simulations ran at vcm 1.65 V whatever the corner's vcm, because the
+       deck's default came after the header and the last .param wins: the model's CMRR at 1 MHz
+       read 9 dB above the transistors' at typical, vcm 1.3 V.
+     - high
+     - Defaults ahead of the header in every deck that the model bench writes; the error is
+       0.4 dB or less at every corner and vcm.
+     - ``model`` (row model_cmrr), NOTES.md
+   * - M2
+     - signoff's values.csv labels every run "schematic", also those that simulate the extracted
+       core, so a datasheet built from that column mislabels every extracted figure.
+     - medium
+     - The datasheet takes each bench's label from its runs' decks and cells (an instance of
+       hyddcc_core, and cells that open with Magic's extraction), and stops when the runs of one
+       bench disagree.
+     - ``tests/test_datasheet.py``, ``doc/datasheet.md``
+   * - M3
+     - A failed check in the controller bench ended in $fatal, so under a planted fault
+       logic_bench went unmeasured instead of failed, and the fault could not count as caught.
+     - medium
+     - The bench ends normally after printing failures and unknown_outputs, which the rows judge.
+     - ``rtl``, the fault that leaves the power-on reset out of the clear (logic_bench 3)
+   * - M4
+     - The stock flow's dead-logic pass removed the two reserved mode flops, so the routed
+       controller differed from the transistor netlist that the test-mode transient runs.
+     - low
+     - Kept with dont_touch through the floorplan, released before the clock tree is built.
+     - ``flow`` (eight flops, violations 0)

@@ -22,7 +22,7 @@ SWEEP_MV = 20.0
 
 
 def points(folder):
-    runs = sorted(p for p in (pathlib.Path(folder) / "spec" / "model").iterdir() if p.is_dir())
+    runs = sorted(p for p in (pathlib.Path(folder).resolve() / "spec" / "model").iterdir() if p.is_dir())
     if not runs:
         raise SystemExit(f"no model runs under {folder}")
     return runs
@@ -58,7 +58,11 @@ def cmrr_table(folder):
 def temperature_table(folder):
     rows = ["| temperature | vcm | model gain (dB) | transistor gain (dB) | model CMRR 1 MHz (dB) | transistor CMRR 1 MHz (dB) |",
             "|---|---|---|---|---|---|"]
-    for run in points(folder):
+    def degrees(run):
+        found = re.search(r"temp_(-?[\d.]+)", run.name)
+        return (float(found[1]) if found else math.inf, run.name)
+
+    for run in sorted(points(folder), key=degrees):
         values, why = figures(run)
         temp = re.search(r"temp_(-?[\d.]+)", run.name)
         vcm = re.search(r"vcm_([\d.]+)", run.name)

@@ -376,7 +376,7 @@ def test_transient_time_points_must_agree(tmp_path):
 
 
 def test_plots_written(case, tmp_path):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401
     write_waves(case)
     out = tmp_path / "out"
     out.mkdir()
@@ -391,7 +391,7 @@ def test_plots_written(case, tmp_path):
 
 
 def test_garbled_wave_writes_nothing(case, tmp_path):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401
     write_waves(case)
     wave = case / "run" / "spec" / "powerup" / "typical_vcm_1.3" / "pu_wave.txt"
     wave.write_text(wave.read_text() + "1e-4 1.65\n")

@@ -333,3 +333,23 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     fill (USE_FILL = 1, tried outside the committed configuration) left the same 15. These rules
     are judged on the whole chip after its fill, so flow.violations counts route DRC, antenna and
     unrouted nets only.
+
+## Verilog-A model (model/hyddcc.va, the model bench)
+
+51. **The model's CMRR at 1 MHz read 7 to 9 dB above the transistors' at typical, vcm 1.3 V.**
+    The block deck set its default `.param vcm=1.65` after including the corner's header, and the
+    last .param wins, so every block simulation ran at vcm 1.65 V while the amplifier ran at 1.3 V.
+    The DDCC's common-mode error near 1 MHz moves with vcm (its notch sits there), which showed as
+    a quadrature difference of about 7.5e-6 between the block's X-referred error and the
+    amplifier's. Fix: the defaults come first in every deck that the bench writes. The error then
+    fell to 0.4 dB or less at every corner and vcm (model bench).
+52. **A second-order fit could not follow the DDCC's common-mode error.** e(s) is flat near
+    1.5e-5 to 100 kHz, leads towards 300 kHz, turns through a shallow notch near 1 MHz and then
+    rises at about 40 dB a decade; (b0 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2) missed it by a factor
+    of 6 at 1 MHz. Fix: third order over third order (relative error 0.35 % on the main DDCC at
+    typical), with any root that lands in the right half plane mirrored into the left one and the
+    numerator fitted again (the redundant DDCC at typical, vcm 1.3 V, needed it: 3.7 % worst).
+53. **VMID's zero and pole stayed at the fit's first guess**: the nonlinear fit of
+    (1 + s tz)/(1 + s tp) stopped at once, since |1 - k| is only 5 % at 1 MHz, and left k = 1. The
+    transfer is linear in tz and tp once multiplied out, so it is now solved by least squares
+    (tests/test_model_fit.py has the known answer).
