@@ -45,9 +45,9 @@ $(VENV)/.done:
 pytest: venv
 	PATH="$(VENV_BIN):$$PATH" python -m pytest -q tests
 
-# one job more than cores: the nine power-up runs (about 17 minutes each beside one another)
-# then start together instead of in two rounds
-JOBS     := $(shell echo $$(( $$(nproc) + 1 )))
+# two jobs more than cores: the nine power-up runs (about 21 minutes each beside one another)
+# start together instead of in two rounds, and the rest of the run goes on beside them
+JOBS     := $(shell echo $$(( $$(nproc) + 2 )))
 
 # signoff's last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0
 # with every unmet item in signoff/pending, printed here

@@ -51,8 +51,9 @@ clear both registers.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit b463fd0 (2026-12-25, signoff 1.6c, 8 cores, 32
-minutes), which ran `signoff run` on both configurations. `signoff/hyddcc_core.toml` ended
+From `.ci/run` on a clean clone of commit cb3737d (2026-12-25, signoff 1.6c, 8 cores, 36
+minutes), which ran `signoff run` on both configurations. `doc/datasheet.md` is generated from
+the same run. `signoff/hyddcc_core.toml` ended
 SIGNOFF PASS: DRC clean, LVS match, extraction, the VMID transfer row and
 the project's own rule check (largest distance to a substrate tie 19.2 um against LU.b's 20 um,
 no wide-metal spacing violation). `signoff/hyddcc.toml` ended SIGNOFF OPEN, with every failed
@@ -84,9 +85,22 @@ corners (typical, slow_hot, slow_cold, fast_cold) and both vcm.
 | testmode_short | <= 1 % | 1.1e-6 % | typical only | met |
 | testmode_testpin | <= 1 mV | 0.69 mV | typical only | met |
 | testmode_cmrr_gap, 20 seeds | >= 20 dB | -34.4 to +33.8 dB | typical only | unmet after three attempts (pending) |
-| model_cmrr | <= 6 dB | no model yet | | pending |
-| logic_bench, logic_reset_unknowns | 0 | 0, 0 | once | met |
-| flow_setup_slack, flow_hold_slack, flow_violations | | no flow yet | | pending |
+| model_cmrr | <= 6 dB | 0.002 / 0.22 dB | 0.002 to 0.37 dB (slow_hot, vcm 1.3) | met, model against extracted |
+| logic_bench, logic_reset_unknowns | 0 | 0, 0 | no corners | met |
+| flow_setup_slack | >= 0 ns | 19.21 ns | slow and fast, 5 % derate | met |
+| flow_hold_slack | >= 0 ns | 0.210 ns | slow and fast, 5 % derate | met |
+| flow_violations | 0 | 0 | routed | met |
+
+The model matches the transistors' gain within 0.002 dB and their bandwidth within 7 % at every
+corner, and its CMRR at 10 kHz lies 5 dB or less from theirs (the model bench; the datasheet
+has the table). `doc/model_records.md` holds the records that use the model: CMRR against
+frequency to 10 MHz at every corner, gain against temperature, and an output swing and linearity
+sweep. The planted faults were each caught by their rows: the Miller capacitor left out
+(pm_output), R1r ten times too long (rofb_crossover), the power-on reset left out of the clear
+(logic_bench) and, in the core's configuration, a swapped port label. R1r's slip moves the model
+with the circuit: the model bench at typical, vcm 1.3 V, run by `signoff sim` on a copy with the
+patch applied, gave a model CMRR at 1 MHz of 84.8 dB (95.3 dB without it) against the
+transistors' 85.0 dB.
 
 The project's own rows hold at every corner they name: op_fallbacks 0 everywhere, alpha 0.978
 to 0.999, ROFB gain margin 12.8 to 16.4 dB, peaking 1.8 to 2.7 dB, crossover 3.34 to 4.96 MHz,
@@ -113,8 +127,8 @@ Both first make `build/venv` with numpy, scipy, matplotlib and pytest from PyPI 
 machine's site packages stay visible for KLayout's `pya`) and put its python3 first on PATH for
 the benches' post scripts. `make test` then runs pytest on `tests/`, draws the core
 (`make layout`), runs `signoff run signoff/hyddcc_core.toml` and `signoff run
-signoff/hyddcc.toml` (with one job more than the machine has cores, so that the nine power-up
-runs start together), and prints the runs' last lines and `signoff/pending`. CI (`.ci/run`)
+signoff/hyddcc.toml` (with two jobs more than the machine has cores, so that the nine power-up
+runs start together and the rest of the run goes on beside them), and prints the runs' last lines and `signoff/pending`. CI (`.ci/run`)
 installs make and python3-venv where missing and runs `make test`.
 
 Other targets: `make bench B=cmrr C=slow_hot` runs one bench at one corner, `make rtl-sim` the
