@@ -3,7 +3,7 @@ Design review
 
 The plan of hyddcc was reviewed before any circuit existed (F1 to F11), again on two later
 cases (G1, G2), and once more on the first cut (R1 to R13). The model, the controller's flow
-and the datasheet added four cases of their own (M1 to M4). Each finding was a failing case
+and the datasheet added five cases of their own (M1 to M5). Each finding was a failing case
 worked through the plan or the circuit. The table gives that case, its severity, the fix or the
 reason for none, and the bench or run that covers it. Figures name the run that made them: "the
 sign-off run" is the run named in the README's results table; a bench named with a corner is a
@@ -213,3 +213,10 @@ margin or a measurement's truth, *low* costs clarity.
      - low
      - Kept with dont_touch through the floorplan, released before the clock tree is built.
      - ``flow`` (eight flops, violations 0)
+   * - M5
+     - The four runs of the controller bench compiled into one shared folder at the same time,
+       so a run could load a half-written image: logic_bench read no value under the planted
+       logic fault, which then went uncaught.
+     - high
+     - Each run compiles into its own folder.
+     - ``rtl`` with and without the fault that leaves the power-on reset out of the clear

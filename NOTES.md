@@ -353,3 +353,13 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     (1 + s tz)/(1 + s tp) stopped at once, since |1 - k| is only 5 % at 1 MHz, and left k = 1. The
     transfer is linear in tz and tp once multiplied out, so it is now solved by least squares
     (tests/test_model_fit.py has the known answer).
+
+## Sign-off runs
+
+54. **The logic fault went uncaught in one sign-off run** (ea087f3): logic_bench read no value,
+    since `make rtl-sim` stopped with "Program not runnable, 192 errors". signoff runs the rtl
+    command once for each of the four corners at the same time, and every run compiled into
+    build/rtl, so one run's vvp read the image that another was still writing. The run on
+    cb3737d had passed by the order in which they happened to finish. Fix: each run compiles into
+    its own folder (BUILD set to the run's folder); the fault then reads failures = 3 at every
+    corner and the product 0 (signoff sim rtl on a patched copy and on the project).
