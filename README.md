@@ -53,7 +53,8 @@ clear both registers.
 
 From `.ci/run` on a clean clone of commit cb3737d (2026-12-25, signoff 1.6c, 8 cores, 36
 minutes), which ran `signoff run` on both configurations. `doc/datasheet.md` is generated from
-the same run. `signoff/hyddcc_core.toml` ended
+the same run. The run on 6ddd2e0 (33 minutes, with the controller bench compiling into each
+run's own folder) gave the same figures, and its datasheet differs only in the commit named. `signoff/hyddcc_core.toml` ended
 SIGNOFF PASS: DRC clean, LVS match, extraction, the VMID transfer row and
 the project's own rule check (largest distance to a substrate tie 19.2 um against LU.b's 20 um,
 no wide-metal spacing violation). `signoff/hyddcc.toml` ended SIGNOFF OPEN, with every failed
