@@ -477,22 +477,25 @@ def load_numbers(path, columns, skip=0):
     return data
 
 
+def read_vectors(path, vectors, width):
+    """wrdata of `vectors` vectors, each `width` columns wide with its own sweep column first;
+    every sweep column must be the same."""
+    data = load_numbers(path, width * vectors)
+    sweep = data[:, 0]
+    for k in range(1, vectors):
+        if not np.array_equal(data[:, width * k], sweep):
+            raise DatasheetError(f"{path}: the vectors have different sweep points")
+    return sweep, data
+
+
 def read_ac(path, vectors):
     """wrdata of an AC run: frequency and complex vectors."""
-    data = load_numbers(path, 3 * vectors)
-    freq = data[:, 0]
-    for k in range(1, vectors):
-        if not np.allclose(data[:, 3 * k], freq):
-            raise DatasheetError(f"{path}: the vectors have different frequencies")
+    freq, data = read_vectors(path, vectors, 3)
     return freq, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
 
 
 def read_tran(path, vectors):
-    data = load_numbers(path, 2 * vectors)
-    time = data[:, 0]
-    for k in range(1, vectors):
-        if not np.array_equal(data[:, 2 * k], time):
-            raise DatasheetError(f"{path}: the vectors have different time points")
+    time, data = read_vectors(path, vectors, 2)
     if np.any(np.diff(time) <= 0):
         raise DatasheetError(f"{path}: the time does not rise")
     return time, [data[:, 2 * k + 1] for k in range(vectors)]

@@ -371,7 +371,7 @@ def test_frequency_curves(case):
 def test_transient_time_points_must_agree(tmp_path):
     data = np.array([[0.0, 1.0, 0.0, 2.0], [1e-9, 1.1, 2e-9, 2.1]])
     np.savetxt(tmp_path / "wave.txt", data)
-    with pytest.raises(datasheet.DatasheetError, match="time points"):
+    with pytest.raises(datasheet.DatasheetError, match="sweep points"):
         datasheet.read_tran(tmp_path / "wave.txt", 2)
 
 
