@@ -12,9 +12,11 @@ CTP tp 0 10p
 VT1 t1 0 0
 VT2 t2 0 0
 VT3 t3 0 0
+VT4 t4 0 0
+VT5 t5 0 0
 VPF fbna fbnn dc 0 ac 1
 IPF 0 fbna dc 0 ac 0
-Xdut inp inn out vcmref iref tp t1 t2 t3 y3 y3 ns ns fbna fbnn vdd vddl 0 hyddcc_amp
+Xdut inp inn out vcmref iref tp t1 t2 t3 t4 t5 y3 y3 ns ns fbna fbnn vdd vddl 0 hyddcc_amp
 .control
 ac dec 40 100 1G
 wrdata lo_v.txt v(fbnn) v(fbna)

@@ -19,6 +19,8 @@ CTP tp 0 {tmode == 3 ? 100p : 10p}
 VT1 t1 0 0
 VT2 t2 0 0
 VT3 t3 0 {tmode == 3 ? vddl : 0}
+VT4 t4 0 0
+VT5 t5 0 0
 VPY y3c y3l dc 0 ac 1
 * AC cut of the y3 net for the ns runs: 1 fH and 1 aF for the y3 runs, 1 MH and 1 F for ns
 LB y3l y3s 1e-15
@@ -26,7 +28,7 @@ CB y3c 0 1e-18
 IPY 0 y3c dc 0 ac 0
 VPN nsa nsn dc 0 ac 0
 IPN 0 nsa dc 0 ac 0
-Xdut inp inn out vcmref iref tp t1 t2 t3 y3s y3c nsa nsn fbn fbn vdd vddl 0 hyddcc_amp
+Xdut inp inn out vcmref iref tp t1 t2 t3 t4 t5 y3s y3c nsa nsn fbn fbn vdd vddl 0 hyddcc_amp
 .control
 ac dec 40 100 1G
 wrdata lr_v.txt v(y3s) v(y3c)

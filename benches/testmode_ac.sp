@@ -15,7 +15,9 @@ VSEL sel 0 0
 BT1 t1 0 V = v(sel)*v(vddl)
 VT2 t2 0 0
 VT3 t3 0 0
-Xdut inp inn out vcmref iref tp t1 t2 t3 y3 y3 ns ns fbn fbn vdd vddl 0 hyddcc_amp
+VT4 t4 0 0
+VT5 t5 0 0
+Xdut inp inn out vcmref iref tp t1 t2 t3 t4 t5 y3 y3 ns ns fbn fbn vdd vddl 0 hyddcc_amp
 .control
 * mode 0, normal
 ac lin 1 10k 10k

@@ -16,11 +16,13 @@ xpor vddl por_out 0 hyddcc_por
 * case the POR fixes); bench-only resistors
 rpor1 por_n por_out {1 + (1 - use_por) * 1e12}
 rpor2 por_n vddl {1 + use_por * 1e12}
-xctl sclk sdi sle rst_n por_n sdo t1l t2l t3l vddl 0 hyddcc_ctrl
+xctl sclk sdi sle rst_n por_n sdo t1l t2l t3l t4l t5l vddl 0 hyddcc_ctrl
 xls1 t1l t1 vddl vdd 0 hyddcc_lvlshift
 xls2 t2l t2 vddl vdd 0 hyddcc_lvlshift
 xls3 t3l t3 vddl vdd 0 hyddcc_lvlshift
-xdrv t1 t2 t3 s1 s2 s3 s4 s5 s1b s2b s3b s4b s5b vdd 0 hyddcc_swdrv
+xls4 t4l t4 vddl vdd 0 hyddcc_lvlshift
+xls5 t5l t5 vddl vdd 0 hyddcc_lvlshift
+xdrv t1 t2 t3 t4 t5 s1 s2 s3 s4 s5 s6 s1b s2b s3b s4b s5b s6b pd pdb vdd 0 hyddcc_swdrv
 * the switches as loads: S1p S1n S2p S2n S3 S4 S5 (S1 and S2 drive two each), a at the signal
 xs1p sig n1p s1 s1b vdd 0 hyddcc_tgate
 xs1n sig n1n s1 s1b vdd 0 hyddcc_tgate

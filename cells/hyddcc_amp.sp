@@ -1,4 +1,4 @@
-.subckt hyddcc_amp inp inn out vcmref iref tp t1 t2 t3 y3s y3c nsa nsn fbna fbnn vdd vddl vss
+.subckt hyddcc_amp inp inn out vcmref iref tp t1 t2 t3 t4 t5 y3s y3c nsa nsn fbna fbnn vdd vddl vss
 * Each loop net comes out as a pair of ports (y3s y3c, nsa nsn, fbna fbnn), which hyddcc joins,
 * so that a loop bench opens that very net with the same cells.
 
@@ -36,9 +36,11 @@ Xbias iref ibm ibr ib2 ib3 vdd vss hyddcc_bias
 Xls1 t1 t1h vddl vdd vss hyddcc_lvlshift
 Xls2 t2 t2h vddl vdd vss hyddcc_lvlshift
 Xls3 t3 t3h vddl vdd vss hyddcc_lvlshift
-Xdrv t1h t2h t3h s1 s2 s3 s4 s5 s1b s2b s3b s4b s5b vdd vss hyddcc_swdrv
+Xls4 t4 t4h vddl vdd vss hyddcc_lvlshift
+Xls5 t5 t5h vddl vdd vss hyddcc_lvlshift
+Xdrv t1h t2h t3h t4h t5h s1 s2 s3 s4 s5 s6 s1b s2b s3b s4b s5b s6b pd pdb vdd vss hyddcc_swdrv
 
 * estimated wire loads of the nets between blocks
 Xwires inp inn y1m y2m mid y3c xm xr zm zr fb nsn tpi fbnn out vcmref iref ibm ibr ib2 ib3
-+ s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b t1h t2h t3h vss hyddcc_wires
++ s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b s6 s6b pd pdb t1h t2h t3h t4h t5h vss hyddcc_wires
 .ends hyddcc_amp

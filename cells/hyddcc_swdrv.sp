@@ -1,4 +1,5 @@
-* hyddcc_swdrv: VDD-domain switch driver, S1 = not t2, S2 = t2, S3 = not t1, S4 = t1, S5 = t3
+* hyddcc_swdrv: VDD-domain switch driver, S1 = not t2, S2 = t2, S3 = not t1, S4 = t1, S5 = t3,
+* S6 = t4, pd = t5
 * Each pair breaks before it makes without a latch: the switch that turns on waits for t and
 * t delayed to agree, the one that turns off follows t at once. Every node is a plain gate of
 * t, so each input has exactly one DC solution.
@@ -48,9 +49,13 @@ XNO t td soff vdd vss hyddcc_swdrv_nor2
 XIOFF soff soffb vdd vss hyddcc_swdrv_inv
 .ends hyddcc_swdrv_bbm
 
-.subckt hyddcc_swdrv t1 t2 t3 s1 s2 s3 s4 s5 s1b s2b s3b s4b s5b vdd vss
+.subckt hyddcc_swdrv t1 t2 t3 t4 t5 s1 s2 s3 s4 s5 s6 s1b s2b s3b s4b s5b s6b pd pdb vdd vss
 XB12 t2 s1 s1b s2 s2b vdd vss hyddcc_swdrv_bbm
 XB34 t1 s3 s3b s4 s4b vdd vss hyddcc_swdrv_bbm
 XI5A t3 s5b vdd vss hyddcc_swdrv_inv
 XI5B s5b s5 vdd vss hyddcc_swdrv_inv
+XI6A t4 s6b vdd vss hyddcc_swdrv_inv
+XI6B s6b s6 vdd vss hyddcc_swdrv_inv
+XIPA t5 pdb vdd vss hyddcc_swdrv_inv
+XIPB pdb pd vdd vss hyddcc_swdrv_inv
 .ends hyddcc_swdrv

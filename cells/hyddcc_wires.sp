@@ -5,7 +5,7 @@
 * amplifier, the bias cell below the core, shifters and switch driver along the top edge).
 * Nets inside hyddcc_core get none: the core is drawn and extracted as one block.
 .subckt hyddcc_wires inp inn y1m y2m mid y3 xm xr zm zr fb ns tpi fbn out vcmref iref
-+ ibm ibr ib2 ib3 s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b t1h t2h t3h vss
++ ibm ibr ib2 ib3 s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b s6 s6b pd pdb t1h t2h t3h t4h t5h vss
 
 * input pads to S1 and the divider, 1500 um
 CWinp inp vss 150f
@@ -59,9 +59,17 @@ CWs4 s4 vss 200f
 CWs4b s4b vss 200f
 CWs5 s5 vss 200f
 CWs5b s5b vss 200f
+CWs6 s6 vss 200f
+CWs6b s6b vss 200f
+
+* power-down drive along the top edge and down to every block, 3000 um
+CWpd pd vss 300f
+CWpdb pdb vss 300f
 
 * level shifters to the driver beside them, 1000 um
 CWt1h t1h vss 100f
 CWt2h t2h vss 100f
 CWt3h t3h vss 100f
+CWt4h t4h vss 100f
+CWt5h t5h vss 100f
 .ends hyddcc_wires

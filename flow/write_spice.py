@@ -13,7 +13,7 @@ import os
 import re
 import sys
 
-PORTS = ["sclk", "sdi", "sle", "rst_n", "por_n", "sdo", "t1", "t2", "t3"]
+PORTS = ["sclk", "sdi", "sle", "rst_n", "por_n", "sdo", "t1", "t2", "t3", "t4", "t5"]
 SUPPLY = {"VDD": "vddl", "VSS": "vss"}
 KIT_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

@@ -10,12 +10,13 @@ module hyddcc_ctrl (
     output wire sdo,    // shift register MSB, for read-back
     output wire t1,     // mode 01: ROFB loop opened, y3 at VCMREF
     output wire t2,     // mode 10: inputs shorted to VMID
-    output wire t3      // mode 11: y3 to the test pin
+    output wire t3,     // mode 11: y3 to the test pin
+    output wire t4,     // code 1100: loop screen, S6 joins TP to ns
+    output wire t5      // code 1101: power-down
 );
 
   logic [3:0] shift_q;  // serial shift register
-  (* keep *)  // reserved bits [3:2] have no load yet but stay as flops (room for the trim)
-  logic [3:0] mode_q;   // mode register: [1:0] mode, [3:2] reserved
+  logic [3:0] mode_q;   // mode register: [1:0] mode, [3:2] reserved but for 1100 and 1101
   wire        arst_n = rst_n & por_n;
 
   always_ff @(posedge sclk or negedge arst_n) begin
@@ -28,10 +29,16 @@ module hyddcc_ctrl (
     else         mode_q <= shift_q;
   end
 
+  // 1100 and 1101 are the only new codes: every other word keeps its mode
+  wire screen    = (mode_q == 4'b1100);
+  wire powerdown = (mode_q == 4'b1101);
+
   assign sdo = shift_q[3];
-  assign t1  = (mode_q[1:0] == 2'b01);
+  assign t1  = (mode_q[1:0] == 2'b01) & ~powerdown;
   assign t2  = (mode_q[1:0] == 2'b10);
   assign t3  = (mode_q[1:0] == 2'b11);
+  assign t4  = screen;
+  assign t5  = powerdown;
 
 endmodule
 
