@@ -64,13 +64,11 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
 
 17. **Operating point of the whole amplifier would not converge**: gmin and source stepping
     failed, the pseudo-transient stalled ("trouble with node iref"), and which runs failed
-    changed with vcm, seed and solver (KLU converged some, and hit singular matrices on the PSP
-    noise nodes in others). Cause: the ideal IREF source into the bias cell's cascoded diode lets
-    Newton run iref away while the diode is off, inside three nested high-gain loops. Fix, in
-    the benches only: the reference source gets a compliance clamp to VDD (a reverse-biased
-    diode, 1e-15 A), every deck takes a .nodeset of the DUT's nets from one converged typical
-    operating point (benches/make_nodeset.py, a first guess only), and [spice] sets rshunt =
-    1e12, a pseudo-transient fallback (optran), abstol 100 pA and vntol 10 uV. KLU is not used.
+    changed with vcm, seed and solver. The benches first worked round it with a compliance clamp
+    on the reference source, a nodeset taken from one typical operating point, a large rshunt
+    and the pseudo-transient fallback. None of these remains: the cause lay in the test-mode
+    chain (entry 30), every deck now converges from scratch with ngspice's own algorithm, and
+    the op bench's op_fallbacks row counts any fallback.
 18. **The ns probe read T = -4944 at 100 Hz** (loop_rofb, typical) with the ROFB loop closed:
     the path fb -> y3 -> redundant DDCC -> zr -> Rin -> ns -> Rf -> fb bypasses the amplifier's
     input and is a positive loop of its own once ns is broken, so T at ns has an open-loop
