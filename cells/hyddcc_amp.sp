@@ -20,6 +20,18 @@ XS5 fb tpi s5 s5b vdd vss hyddcc_tgate
 * with the 10 MOhm meter at 1.65 V it drops 0.17 uA * 4.3 kOhm = 0.7 mV (tp_err <= 1 mV).
 XRiso tpi tp vss rppd w=2u l=30.8u b=0
 
+* loop screen, code 1100: S6 joins the test pin to ns through Rinj, outside the y3 net.
+* Rinj lands on nsn, with Rin, Rf and Rcomp-Ccomp, so that the ns probe of a loop bench counts
+* it, S6's off capacitance and its leakage among the network's loads, as the joined top cell
+* does; nsa keeps the amplifier's bare gate. S6 sits on the test-pin side, so its gate
+* feedthrough and junctions reach ns only through Rinj.
+XS6 tpi inj s6 s6b vdd vss hyddcc_tgate
+* Rinj 140 kOhm, (140000 - 34)/258.5 = 541.5 squares, Rf's width so that Rf/Rinj tracks. With
+* Riso and S6 the tone sees 144 kOhm = 4 Rf: a loop without gain then reads 100 Rf/144k = 25
+* (28 dB) and shifts OUT by 100 (1 + Rf/144k) Vos = 0.53 V at 4.2 mV of ROFB offset, so a
+* 15 mV tone (0.38 V at OUT) still fits under slow_hot's 1 % compression at VCMREF + 1.02 V.
+XRinj inj nsn vss rppd w=1u l=541.5u b=0
+
 * gain resistors R1, R2, R1r, returned to VCMREF
 Xgnet xm zm xr vcmref vss hyddcc_gain_net
 Xrnet zr nsn fb vss hyddcc_rofb_net
@@ -42,5 +54,5 @@ Xdrv t1h t2h t3h t4h t5h s1 s2 s3 s4 s5 s6 s1b s2b s3b s4b s5b s6b pd pdb vdd vs
 
 * estimated wire loads of the nets between blocks
 Xwires inp inn y1m y2m mid y3c xm xr zm zr fb nsn tpi fbnn out vcmref iref ibm ibr ib2 ib3
-+ s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b s6 s6b pd pdb t1h t2h t3h t4h t5h vss hyddcc_wires
++ s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b s6 s6b pd pdb t1h t2h t3h t4h t5h inj vss hyddcc_wires
 .ends hyddcc_amp

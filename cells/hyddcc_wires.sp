@@ -5,7 +5,7 @@
 * amplifier, the bias cell below the core, shifters and switch driver along the top edge).
 * Nets inside hyddcc_core get none: the core is drawn and extracted as one block.
 .subckt hyddcc_wires inp inn y1m y2m mid y3 xm xr zm zr fb ns tpi fbn out vcmref iref
-+ ibm ibr ib2 ib3 s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b s6 s6b pd pdb t1h t2h t3h t4h t5h vss
++ ibm ibr ib2 ib3 s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b s6 s6b pd pdb t1h t2h t3h t4h t5h inj vss
 
 * input pads to S1 and the divider, 1500 um
 CWinp inp vss 150f
@@ -33,6 +33,9 @@ CWzr zr vss 150f
 CWfb fb vss 250f
 CWns ns vss 100f
 CWtpi tpi vss 100f
+
+* S6 beside S5 to Rinj beside Rf, 300 um
+CWinj inj vss 30f
 
 * output amplifier, its network and the output pad, 1000 and 1500 um
 CWfbn fbn vss 100f
