@@ -1,7 +1,8 @@
 """Post script of the screen bench: OUT's tone at 1 kHz per volt of the tester's tone at TP
 (screen_gain_db), OUT's DC from VCMREF (screen_out_dc_mv), and what explains them: the ROFB
-loop gain at 1 kHz (t_1khz), the ROFB amplifier's input offset as held at ns (rofb_vos_mv) and
-the operating point's fallbacks."""
+loop gain at 1 kHz (t_1khz), the ROFB amplifier's input offset as held at ns (rofb_vos_mv),
+OUT's noise density and the tone's margin over it, the tone's leak with S6 off (screen_off_db)
+and the operating points' fallbacks."""
 import pathlib
 import sys
 
@@ -13,6 +14,9 @@ import op_post  # noqa: E402
 
 F_START, F_STOP, PER_DECADE = 100.0, 1e5, 10
 F_TONE = 1e3
+# tester tone at TP (peak), read over 0.1 s (100 cycles, a 10 Hz band)
+TONE_V = 6e-3
+BAND_HZ = 10.0
 OP_NAMES = ("op_out_mv", "op_ns_mv")
 
 
@@ -43,12 +47,25 @@ def figures(run):
     loop = m.tian_loop_gain(v_ret, v_fwd, -i_src)
     t_tone = m.value_at(freq, loop, F_TONE)
 
+    freq_n, (noise,) = m.read_wrdata_real(run / "sc_noise.txt", 1, F_STOP)
+    if not np.isclose(freq_n[0], F_START):
+        raise m.MeasureError("sc_noise.txt does not start at the sweep's start")
+    noise_tone = float(np.exp(np.interp(np.log(F_TONE), np.log(freq_n), np.log(noise))))
+
+    freq_o, (v_out_off, v_tp_off) = m.read_wrdata(run / "sc_off.txt", 2, F_START, F_STOP,
+                                                   PER_DECADE)
+    gain_off = m.value_at(freq_o, v_out_off / v_tp_off, F_TONE)
+    tone_rms = abs(gain) * TONE_V / np.sqrt(2.0)
+
     return {
         "screen_gain_db": float(m.db(gain)),
         "screen_out_dc_mv": op["op_out_mv"],
         "t_1khz": float(abs(t_tone)),
         "t_1khz_phase_deg": float(np.degrees(np.angle(t_tone))),
         "rofb_vos_mv": op["op_ns_mv"],
+        "out_noise_1khz_uv": 1e6 * noise_tone,
+        "screen_snr_db": float(m.db(tone_rms / (noise_tone * np.sqrt(BAND_HZ)))),
+        "screen_off_db": float(m.db(gain_off)),
         "op_fallbacks": op_fallbacks(log),
     }
 

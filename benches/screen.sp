@@ -48,5 +48,17 @@ alter @VPY[acmag] = 0
 alter @IPY[acmag] = 1
 ac dec 10 100 100k
 wrdata sc_lr_i.txt i(VPY)
+alter @IPY[acmag] = 0
+
+* OUT's noise in the screen mode; setplot previous is the spectrum, made before the integral
+noise v(out) VTP dec 10 100 100k
+setplot previous
+wrdata sc_noise.txt onoise_spectrum
+
+* the tone's leak with S6 off (t4 low, normal mode)
+alter VT4 dc = 0
+alter @VTP[acmag] = 1
+ac dec 10 100 100k
+wrdata sc_off.txt v(out) v(tp)
 .endc
 .end

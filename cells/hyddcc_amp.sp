@@ -27,9 +27,10 @@ XRiso tpi tp vss rppd w=2u l=30.8u b=0
 * feedthrough and junctions reach ns only through Rinj.
 XS6 tpi inj s6 s6b vdd vss hyddcc_tgate
 * Rinj 140 kOhm, (140000 - 34)/258.5 = 541.5 squares, Rf's width so that Rf/Rinj tracks. With
-* Riso and S6 the tone sees 144 kOhm = 4 Rf: a loop without gain then reads 100 Rf/144k = 25
-* (28 dB) and shifts OUT by 100 (1 + Rf/144k) Vos = 0.53 V at 4.2 mV of ROFB offset, so a
-* 15 mV tone (0.38 V at OUT) still fits under slow_hot's 1 % compression at VCMREF + 1.02 V.
+* Riso and S6 the tone sees 144 kOhm = 4 Rf. A loop without gain then reads 100 Rf/144k = 25
+* (28 dB) and shifts OUT by 100 (1 + Rf/144k) Vos, 0.79 V for the 6.3 mV of ROFB offset on the
+* worst of 20 seeds; with a 6 mV tone (0.15 V at OUT) it stays under slow_hot's 1 % compression
+* point at VCMREF + 1.02 V. The intact part then gives 4.2 mV at OUT.
 XRinj inj nsn vss rppd w=1u l=541.5u b=0
 
 * gain resistors R1, R2, R1r, returned to VCMREF
