@@ -8,18 +8,26 @@ hyddcc loop_rofb: ROFB loop gain by a Tian probe at the y3 net; the ROFB amplifi
 * LB and CB change no operating point; the core's y3 pin, on CB's side, is off fb's load.
 * Each probe: a series 0 V source with + on the forward side, and a current source into the
 * forward node; four AC runs inject one at a time. tmode = 3 sets mode 3 at the level-shifter
-* input t3 and loads the test pin with a 100 pF tester channel (F8); tmode = 0 is normal mode.
+* input t3 and loads the test pin with a 100 pF tester channel (F8); tmode = 4 sets the loop
+* screen at t4, with the tester driving the test pin as in the screen bench (a 50 Ohm source
+* about VCMREF behind 100 pF), so that Rinj returns ns to an AC ground; tmode = 0 is normal mode.
 .param vcm=1.65 tmode=0
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
 .include benches/loop_amp_env.inc
 VIP inp_s 0 {vcm}
 VIN inn_s 0 {vcm}
+.if (tmode == 4)
+VTP tps vcmref 0
+RTS tps tp 50
+CTP tp 0 100p
+.else
 CTP tp 0 {tmode == 3 ? 100p : 10p}
+.endif
 VT1 t1 0 0
 VT2 t2 0 0
 VT3 t3 0 {tmode == 3 ? vddl : 0}
-VT4 t4 0 0
+VT4 t4 0 {tmode == 4 ? vddl : 0}
 VT5 t5 0 0
 VPY y3c y3l dc 0 ac 1
 * AC cut of the y3 net for the ns runs: 1 fH and 1 aF for the y3 runs, 1 MH and 1 F for ns
