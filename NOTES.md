@@ -363,3 +363,32 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     cb3737d had passed by the order in which they happened to finish. Fix: each run compiles into
     its own folder (BUILD set to the run's folder); the fault then reads failures = 3 at every
     corner and the product 0 (signoff sim rtl on a patched copy and on the project).
+
+## Loop screen (S6, Rinj, the screen bench)
+
+55. **The model bench's three wire-load instances carried 43 nodes for a cell of 41 ports** at
+    e683a99: the line that added s6, s6b, pd, pdb, t4h and t5h gave them eight more zeros for six
+    ports, and ngspice stops on "Too many parameters for subcircuit type hyddcc_wires". Shown by
+    benches/model_blocks.sp alone on the slow_hot header; the model bench itself was not run. Fix:
+    each instance now has 42 nodes, matching the cell with its new inj port, and the block deck
+    runs through to its swing sweep.
+56. **The screen bench's noise spectrum was not found** ("no such plot named noise1", screen,
+    typical): ngspice numbers its plots over the whole run, so the spectrum of the only noise
+    analysis was noise3. Fix: `setplot previous` after the noise command, whose current plot is
+    the integral made after the spectrum.
+57. **OUT's DC in the screen bench read in steps of 10 uV** (4.08 mV, screen, typical): echo
+    prints six digits of the absolute node voltage. Fix: the deck takes OUT - VCMREF and ns -
+    VCMREF in mV before it echoes them.
+58. **A 15 mV tone did not fit a broken loop's swing.** Rinj was first sized for a ROFB offset of
+    3 to 4 mV; the 20 seeds at typical gave up to 6.3 mV at ns, which a loop without gain turns
+    into 100 (1 + Rf/144k) 6.3 mV = 0.79 V at OUT, against 1.02 V above VCMREF to slow_hot's 1 %
+    compression point (whole amplifier, DC sweep of the input difference, vcm 1.65 V). Fix: the
+    tester's tone is 6 mV (0.15 V at OUT when broken, 4.2 mV when intact); Rinj stays 140 kOhm.
+59. **Two planted loop faults converge only through fallbacks.** With S3 stuck open the y3 net
+    floats on junction leakage, and with the redundant DDCC unbiased every branch in it is off:
+    both gmin steppings fail at typical, and source stepping too at slow_cold and fast_cold, which
+    end in a transient operating point (screen, on patched copies, all four corners). Tying the
+    core's ibr pin to vss, where its bias diode sits with no current, did not change this. The
+    faults are still caught by their figures (S3 open: OUT 1.3 to 1.6 V off VCMREF and the tone
+    below -230 dB; unbiased: 28.0 dB, the hand value 100 Rf/144k), and the bench prints the count
+    as op_fallbacks. These runs take 40 to 70 s against 20 s intact. Rin open converges plainly.
