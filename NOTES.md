@@ -392,8 +392,8 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     faults are still caught by their figures (S3 open: OUT 1.3 to 1.6 V off VCMREF and the tone
     below -230 dB; unbiased: 28.0 dB, the hand value 100 Rf/144k), and the bench prints the count
     as op_fallbacks. These runs take 40 to 70 s against 20 s intact. Rin open converges plainly.
-60. **signoff sim with a list of corners ran the 20-seed rows' seeds at every listed corner**,
-    not only at typical, where those rows are set (screen, `--corner typical,slow_hot,slow_cold,
-    fast_cold`): 160 runs in place of 48. The run was stopped during slow_cold's seeds; the seeds
-    that finished are quoted in the screen rows. Run a bench with a samples row at one corner
-    at a time, or pass --samples 0 for the corner sweep.
+60. **A corner sweep of the screen bench also ran the 20-seed rows at every corner** (screen,
+    `--corner typical,slow_hot,slow_cold,fast_cold`): --corner replaces each row's corners, those
+    of the samples rows too, so 160 runs were started in place of 48. The run was stopped during
+    slow_cold's seeds; the seeds that finished are quoted in the screen rows. Fix: a corner sweep
+    of a bench with samples rows passes --samples 0, which leaves those rows out.
