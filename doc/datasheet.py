@@ -876,10 +876,16 @@ CORNER_TABLE = [
 ]
 
 MODES = [
-    ("00", "normal (reset state)", "0 0 0", "on", "off", "on", "off", "off"),
-    ("01", "ROFB loop opened, Y3 at VCMREF", "1 0 0", "on", "off", "off", "on", "off"),
-    ("10", "inputs shorted to VMID, for offset", "0 1 0", "off", "on", "on", "off", "off"),
-    ("11", "Y3 to the test pin", "0 0 1", "on", "off", "on", "off", "on"),
+    ("xx00 but 1100", "normal (reset state)", "0 0 0 0 0", "on", "off", "on", "off", "off", "off",
+     "on"),
+    ("xx01 but 1101", "ROFB loop opened, Y3 at VCMREF", "1 0 0 0 0", "on", "off", "off", "on",
+     "off", "off", "on"),
+    ("xx10", "inputs shorted to VMID, for offset", "0 1 0 0 0", "off", "on", "on", "off", "off",
+     "off", "on"),
+    ("xx11", "Y3 to the test pin", "0 0 1 0 0", "on", "off", "on", "off", "on", "off", "on"),
+    ("1100", "loop screen, TP to the ROFB summing node", "0 0 0 1 0", "on", "off", "on", "off",
+     "off", "on", "on"),
+    ("1101", "power-down", "0 0 0 0 1", "on", "off", "on", "off", "off", "off", "off"),
 ]
 
 
@@ -1119,14 +1125,21 @@ def build(run, name, core=None, config=None, plots=True):
         "VDDL, a reset or an unloaded register all leave the part in normal mode.",
         "",
         table(["Bit", "Name", "Reset", "Function"],
-              [("3:2", "reserved", "00", "stored and read back, no effect"),
+              [("3:2", "reserved", "00", "stored and read back; with bits 1:0 they select the "
+                "loop screen (1100) and power-down (1101)"),
                ("1:0", "mode", "00", "mode select, see below")]),
         "",
-        table(["Bits 1:0", "Mode", "t1 t2 t3", "S1", "S2", "S3", "S4", "S5"], MODES),
+        "Every one of the 16 codes selects one row of this table. The codes 1100 and 1101 are "
+        "the only ones whose reserved bits take effect, so words written for the four modes "
+        "alone (0001, 1010 and the like) keep their meaning.",
+        "",
+        table(["Code 3:0", "Mode", "t1 t2 t3 t4 t5", "S1", "S2", "S3", "S4", "S5", "S6", "Bias"],
+              MODES),
         "",
         "S1 connects the inputs to the main DDCC, S2 ties them to VMID, S3 closes the ROFB "
-        "loop, S4 holds the Y3 net at VCMREF and S5 connects the ROFB output to TP. The switch "
-        "driver is break-before-make.",
+        "loop, S4 holds the Y3 net at VCMREF, S5 connects the ROFB output to TP and S6 joins TP "
+        "to the ROFB amplifier's summing node through Rinj. The switch driver is "
+        "break-before-make.",
         "",
     ]
     if has_modes:
