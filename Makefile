@@ -4,7 +4,7 @@
 #                  the sign-off of the drawn core and of the amplifier, with the pending list
 #   make bench B=cmrr [C=typical]   one bench at one corner while designing
 #   make rtl-sim   self-checking Icarus bench of the test-mode controller
-#   make netlist   map the controller with Yosys and remake cells/hyddcc_ctrl.sp
+#   make netlist   the controller through ORFS, then cells/hyddcc_ctrl.sp from its final netlist
 #   make flow      the controller through ORFS for ihp-sg13g2 (build/flow), then its slack
 #                  and violations
 #   make layout    draw the core in KLayout (build/layout/hyddcc_core.gds)
@@ -68,11 +68,9 @@ rtl-sim: $(BUILD)/hyddcc_ctrl_tb.vvp
 $(BUILD)/hyddcc_ctrl_tb.vvp: $(RTL) $(TB) | $(BUILD)
 	$(IVERILOG) -o $@ $(RTL) $(TB)
 
-netlist: $(BUILD)/hyddcc_ctrl.json flow/write_spice.py
-	python3 flow/write_spice.py $< cells/hyddcc_ctrl.sp
-
-$(BUILD)/hyddcc_ctrl.json: $(RTL) flow/synth.ys | $(BUILD)
-	yosys -q -l $(BUILD)/synth.log -s flow/synth.ys
+netlist:
+	flow/run_flow.sh build/flow
+	python3 flow/write_spice.py build/flow cells/hyddcc_ctrl.sp
 
 # the flow's own lvs target is not run: as installed it compares nothing on ihp-sg13g2
 flow:

@@ -19,9 +19,6 @@ export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES  = $(STDCELL_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-export PRE_FLOORPLAN_TCL  = $(HYDDCC_FLOW)/keep_reserved.tcl
-export POST_FLOORPLAN_TCL = $(HYDDCC_FLOW)/release_reserved.tcl
-
 # the stock power ring needs a core at least 55 um wide and room outside it for the pins
 export DIE_AREA  = 0 0 120 120
 export CORE_AREA = 30 30 90 90

@@ -22,8 +22,8 @@ set_output_delay -clock sclk -max 20.0 [get_ports sdo]
 set_output_delay -clock sclk -min 0.0 [get_ports sdo]
 
 # the test lines feed level shifters and the switch driver, which settle over microseconds
-set_output_delay -clock sle -max 50.0 [get_ports {t1 t2 t3}]
-set_output_delay -clock sle -min 0.0 [get_ports {t1 t2 t3}]
+set_output_delay -clock sle -max 50.0 [get_ports {t1 t2 t3 t4 t5}]
+set_output_delay -clock sle -min 0.0 [get_ports {t1 t2 t3 t4 t5}]
 
 # RST_N and por_n are asynchronous and are released only while SCLK and SLE are idle (the tester
 # holds both low, and neither toggles while vddl comes up). Each gets a bound on its delay to the

@@ -3,6 +3,7 @@
 # only writes "LVS not supported on this platform" as its result.
 set -eu
 : "${FLOW_HOME:?FLOW_HOME must name the ORFS flow directory}"
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$root/build/flow}
