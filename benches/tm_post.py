@@ -1,35 +1,52 @@
 #!/usr/bin/env python3
-"""Judge the ten switch drives of a test-mode transient against the mode table.
+"""Judge the switch drives of a test-mode transient against the mode table.
 
 Usage (signoff post): python3 benches/tm_post.py BENCH, where BENCH names a schedule below.
-Reads $SIGNOFF_DIR/tm_drives.dat (wrdata: time, vdd, s1..s5, s1b..s5b) and prints
-switch_errors (drives wrong somewhere in a mode window, once per drive and window) and, for the
-chain, overlap_ns (time both S1 and S2, or both S3 and S4, conduct) and bbm_gap_ns (least time
-from one switch of a pair last conducting to the other turning on).
+Reads $SIGNOFF_DIR/tm_drives.dat (wrdata: time, vdd, the drives, then their complements) and
+prints switch_errors (drives wrong somewhere in a window, once per drive and window) and, for
+the chain, overlap_ns (time both S1 and S2, or both S3 and S4, conduct) and bbm_gap_ns (least
+time from one switch of a pair last conducting to the other turning on). The drives are S1..S6
+and pd (16 columns), or S1..S5 alone (12 columns) for the whole amplifier's deck.
 
 A switch conducts as soon as either gate leaves its off rail by 10 % of VDD, stricter than any
-real threshold; a drive is right when within 10 % of VDD of its rail. Nothing is printed unless
-every window holds enough samples and the data reach the schedule's end."""
+real threshold; a drive is right when within 10 % of VDD of its rail. pd is judged as a drive
+whose "on" is power-down. Nothing is printed unless every window holds enough samples and the
+data reach the schedule's end."""
 import os
 import pathlib
 import sys
 
 import numpy as np
 
-# S1..S5 on (1) or off (0) in each mode
-TABLE = {0: (1, 0, 1, 0, 0), 1: (1, 0, 0, 1, 0), 2: (0, 1, 1, 0, 0), 3: (1, 0, 1, 0, 1)}
+DRIVES = ("S1", "S2", "S3", "S4", "S5", "S6", "pd")
+
+
+def code_drives(code):
+    """S1..S6 and pd, on (1) or off (0), for a 4-bit code of the mode register."""
+    if code == 0b1100:
+        return (1, 0, 1, 0, 0, 1, 0)
+    if code == 0b1101:
+        return (1, 0, 1, 0, 0, 0, 1)
+    return {0: (1, 0, 1, 0, 0, 0, 0), 1: (1, 0, 0, 1, 0, 0, 0),
+            2: (0, 1, 1, 0, 0, 0, 0), 3: (1, 0, 1, 0, 1, 0, 0)}[code & 0b11]
+
+
+TABLE = {code: code_drives(code) for code in range(16)}
+
+# columns of a drive file: time, vdd, then the drives and their complements
+COLUMNS = {16: 7, 12: 5}
 
 # least raw samples in a judged window, and the grid the waveforms are resampled on
 MIN_SAMPLES = 100
 GRID = 50e-12
 
-# chain bench: SLE edges and the modes they load; windows start 1 us after each SLE
-SLE = [20.42e-6, 23.42e-6, 26.42e-6, 29.42e-6]
-CHAIN_MODES = [0, 1, 2, 3]
-CHAIN_END = 32e-6
+# chain bench: every code once, SLE 2 us apart; windows start 1 us after each SLE
+CHAIN_CODES = list(range(1, 16)) + [0]
+SLE = [20.42e-6 + 2e-6 * k for k in range(len(CHAIN_CODES))]
+CHAIN_END = SLE[-1] + 2e-6
 SCHEDULES = {
     "chain": [(15e-6, SLE[0], 0)]
-    + [(t + 1e-6, (SLE + [CHAIN_END])[i + 1], m) for i, (t, m) in enumerate(zip(SLE, CHAIN_MODES))],
+    + [(t + 1e-6, (SLE + [CHAIN_END])[i + 1], c) for i, (t, c) in enumerate(zip(SLE, CHAIN_CODES))],
     # power-up benches: normal mode from VDD up to the end
     "novddl": [(11e-6, 40e-6, 0)],
     "late": [(11e-6, 90e-6, 0)],
@@ -41,11 +58,11 @@ class JudgeError(RuntimeError):
     """The data cannot be judged: never a pass."""
 
 
-def check_data(data, windows, ncols=12):
-    """Raise JudgeError unless data has ncols finite columns, reaches every window's end and
-    holds MIN_SAMPLES raw samples in each window."""
-    if data.ndim != 2 or data.shape[1] != ncols or data.shape[0] < 2:
-        raise JudgeError(f"data of shape {data.shape}, not {ncols} columns")
+def check_data(data, windows):
+    """Raise JudgeError unless data has 12 or 16 finite columns, reaches every window's end and
+    holds MIN_SAMPLES raw samples in each window. Returns the number of drives."""
+    if data.ndim != 2 or data.shape[1] not in COLUMNS or data.shape[0] < 2:
+        raise JudgeError(f"data of shape {data.shape}, not 12 or 16 columns")
     if not np.isfinite(data).all():
         raise JudgeError("data hold a value that is not finite")
     t = data[:, 0]
@@ -58,32 +75,33 @@ def check_data(data, windows, ncols=12):
         inside = np.count_nonzero((t >= start) & (t <= end))
         if inside < MIN_SAMPLES:
             raise JudgeError(f"{inside} samples in {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    return COLUMNS[data.shape[1]]
 
 
 def judge_drives(data, windows, sle_first=None):
-    """Judge drives in (start, end, mode) windows. Returns (switch_errors, overlap_ns,
+    """Judge drives in (start, end, code) windows. Returns (switch_errors, overlap_ns,
     bbm_gap_ns, transitions); the last three are None unless sle_first is given."""
-    check_data(data, windows)
+    n = check_data(data, windows)
     t, vdd = data[:, 0], data[:, 1]
-    s, sb = data[:, 2:7], data[:, 7:12]
+    s, sb = data[:, 2:2 + n], data[:, 2 + n:2 + 2 * n]
     grid = np.arange(t[0], t[-1], GRID)
     vg = np.interp(grid, t, vdd)
-    sg = np.column_stack([np.interp(grid, t, s[:, k]) for k in range(5)])
-    sbg = np.column_stack([np.interp(grid, t, sb[:, k]) for k in range(5)])
+    sg = np.column_stack([np.interp(grid, t, s[:, k]) for k in range(n)])
+    sbg = np.column_stack([np.interp(grid, t, sb[:, k]) for k in range(n)])
     on = (sg > 0.1 * vg[:, None]) | (sbg < 0.9 * vg[:, None])
     full_on = (sg > 0.9 * vg[:, None]) & (sbg < 0.1 * vg[:, None])
     full_off = (sg < 0.1 * vg[:, None]) & (sbg > 0.9 * vg[:, None])
 
     errors = 0
-    for start, end, mode in windows:
+    for start, end, code in windows:
         sel = (grid >= start) & (grid <= end)
-        for k, want in enumerate(TABLE[mode]):
+        for k, want in enumerate(TABLE[code][:n]):
             ok = full_on[sel, k] if want else full_off[sel, k]
             if not ok.all():
                 errors += 1
                 bad = grid[sel][~ok][0]
-                print(f"# S{k + 1} wrong in mode {mode} window from {bad * 1e6:.3f} us",
-                      file=sys.stderr)
+                print(f"# {DRIVES[k]} wrong in the window of code {code:04b} from "
+                      f"{bad * 1e6:.3f} us", file=sys.stderr)
     if sle_first is None:
         return errors, None, None, None
 

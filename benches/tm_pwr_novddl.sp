@@ -1,15 +1,25 @@
 tm_pwr_novddl: power-up with vddl absent, drives read against normal mode
 * VDD ramps over 10 us; vddl stays at 0 V, and so do the controller's inputs (they ramp with
-* vddl). Every drive must read normal mode (S1 S3 on, S2 S4 S5 off) from 11 us to the end.
+* vddl). Every drive must read normal mode (S1 S3 on, S2 S4 S5 S6 off, pd low) from 11 us to the
+* end.
 .param tr=10u use_por=1
 vdd vdd 0 pwl(0 0 {tr} {vdd})
 vddl vddl 0 0
-vrst rst_n 0 0
+vrst rst_p 0 0
 vsig sig 0 pwl(0 0 {tr} 1.65)
-vsclk sclk 0 0
-vsle sle 0 0
-vsdi sdi 0 0
-* test-mode chain: POR, mapped controller on vddl, three level shifters, swdrv, switches
+vsclk sclk_p 0 0
+vsle sle_p 0 0
+vsdi sdi_p 0 0
+* tester channels: 1 kOhm into a 1 pF pad
+rrst rst_p rst_n 1k
+rsclk sclk_p sclk 1k
+rsle sle_p sle 1k
+rsdi sdi_p sdi 1k
+crst rst_n 0 1p
+csclk sclk 0 1p
+csle sle 0 1p
+csdi sdi 0 1p
+* test-mode chain: POR, controller on vddl, five level shifters, swdrv, switches
 xpor vddl por_out 0 hyddcc_por
 * por_n of the controller: the POR's output (use_por=1), or tied to vddl (use_por=0, to show the
 * case the POR fixes); bench-only resistors
@@ -22,7 +32,7 @@ xls3 t3l t3 vddl vdd 0 hyddcc_lvlshift
 xls4 t4l t4 vddl vdd 0 hyddcc_lvlshift
 xls5 t5l t5 vddl vdd 0 hyddcc_lvlshift
 xdrv t1 t2 t3 t4 t5 s1 s2 s3 s4 s5 s6 s1b s2b s3b s4b s5b s6b pd pdb vdd 0 hyddcc_swdrv
-* the switches as loads: S1p S1n S2p S2n S3 S4 S5 (S1 and S2 drive two each), a at the signal
+* the switches as loads: S1p S1n S2p S2n S3 S4 S5 S6 (S1 and S2 drive two each), a at the signal
 xs1p sig n1p s1 s1b vdd 0 hyddcc_tgate
 xs1n sig n1n s1 s1b vdd 0 hyddcc_tgate
 xs2p sig n2p s2 s2b vdd 0 hyddcc_tgate
@@ -30,6 +40,7 @@ xs2n sig n2n s2 s2b vdd 0 hyddcc_tgate
 xs3 sig n3 s3 s3b vdd 0 hyddcc_tgate
 xs4 sig n4 s4 s4b vdd 0 hyddcc_tgate
 xs5 sig n5 s5 s5b vdd 0 hyddcc_tgate
+xs6 sig n6 s6 s6b vdd 0 hyddcc_tgate
 rl1p n1p sig 100k
 rl1n n1n sig 100k
 rl2p n2p sig 100k
@@ -37,6 +48,10 @@ rl2n n2n sig 100k
 rl3 n3 sig 100k
 rl4 n4 sig 100k
 rl5 n5 sig 100k
+rl6 n6 sig 100k
+* pd's load: the bias gates it turns off, about 50 fF with wiring
+cpd pd 0 50f
+cpdb pdb 0 50f
 * SDO load: a pad buffer input
 csdo sdo 0 20f
 
@@ -45,10 +60,10 @@ csdo sdo 0 20f
 * SCLK edges (timestep too small at slow_cold and fast_cold)
 .options method=gear reltol=1e-4
 .control
-save v(vdd) v(vddl) v(s1) v(s2) v(s3) v(s4) v(s5) v(s1b) v(s2b) v(s3b) v(s4b) v(s5b) v(por_n) v(t1l) v(t2l) v(t3l) v(sdo)
+save v(vdd) v(vddl) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(pd) v(s1b) v(s2b) v(s3b) v(s4b) v(s5b) v(s6b) v(pdb) v(por_n)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata tm_drives.dat v(vdd) v(s1) v(s2) v(s3) v(s4) v(s5) v(s1b) v(s2b) v(s3b) v(s4b) v(s5b)
+wrdata tm_drives.dat v(vdd) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(pd) v(s1b) v(s2b) v(s3b) v(s4b) v(s5b) v(s6b) v(pdb)
 .endc
 .end

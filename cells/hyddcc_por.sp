@@ -1,20 +1,35 @@
-* hyddcc_por: vddl power-on reset, por_n low until a set current has charged a capacitor
-* The charge current only starts once vddl is above the lv PMOS threshold, so por_n is held low
-* through the vddl ramp and a few microseconds after it. vddl must rise within about 20 us.
+* hyddcc_por: vddl power-on reset, por_n low while vddl is under its trip (0.68 to 0.84 V over
+* the corners) and for a timer's charge time after vddl passes it
+* The trip compares the subthreshold currents of a PMOS and an NMOS whose gates take fixed
+* fractions of vddl, so it follows the difference of their thresholds, which holds far better
+* over process and temperature than either threshold alone. No latch and no keeper: every node
+* is a plain function of vddl and c, and c has a path in every state.
 .subckt hyddcc_por vddl por_n vss
 
-* charge current, two long lv PMOS in series with gates at vss
-XMPC1 mc vss vddl vddl sg13_lv_pmos w=0.3u l=30u ng=1
-XMPC2 chg vss mc vddl sg13_lv_pmos w=0.3u l=30u ng=1
-* 2 pF
-XCT chg vss cap_cmim w=37u l=37u
+* divider, 13.6 MOhm of rhigh: 0.1 uA at typical, the cell's only static current
+* g at 0.5 vddl, gl at 0.27 vddl
+XR1 vddl g vss rhigh w=0.5u l=2500u
+XR2 g gl vss rhigh w=0.5u l=1150u
+XR3 gl vss vss rhigh w=0.5u l=1350u
 
-* long first stage limits the crowbar current while chg crosses the trip point
-XMP1 n1 chg vddl vddl sg13_lv_pmos w=0.3u l=1u ng=1
-XMN1 n1 chg vss vss sg13_lv_nmos w=0.3u l=2u ng=1
-* 24 fF: without it the transient stalled at n1 (timestep too small) as chg crossed the trip;
-* taken to vddl so that n1 rises with vddl before the devices conduct
-XCN1 vddl n1 cap_cmim w=4u l=4u
-XMP2 por_n n1 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
-XMN2 por_n n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* level sense: a high once the PMOS at Vsg = 0.5 vddl outruns the NMOS at Vgs = 0.27 vddl.
+* W/L 3 to 1 for the PMOS's lower mobility, long channels for a few nA at the trip.
+XMPS a g vddl vddl sg13_lv_pmos w=0.45u l=30u ng=1
+XMNL a gl vss vss sg13_lv_nmos w=0.15u l=30u ng=1
+
+* long pull-up: a rises slowly, so this inverter's crowbar current is kept small
+XMPB ab a vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1
+XMNB ab a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* timer: a long PMOS charges 2 pF once vddl is above the trip; a wide NMOS empties it within
+* tens of ns when vddl drops under the trip, even at 0.5 V
+XMPT c ab vddl vddl sg13_lv_pmos w=0.15u l=50u ng=1
+XMNT c ab vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XCT c vss cap_cmim w=37u l=37u
+
+* output: long devices in the first stage limit its crowbar current while c crosses
+XMPC cb c vddl vddl sg13_lv_pmos w=0.3u l=1u ng=1
+XMNC cb c vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMPO por_n cb vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+XMNO por_n cb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends hyddcc_por

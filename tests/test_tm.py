@@ -19,12 +19,12 @@ VDD = 3.3
 GAP = 10e-9
 
 
-def drives(changes, end, step=1e-9):
-    """wrdata columns (time, vdd, s1..s5, s1b..s5b) for ideal drives: changes is a list of
-    (time, mode) in time order, the first at 0. A switch turns off at the change and on GAP
-    after it."""
+def drives(changes, end, step=1e-9, n=7):
+    """wrdata columns (time, vdd, n drives, their complements) for ideal drives: changes is a
+    list of (time, code) in time order, the first at 0. A switch turns off at the change and on
+    GAP after it. n = 7 gives S1..S6 and pd, n = 5 the whole amplifier's S1..S5."""
     t = np.arange(0.0, end + step / 2, step)
-    table = np.array([tm_post.TABLE[m] for _, m in changes], dtype=float)
+    table = np.array([tm_post.TABLE[c][:n] for _, c in changes], dtype=float)
     times = [c for c, _ in changes]
     now = table[np.searchsorted(times, t, side="right") - 1]
     before = table[np.maximum(np.searchsorted(times, t - GAP, side="right") - 1, 0)]
@@ -32,14 +32,15 @@ def drives(changes, end, step=1e-9):
     return np.column_stack([t, np.full_like(t, VDD), s, VDD - s])
 
 
-def chain_drives():
-    return drives([(0.0, 0)] + [(t + 50e-9, m) for t, m in zip(tm_post.SLE, tm_post.CHAIN_MODES)],
-                  tm_post.CHAIN_END)
+def chain_drives(step=1e-9):
+    return drives([(0.0, 0)] + [(t + 50e-9, c) for t, c in zip(tm_post.SLE, tm_post.CHAIN_CODES)],
+                  tm_post.CHAIN_END, step=step)
 
 
 def write_drives(folder, data):
-    header = "time vdd " + " ".join(f"s{k}" for k in range(1, 6)) + " " + \
-        " ".join(f"s{k}b" for k in range(1, 6))
+    n = (data.shape[1] - 2) // 2
+    names = [d.lower() for d in tm_post.DRIVES[:n]]
+    header = "time vdd " + " ".join(names) + " " + " ".join(f"{d}b" for d in names)
     np.savetxt(folder / "tm_drives.dat", data, header=header, comments="")
 
 
@@ -51,38 +52,82 @@ def run_script(script, folder, *args):
                           cwd=folder or ROOT, capture_output=True, text=True)
 
 
+def judge_chain(data):
+    return tm_post.judge_drives(data, tm_post.SCHEDULES["chain"], tm_post.SLE[0])
+
+
+@pytest.mark.parametrize("code, want", [
+    (0b0000, (1, 0, 1, 0, 0, 0, 0)), (0b0100, (1, 0, 1, 0, 0, 0, 0)),
+    (0b1000, (1, 0, 1, 0, 0, 0, 0)), (0b1100, (1, 0, 1, 0, 0, 1, 0)),
+    (0b0001, (1, 0, 0, 1, 0, 0, 0)), (0b1001, (1, 0, 0, 1, 0, 0, 0)),
+    (0b1101, (1, 0, 1, 0, 0, 0, 1)), (0b0110, (0, 1, 1, 0, 0, 0, 0)),
+    (0b1110, (0, 1, 1, 0, 0, 0, 0)), (0b0011, (1, 0, 1, 0, 1, 0, 0)),
+    (0b1111, (1, 0, 1, 0, 1, 0, 0)),
+])
+def test_mode_table(code, want):
+    assert tm_post.TABLE[code] == want
+
+
+def test_chain_loads_every_code():
+    assert sorted(tm_post.CHAIN_CODES) == list(range(16))
+    assert tm_post.CHAIN_CODES[-1] == 0
+    assert len(tm_post.SCHEDULES["chain"]) == 17
+
+
 def test_chain_clean():
-    errors, overlap, gap, n = tm_post.judge_drives(chain_drives(), tm_post.SCHEDULES["chain"],
-                                                   tm_post.SLE[0])
+    errors, overlap, gap, n = judge_chain(chain_drives())
     assert errors == 0
     assert overlap == 0
     # GAP less the sample step that linear interpolation spends crossing both thresholds
     assert gap == pytest.approx(GAP * 1e9 - 0.8, abs=0.1)
-    assert n == 4
+    # S2 turns on or off 8 times over codes 1 to 15 and back to 0, S4 6 times
+    assert n == 14
 
 
-def test_chain_wrong_drive_counts_once():
+def window_of(code, after=1.2e-6, length=0.2e-6):
+    k = tm_post.CHAIN_CODES.index(code)
+    return tm_post.SLE[k] + after, tm_post.SLE[k] + after + length
+
+
+@pytest.mark.parametrize("code, drive, level", [
+    (0b0010, 4, VDD),     # S5 on in the window of 0010
+    (0b1100, 5, 0.0),     # S6 off in the loop screen
+    (0b1101, 6, 0.0),     # pd low in power-down
+    (0b1101, 3, VDD),     # S4 on in power-down, as if it were 1101 read as mode 1
+    (0b1110, 6, VDD),     # pd high in mode 2
+])
+def test_chain_wrong_drive_counts_once(code, drive, level):
     data = chain_drives()
-    sel = (data[:, 0] > 25.0e-6) & (data[:, 0] < 25.2e-6)
-    data[sel, 6] = VDD  # S5 on inside the mode-1 window
-    errors, *_ = tm_post.judge_drives(data, tm_post.SCHEDULES["chain"], tm_post.SLE[0])
+    start, end = window_of(code)
+    sel = (data[:, 0] > start) & (data[:, 0] < end)
+    data[sel, 2 + drive] = level
+    data[sel, 9 + drive] = VDD - level
+    errors, *_ = judge_chain(data)
     assert errors == 1
 
 
-@pytest.mark.parametrize("late, load", [(3, 1), (4, 2)])
+@pytest.mark.parametrize("late, load", [(3, 0), (4, 1)])
 def test_chain_overlap_in_both_orders(late, load):
-    # S3 late to turn off when mode 1 loads, or S4 when mode 2 loads: it stays on 14 ns, so
-    # both of the pair conduct for 4 ns after the other turns on
+    # S3 late to turn off when 0001 loads, or S4 when 0010 loads: it stays on 14 ns, so both
+    # of the pair conduct for 4 ns after the other turns on
     data = chain_drives()
     t_off = tm_post.SLE[load] + 50e-9
     sel = (data[:, 0] >= t_off) & (data[:, 0] < t_off + GAP + 4e-9)
     data[sel, 1 + late] = VDD
-    data[sel, 6 + late] = 0.0
-    errors, overlap, *_ = tm_post.judge_drives(data, tm_post.SCHEDULES["chain"],
-                                               tm_post.SLE[0])
+    data[sel, 8 + late] = 0.0
+    errors, overlap, *_ = judge_chain(data)
     assert errors == 0
     # within one 1 ns sample step, which interpolation adds or takes at the edges
     assert overlap == pytest.approx(4.0, abs=1.0)
+
+
+def test_five_drive_file_judged_on_s1_to_s5():
+    data = drives([(0.0, 0), (10e-6, 3)], 20e-6, step=5e-9, n=5)
+    windows = [(1e-6, 10e-6, 0), (11e-6, 20e-6, 3)]
+    assert tm_post.judge_drives(data, windows)[0] == 0
+    data[:, 2 + 4] = 0.0  # S5 never on
+    data[:, 7 + 4] = VDD
+    assert tm_post.judge_drives(data, windows)[0] == 1
 
 
 def test_early_end_fails():
@@ -91,33 +136,61 @@ def test_early_end_fails():
     data = data[data[:, 0] <= 5e-6]
     data[:, 2:] = VDD / 2
     with pytest.raises(tm_post.JudgeError):
-        tm_post.judge_drives(data, tm_post.SCHEDULES["chain"], tm_post.SLE[0])
+        judge_chain(data)
 
 
 def test_chain_stopping_inside_last_window_fails():
     data = chain_drives()
-    data = data[data[:, 0] <= 31e-6]
+    data = data[data[:, 0] <= tm_post.CHAIN_END - 0.5e-6]
     with pytest.raises(tm_post.JudgeError):
-        tm_post.judge_drives(data, tm_post.SCHEDULES["chain"], tm_post.SLE[0])
+        judge_chain(data)
 
 
 def test_sparse_window_fails():
-    # 50 ns steps give 40 samples in a 2 us window, fewer than the judge asks for
-    data = drives([(0.0, 0)] + [(t + 50e-9, m) for t, m in zip(tm_post.SLE, tm_post.CHAIN_MODES)],
-                  tm_post.CHAIN_END, step=50e-9)
+    # 50 ns steps give 20 samples in a 1 us window, fewer than the judge asks for
     with pytest.raises(tm_post.JudgeError):
-        tm_post.judge_drives(data, tm_post.SCHEDULES["chain"], tm_post.SLE[0])
+        judge_chain(chain_drives(step=50e-9))
 
 
-def test_powerup_schedule(tmp_path):
-    write_drives(tmp_path, drives([(0.0, 0)], 40e-6, step=5e-9))
+@pytest.mark.parametrize("columns", [11, 14, 15])
+def test_wrong_column_count_fails(columns):
+    data = chain_drives()
+    with pytest.raises(tm_post.JudgeError):
+        judge_chain(data[:, :columns])
+
+
+@pytest.mark.parametrize("code, wrong", [(0, 0), (2, 2), (12, 1), (13, 1), (1, 2)])
+def test_powerup_schedule(tmp_path, code, wrong):
+    # normal mode throughout, but for code from 20 us on
+    write_drives(tmp_path, drives([(0.0, 0), (20e-6, code)], 40e-6, step=5e-9))
     done = run_script("tm_post.py", tmp_path, "novddl")
-    assert done.returncode == 0
-    assert done.stdout.strip() == "switch_errors = 0"
-    data = drives([(0.0, 0), (20e-6, 2)], 40e-6, step=5e-9)
-    write_drives(tmp_path, data)
-    done = run_script("tm_post.py", tmp_path, "novddl")
-    assert done.stdout.strip() == "switch_errors = 2"
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == f"switch_errors = {wrong}"
+
+
+def test_tm_post_chain_prints_figures(tmp_path):
+    write_drives(tmp_path, chain_drives())
+    done = run_script("tm_post.py", tmp_path, "chain")
+    assert done.returncode == 0, done.stderr
+    got = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+    assert got["switch_errors"] == "0"
+    assert float(got["overlap_ns"]) == 0
+    assert float(got["bbm_gap_ns"]) == pytest.approx(9.2, abs=0.1)
+
+
+def test_tm_post_garbled_file_fails(tmp_path):
+    (tmp_path / "tm_drives.dat").write_text("time vdd s1\n0 3.3 oops\n")
+    done = run_script("tm_post.py", tmp_path, "chain")
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_tm_post_short_file_fails(tmp_path):
+    data = chain_drives()
+    write_drives(tmp_path, data[data[:, 0] <= 30e-6])
+    done = run_script("tm_post.py", tmp_path, "chain")
+    assert done.returncode != 0
+    assert done.stdout == ""
 
 
 def test_tm_post_missing_signoff_dir(tmp_path):
@@ -146,7 +219,7 @@ def make_testmode_data(end=testmode.END, step=10e-9):
     vtp = np.full_like(t, -0.4e-3)
     analog = np.column_stack([t, out, vin, vy3, vid, vtp])
     changes = [(0.0, 0)] + [(s + 50e-9, m) for s, m in zip(testmode.SLE, testmode.MODES)]
-    return analog, drives(changes, end, step=2e-9)
+    return analog, drives(changes, end, step=2e-9, n=5)
 
 
 def write_testmode(folder, analog, drive):
