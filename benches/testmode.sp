@@ -18,7 +18,7 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 VDDL vddl 0 PWL(0 0 10u {vddl})
 VCMREF vcmref 0 PWL(0 0 10u 1.65)
 IREF vdd iref PWL(0 0 10u 10u)
-VRST rst_n 0 PWL(0 0 10u {vddl})
+VRST rst_p 0 PWL(0 0 10u {vddl})
 VCP cp 0 PWL(0 0 10u {vcm})
 VSP inp_s cp SIN(0 0.5m 100k 12u)
 VSN inn_s cp SIN(0 -0.5m 100k 12u)
@@ -33,14 +33,24 @@ RTP tp 0 10Meg
 VCK ck 0 PULSE(0 1 15.05u 1n 1n 49n 100n)
 VGT gt 0 PWL(0 0 20.01u 0 20.02u 1 20.41u 1 20.42u 0 30.01u 0 30.02u 1 30.41u 1 30.42u 0
 + 42.01u 0 42.02u 1 42.41u 1 42.42u 0 52.01u 0 52.02u 1 52.41u 1 52.42u 0)
-BSCLK sclk 0 V = {vddl}*v(ck)*v(gt)
+BSCLK sclk_p 0 V = {vddl}*v(ck)*v(gt)
 * SDI: each bit set 2 ns after a falling SCLK edge, 48 ns before the rising one
-VSDI sdi 0 PWL(0 0 20.302u 0 20.303u {vddl} 30.102u {vddl} 30.103u 0 30.202u 0 30.203u {vddl}
+VSDI sdi_p 0 PWL(0 0 20.302u 0 20.303u {vddl} 30.102u {vddl} 30.103u 0 30.202u 0 30.203u {vddl}
 + 30.302u {vddl} 30.303u 0 42.202u 0 42.203u {vddl} 51.992u {vddl} 51.993u 0 52.102u 0
 + 52.103u {vddl} 52.202u {vddl} 52.203u 0)
-VSLE sle 0 PWL(0 0 20.42u 0 20.421u {vddl} 20.47u {vddl} 20.471u 0
+VSLE sle_p 0 PWL(0 0 20.42u 0 20.421u {vddl} 20.47u {vddl} 20.471u 0
 + 30.42u 0 30.421u {vddl} 30.47u {vddl} 30.471u 0 42.42u 0 42.421u {vddl} 42.47u {vddl} 42.471u 0
 + 52.42u 0 52.421u {vddl} 52.47u {vddl} 52.471u 0)
+* tester channels: each source through 1 kOhm into a 1 pF pad. Ideal edges straight onto the
+* controller's clock buffers stopped the transient on SCLK edges off the typical corner.
+RRST rst_p rst_n 1k
+RSCLK sclk_p sclk 1k
+RSDI sdi_p sdi 1k
+RSLE sle_p sle 1k
+CRST rst_n 0 1p
+CSCLK sclk 0 1p
+CSDI sdi 0 1p
+CSLE sle 0 1p
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
 .control
 save v(vdd) v(out) v(vcmref) v(inp) v(inn) v(tp) v(xdut.y3) v(xdut.xamp.y1m) v(xdut.xamp.y2m) v(xdut.xamp.s1) v(xdut.xamp.s2) v(xdut.xamp.s3) v(xdut.xamp.s4) v(xdut.xamp.s5) v(xdut.xamp.s1b) v(xdut.xamp.s2b) v(xdut.xamp.s3b) v(xdut.xamp.s4b) v(xdut.xamp.s5b)

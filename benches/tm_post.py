@@ -53,7 +53,6 @@ SCHEDULES = {
     "rsthigh": [(11e-6, 40e-6, 0)],
 }
 
-
 class JudgeError(RuntimeError):
     """The data cannot be judged: never a pass."""
 
@@ -122,6 +121,56 @@ def judge_drives(data, windows, sle_first=None):
     return errors, overlap, min(gaps) * 1e9, len(gaps)
 
 
+# reset bench: vddl ramps from 10 us over RAMPS[case] (the deck writes the case in the line
+# data, since no parameter reaches a post script); case 3 loads 1101 at 70.42 us and dips
+# vddl from 80 us. The last 10 us are judged in normal mode, t1..t5 low.
+RAMPS = {0: 1e-6, 1: 100e-6, 2: 1e-3, 3: 10e-6}
+LINES = 5
+
+
+def reset_windows(case):
+    """Judged windows and the end of the reset bench's case, as the deck times them."""
+    if case not in RAMPS:
+        raise JudgeError(f"no reset case {case}")
+    dip = 80e-6 if case == 3 else 10e-6 + RAMPS[case] + 10e-6
+    end = dip + 70e-6
+    windows = [(end - 10e-6, end, 0)]
+    if case == 3:
+        windows.insert(0, (72e-6, 79.5e-6, 0b1101))
+    return windows
+
+
+def judge_lines(lines, start, end):
+    """Test lines t1..t5 (vddl domain) that leave 10 % of vddl in start..end; lines holds time,
+    the case, vddl, t1..t5 and por_n."""
+    if lines.ndim != 2 or lines.shape[1] != LINES + 4 or lines.shape[0] < 2:
+        raise JudgeError(f"line data of shape {lines.shape}, not {LINES + 4} columns")
+    if not np.isfinite(lines).all():
+        raise JudgeError("line data hold a value that is not finite")
+    t = lines[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise JudgeError("time does not increase in the line data")
+    if t[0] > start or t[-1] < end - 1e-9:
+        raise JudgeError(f"line data end at {t[-1] * 1e6:.3f} us, before {end * 1e6:.3f} us")
+    sel = (t >= start) & (t <= end)
+    if np.count_nonzero(sel) < MIN_SAMPLES:
+        raise JudgeError(f"{np.count_nonzero(sel)} line samples in the last window")
+    high = lines[sel, 3:3 + LINES] > 0.1 * lines[sel, 2:3]
+    for k in np.nonzero(high.any(axis=0))[0]:
+        print(f"# t{k + 1} high at the end", file=sys.stderr)
+    return int(high.any(axis=0).sum())
+
+
+def reset_case(lines):
+    """The case number that the deck wrote in the line data's second column."""
+    if lines.ndim != 2 or lines.shape[1] < 2 or lines.shape[0] < 2:
+        raise JudgeError(f"line data of shape {lines.shape}")
+    cases = np.unique(np.round(lines[:, 1], 3))
+    if cases.size != 1 or cases[0] not in RAMPS:
+        raise JudgeError(f"the line data name no one case: {cases[:4]}")
+    return int(cases[0])
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -136,7 +185,19 @@ def load(path):
         raise JudgeError(f"{path}: {err}") from None
 
 
+def main_reset():
+    folder = run_folder()
+    lines = load(folder / "tm_lines.dat")
+    windows = reset_windows(reset_case(lines))
+    errors, *_ = judge_drives(load(folder / "tm_drives.dat"), windows)
+    start, end, _ = windows[-1]
+    errors += judge_lines(lines, start, end)
+    print(f"reset_errors = {errors}")
+
+
 def main(bench):
+    if bench == "reset":
+        return main_reset()
     data = load(run_folder() / "tm_drives.dat")
     chain = bench == "chain"
     errors, overlap, gap, n = judge_drives(data, SCHEDULES[bench], SLE[0] if chain else None)
@@ -148,8 +209,8 @@ def main(bench):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in SCHEDULES:
-        sys.exit(f"usage: tm_post.py {{{','.join(SCHEDULES)}}}")
+    if len(sys.argv) != 2 or sys.argv[1] not in list(SCHEDULES) + ["reset"]:
+        sys.exit(f"usage: tm_post.py {{{','.join(SCHEDULES)},reset}}")
     try:
         main(sys.argv[1])
     except JudgeError as err:

@@ -141,3 +141,98 @@ def test_truncated_route_report_fails(tmp_path):
     done = run_figures(tmp_path)
     assert done.returncode != 0
     assert " = " not in done.stdout
+
+
+# ---- flow/write_spice.py
+
+import write_spice  # noqa: E402
+
+FINAL_V = """module hyddcc_ctrl (por_n, rst_n, sclk, sdi, sdo, sle, t1, t2, t3, t4, t5);
+ input por_n; input rst_n; input sclk; input sdi; output sdo; input sle;
+ output t1; output t2; output t3; output t4; output t5;
+ wire _0_; wire net1; wire net2; wire net3; wire \\mode_q[0] ;
+ sg13g2_nand2b_1 _2_ (.Y(_0_), .B(\\mode_q[0] ), .A_N(sdi));
+ sg13g2_buf_1 input1 (.A(por_n), .X(net1));
+ sg13g2_dfrbpq_1 \\mode_q[0]$_DFF_PN0_ (.RESET_B(net1), .D(_0_), .Q(\\mode_q[0] ), .CLK(sle));
+ sg13g2_dfrbpq_1 \\shift_q[3]$_DFF_PN0_ (.RESET_B(net1), .D(sdi), .Q(net2), .CLK(sclk));
+ sg13g2_buf_1 output4 (.A(net2), .X(sdo));
+ sg13g2_fill_2 FILLER_0_1 ();
+endmodule
+"""
+
+
+def kit_spice():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / write_spice.KIT_SPICE
+
+
+def final_tree(tmp_path, text=FINAL_V):
+    final = tmp_path / write_spice.FINAL
+    final.parent.mkdir(parents=True)
+    final.write_text(text)
+    return tmp_path
+
+
+def body(text):
+    return [line for line in text.splitlines() if not line.startswith("*")]
+
+
+def test_netlist_known_answer(tmp_path):
+    text = write_spice.netlist(final_tree(tmp_path), kit_spice())
+    assert body(text) == [
+        ".subckt hyddcc_ctrl sclk sdi sle rst_n por_n sdo t1 t2 t3 t4 t5 vddl vss",
+        "Xff_mode_q_0 mode_q_0 sle n0 por_n_buf vddl vss sg13g2_dfrbpq_1",
+        "Xff_shift_q_3 shift_q_3 sclk sdi por_n_buf vddl vss sg13g2_dfrbpq_1",
+        "Xg_n0 n0 sdi mode_q_0 vddl vss sg13g2_nand2b_1",
+        "Xin_por_n por_n_buf por_n vddl vss sg13g2_buf_1",
+        "Xout_sdo sdo shift_q_3 vddl vss sg13g2_buf_1",
+        ".ends hyddcc_ctrl",
+    ]
+    assert "left out: 1 sg13g2_fill_2" in text
+    assert "generated file" in text.splitlines()[0]
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t.replace(" output t5;", ""),                                 # a port gone
+    lambda t: t.replace("sg13g2_buf_1 input1", "sg13g2_nokit_1 input1"),    # not a kit cell
+    lambda t: t.replace(".X(net1));", "));"),                               # pin unconnected
+    lambda t: t.replace(".D(sdi)", ".D(1'b0)"),                             # a constant
+    lambda t: t.replace("endmodule", "assign t1 = t2;\nendmodule"),
+    lambda t: t[: len(t) // 2],                                             # truncated
+])
+def test_netlist_garbled_fails(tmp_path, change):
+    with pytest.raises(write_spice.NetlistError):
+        write_spice.netlist(final_tree(tmp_path, change(FINAL_V)), kit_spice())
+
+
+def run_writer(*args):
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return subprocess.run([sys.executable, str(ROOT / "flow/write_spice.py"), *map(str, args)],
+                          env=env, capture_output=True, text=True)
+
+
+def test_compare_counts_differing_lines(tmp_path):
+    work = final_tree(tmp_path / "work")
+    committed = tmp_path / "committed.sp"
+    committed.write_text(write_spice.netlist(work, kit_spice()))
+    done = run_writer("--compare", committed, work, tmp_path / "out.sp")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "netlist_differences = 0"
+    # one instance changed: its old line and its new line
+    committed.write_text(committed.read_text().replace("sg13g2_nand2b_1", "sg13g2_nand2_1"))
+    done = run_writer("--compare", committed, work, tmp_path / "out.sp")
+    assert done.stdout.strip() == "netlist_differences = 2"
+
+
+def test_compare_without_flow_fails(tmp_path):
+    committed = tmp_path / "committed.sp"
+    committed.write_text("* nothing\n")
+    done = run_writer("--compare", committed, tmp_path / "none", tmp_path / "out.sp")
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_compare_without_committed_file_fails(tmp_path):
+    work = final_tree(tmp_path / "work")
+    done = run_writer("--compare", tmp_path / "missing.sp", work, tmp_path / "out.sp")
+    assert done.returncode != 0
+    assert done.stdout == ""
