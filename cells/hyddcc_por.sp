@@ -21,9 +21,12 @@ XMNL a gl vss vss sg13_lv_nmos w=0.15u l=30u ng=1
 XMPB ab a vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1
 XMNB ab a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* timer: a long PMOS charges 2 pF once vddl is above the trip; a wide NMOS empties it within
-* tens of ns when vddl drops under the trip, even at 0.5 V
-XMPT c ab vddl vddl sg13_lv_pmos w=0.15u l=50u ng=1
+* timer: 2 pF charged through 4.5 MOhm of rhigh once vddl is above the trip. por_n stays low
+* 2.9 us (fast_cold) to 9.1 us (slow_cold) after vddl is within 10 % of its final value; a long
+* PMOS in place of the resistor spread the same time from 3.9 to 20 us. A wide NMOS empties
+* the capacitor within tens of ns when vddl drops under the trip, even at 0.5 V.
+XMPT ct ab vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRT ct c vss rhigh w=0.5u l=1650u
 XMNT c ab vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XCT c vss cap_cmim w=37u l=37u
 
