@@ -363,3 +363,44 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     cb3737d had passed by the order in which they happened to finish. Fix: each run compiles into
     its own folder (BUILD set to the run's folder); the fault then reads failures = 3 at every
     corner and the product 0 (signoff sim rtl on a patched copy and on the project).
+
+## Controller netlist from the flow, power-on reset and the 16-code chain
+
+55. **The controller bench failed on the new codes** (rtl, as expected once t4 and t5 were in
+    the RTL): it still read three lines and took 1100 and 1101 for modes 0 and 1. Fix: the bench
+    checks t1..t5 for all 16 codes, each code entered from 1100 and 1101, the SDO read-back of
+    every load, and both resets from both new codes (failures 0, unknown_outputs 0). The planted
+    fault tests/faults/no_por_clear.patch no longer applied, since its context held the keep
+    attribute that the RTL had dropped; its hunk was taken again from the new RTL, and the
+    fault reads failures = 7.
+56. **The reserved flops no longer need the dont_touch hooks.** With mode_q[3:2] decoded into
+    t4 and t5, the flow's dead-logic pass keeps all eight flops, so flow/keep_reserved.tcl and
+    flow/release_reserved.tcl (entries 47 and 48) are gone. The routed controller holds 34 cells
+    (8 dfrbpq_1, 8 gates, 3 input and 6 output buffers, 6 clock buffers, 3 hold delays):
+    setup slack 19.22 ns, hold slack 0.208 ns, no violation (flow).
+57. **Yosys' numbered nets came out as SPICE ground.** The first netlist written from the flow's
+    6_final.v named the nets `_0_` and `_1_` as "0" and "1", and "0" is ground in SPICE. Fix:
+    a name that starts with a digit gets an n (n0, n1), and a test holds the known answer.
+    The flow ran three times from scratch (twice by hand, once under signoff) and gave the same
+    6_final.v each time; netlist_differences 0.
+58. **Power-on reset, first cut of the level sense**: a PMOS at Vsg = vddl/2 against a long NMOS
+    tripped at 0.47 V (ff, 125 C) to 1.17 V (ss, -40 C) in a DC sweep of vddl, over slow_cold's
+    1.08 V, and its load drew 0.5 uA. The sense now sets a PMOS at Vsg = 0.5 vddl against an NMOS
+    at Vgs = 0.27 vddl, so the trip follows the difference of their thresholds: 0.68 to 0.84 V
+    over tt 27 C and ss, ff at -40 and 125 C, with 0.05 to 0.22 uA from vddl at 1.2 and 1.32 V.
+59. **Power-on reset timer too short, then too long**: 0.6 pF charged by a 0.15/20 um PMOS
+    released por_n during the 10 us ramp (tm_por, fast_cold: por_hold -2.36 us, por_low_at_start
+    0.80). 2 pF and a 0.15/50 um PMOS held 3.9 us (fast_cold) to 20.1 us (slow_hot), so at
+    slow_hot the whole amplifier's first word (SLE at 20.42 us) was loaded into a controller
+    still in reset (testmode, slow_hot: S3 and S4 wrong in the mode-1 window, 2 wrong drives).
+    Fix: the 2 pF charge through 4.5 MOhm of rhigh, whose negative temperature coefficient
+    offsets the slower hot devices: hold 2.9 us (fast_cold) to 9.1 us (slow_cold), static
+    current 0.049 to 0.151 uA (tm_por, four corners).
+60. **No sweep parameter reaches a post script**: signoff sets SIGNOFF_<NAME> for the corner's
+    parameters only, so the reset bench's case was unknown to tm_post.py. The deck writes the
+    case into its line data, and the judge fails unless that column holds one known case.
+61. **The level shifter's stack node m1 floated with in low and vddl absent**, both stack
+    devices off. A 0.15/20 um hv NMOS from m1 to vss with its gate on n1 holds it whenever n1 is
+    high and is off while the stack pulls n1 low, so no state with vddl present draws more; with
+    in high and vddl absent it carries about 1 uA through the load (tm_lvlshift: 54.8 uA with in
+    high at typical, as before; out stays under 40 mV with vddl absent at every corner).
