@@ -16,7 +16,7 @@ XMNI n1 in m1 vss sg13_hv_nmos w=8u l=0.45u ng=1
 XMNE m1 vddl vss vss sg13_hv_nmos w=8u l=0.45u ng=1
 * m1 to vss whenever n1 is high, so that m1 has a path with both stack devices off; off while
 * the stack pulls n1 low, so no current in any state with vddl present. Only with in high and
-* vddl absent does it carry about 1 uA through the load.
+* vddl absent does it carry current, 1.7 uA through the load at typical.
 XMNM m1 n1 vss vss sg13_hv_nmos w=0.15u l=20u ng=1
 
 XMPO out n1 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1

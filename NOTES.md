@@ -402,5 +402,7 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
 61. **The level shifter's stack node m1 floated with in low and vddl absent**, both stack
     devices off. A 0.15/20 um hv NMOS from m1 to vss with its gate on n1 holds it whenever n1 is
     high and is off while the stack pulls n1 low, so no state with vddl present draws more; with
-    in high and vddl absent it carries about 1 uA through the load (tm_lvlshift: 54.8 uA with in
-    high at typical, as before; out stays under 40 mV with vddl absent at every corner).
+    in high and vddl absent it carries 1.7 uA through the load (a DC operating point at typical;
+    the other three input states draw as before, to the picoampere). In tm_lvlshift the shifter
+    draws 54.8 uA with in high at typical, as before, and out stays under 40 mV with vddl absent
+    at every corner.
