@@ -6,7 +6,10 @@ Reads $SIGNOFF_DIR/tm_drives.dat (wrdata: time, vdd, the drives, then their comp
 prints switch_errors (drives wrong somewhere in a window, once per drive and window) and, for
 the chain, overlap_ns (time both S1 and S2, or both S3 and S4, conduct) and bbm_gap_ns (least
 time from one switch of a pair last conducting to the other turning on). The drives are S1..S6
-and pd (16 columns), or S1..S5 alone (12 columns) for the whole amplifier's deck.
+and pd (16 columns), or S1..S5 alone (12 columns) for the whole amplifier's deck. For the reset
+bench (BENCH reset) it also reads tm_lines.dat (time, case, vddl, t1..t5, por_n) and prints
+reset_errors: wrong drives and high test lines at the end, and in the brown-out case drives
+that did not show the loaded 1101 before the dip.
 
 A switch conducts as soon as either gate leaves its off rail by 10 % of VDD, stricter than any
 real threshold; a drive is right when within 10 % of VDD of its rail. pd is judged as a drive

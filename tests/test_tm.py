@@ -279,3 +279,92 @@ def test_testmode_garbled_file_fails(tmp_path):
     done = run_script("testmode.py", tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# ---- tm_post.py reset
+
+def reset_data(case, step=20e-9, end_code=0, line_high=None):
+    """Drive and line data of an ideal reset run: normal mode throughout, but 1101 from the
+    serial load at 70.47 us to the dip at 80 us in case 3, then end_code from 10 us before the
+    end; line_high (0 to 4) puts that test line high over the last 10 us."""
+    windows = tm_post.reset_windows(case)
+    end = windows[-1][1]
+    changes = [(0.0, 0)]
+    if case == 3:
+        changes += [(70.47e-6, 0b1101), (80.2e-6, 0)]
+    changes.append((end - 10e-6 - 0.5e-6, end_code))
+    drive = drives(changes, end, step=step)
+    t = drive[:, 0]
+    vddl = np.full_like(t, 1.2)
+    lines = np.column_stack([t, np.full_like(t, case), vddl, np.zeros((t.size, 5)), vddl])
+    if line_high is not None:
+        lines[t >= end - 10.5e-6, 3 + line_high] = 1.2
+    return drive, lines
+
+
+def write_reset(folder, drive, lines):
+    write_drives(folder, drive)
+    np.savetxt(folder / "tm_lines.dat", lines, header="time case vddl t1 t2 t3 t4 t5 por_n",
+               comments="")
+
+
+def reset_errors(folder):
+    done = run_script("tm_post.py", folder, "reset")
+    assert done.returncode == 0, done.stderr
+    name, value = done.stdout.strip().split(" = ")
+    assert name == "reset_errors"
+    return int(value)
+
+
+@pytest.mark.parametrize("case", [0, 1, 3])
+def test_reset_clean(tmp_path, case):
+    write_reset(tmp_path, *reset_data(case))
+    assert reset_errors(tmp_path) == 0
+
+
+def test_reset_windows():
+    assert tm_post.reset_windows(0)[-1][1] == pytest.approx(91e-6)
+    assert tm_post.reset_windows(2)[-1][1] == pytest.approx(1.09e-3)
+    load, last = tm_post.reset_windows(3)
+    assert load == (72e-6, 79.5e-6, 13)
+    assert last == pytest.approx((140e-6, 150e-6, 0))
+
+
+def test_reset_left_in_power_down(tmp_path):
+    # the register keeps 1101 after the dip: pd wrong and t5 high
+    write_reset(tmp_path, *reset_data(3, end_code=0b1101, line_high=4))
+    assert reset_errors(tmp_path) == 2
+
+
+def test_reset_line_high_counts(tmp_path):
+    write_reset(tmp_path, *reset_data(0, line_high=0))
+    assert reset_errors(tmp_path) == 1
+
+
+def test_reset_load_not_seen(tmp_path):
+    # 1101 never reached the drives before the dip: S1..S6 hold normal, pd stays low
+    drive, lines = reset_data(3)
+    normal, _ = reset_data(0)
+    t = drive[:, 0]
+    sel = (t >= 70e-6) & (t <= 81e-6)
+    drive[sel, 2:] = normal[0, 2:]
+    write_reset(tmp_path, drive, lines)
+    assert reset_errors(tmp_path) == 1
+
+
+@pytest.mark.parametrize("fault", ["short", "case", "columns", "garbled"])
+def test_reset_bad_data_fails(tmp_path, fault):
+    drive, lines = reset_data(3)
+    if fault == "short":
+        keep = lines[:, 0] <= 145e-6
+        drive, lines = drive[keep], lines[keep]
+    elif fault == "case":
+        lines[lines[:, 0] > 100e-6, 1] = 2
+    elif fault == "columns":
+        lines = lines[:, :7]
+    write_reset(tmp_path, drive, lines)
+    if fault == "garbled":
+        (tmp_path / "tm_lines.dat").write_text("time case vddl\n0 3 1.2\nx y z\n")
+    done = run_script("tm_post.py", tmp_path, "reset")
+    assert done.returncode != 0
+    assert done.stdout == ""
