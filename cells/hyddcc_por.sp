@@ -30,9 +30,15 @@ XRT ct c vss rhigh w=0.5u l=1650u
 XMNT c ab vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XCT c vss cap_cmim w=37u l=37u
 
-* output: long devices in the first stage limit its crowbar current while c crosses
+* output: long devices in the first stage limit its crowbar current while c crosses; three
+* more stages give por_n an edge of a few ns. With two stages por_n rose over 47 ns (slow_hot),
+* and that slow edge into the controller stopped the transient as it released.
 XMPC cb c vddl vddl sg13_lv_pmos w=0.3u l=1u ng=1
 XMNC cb c vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-XMPO por_n cb vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
-XMNO por_n cb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP2 n2 cb vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMN2 n2 cb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP3 n3 n2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+XMN3 n3 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPO por_n n3 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+XMNO por_n n3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends hyddcc_por
