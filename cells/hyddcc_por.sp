@@ -31,7 +31,7 @@ XMNT c ab vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XCT c vss cap_cmim w=37u l=37u
 
 * output: long devices in the first stage limit its crowbar current while c crosses; three
-* more stages give por_n an edge of a few ns. With two stages por_n rose over 47 ns (slow_hot),
+* more stages give por_n a 0.5 ns edge at slow_hot. With two stages por_n rose over 47 ns there,
 * and that slow edge into the controller stopped the transient as it released.
 XMPC cb c vddl vddl sg13_lv_pmos w=0.3u l=1u ng=1
 XMNC cb c vss vss sg13_lv_nmos w=0.15u l=2u ng=1
