@@ -406,3 +406,24 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     the other three input states draw as before, to the picoampere). In tm_lvlshift the shifter
     draws 54.8 uA with in high at typical, as before, and out stays under 40 mV with vddl absent
     at every corner.
+62. **The reset transient stopped as the power-on reset released** (tm_reset, slow_hot, 1 us
+    ramp: timestep too small at 18.66 us, with 50 ns steps up to por_n's first move). por_n rose
+    over 47 ns into the controller's input buffer. The same deck ran through with trapezoidal
+    integration, with a 5 ns step limit, with an ideal 1 ns por_n edge in place of the reset, and
+    with the controller taken out; a 20 fF load on por_n did not help. Fix: three more inverters
+    after the first output stage, so por_n rises in 0.5 ns; the deck then runs through (about
+    7 s to the stop, one ngspice run outside signoff). tm_por with it: por_low_at_start 2.7 to
+    6.5 %, por_hold 2.88 to 9.09 us, static current 0.049 to 0.151 uA.
+63. **The test-mode stops on clock and reset edges (design review D9) are not mended.** What was
+    found: the controller alone (its 34 cells, sources through 1 kOhm into 1 pF, no analog block)
+    stops at slow_cold on an SCLK edge (49.05 us, one ngspice run of 10 minutes), so neither the
+    analog blocks nor the ideal B-source SCLK are the cause; SCLK and SLE as smooth tanh edges,
+    which set no breakpoints, stopped tm_chain at slow_cold earlier (30.10 us) than 1 ns edges
+    through the 1 kOhm and 1 pF channel (40.30 us). Every stop falls where a transition starts
+    inside a long step under second-order gear, and the node named is the first free node that
+    fails Newton's test (rst_n, sdi, inp), not a node that switches. Trapezoidal integration and
+    shorter step limits run the same cases through, so the weakness is the integration of the
+    kit's PSP devices, which no source or circuit change removes for good: each change moves the
+    stops (entries 37, 38, 43, 46). With the channels, tm_chain runs through at typical,
+    slow_hot and fast_cold and stops at slow_cold; testmode runs through at typical, slow_hot
+    and fast_cold.
