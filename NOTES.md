@@ -422,8 +422,9 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     through the 1 kOhm and 1 pF channel (40.30 us). Every stop falls where a transition starts
     inside a long step under second-order gear, and the node named is the first free node that
     fails Newton's test (rst_n, sdi, inp), not a node that switches. Trapezoidal integration and
-    shorter step limits run the same cases through, so the weakness is the integration of the
-    kit's PSP devices, which no source or circuit change removes for good: each change moves the
-    stops (entries 37, 38, 43, 46). With the channels, tm_chain runs through at typical,
-    slow_hot and fast_cold and stops at slow_cold; testmode runs through at typical, slow_hot
-    and fast_cold.
+    a 5 ns step limit ran the stopped reset case of entry 62 through, and the 5 ns limit also ran
+    tm_reset's 1 ms ramp through at typical (17 minutes, against a stop at 689 us with 50 ns), so
+    the weakness lies in second-order gear on the kit's PSP devices, and no source or circuit
+    change removes it for good: each change moves the stops (entries 37, 38, 43, 46). With the
+    channels, tm_chain runs through at typical, slow_hot and fast_cold and stops at slow_cold;
+    testmode runs through at all four corners (slow_cold with the reset of entry 62). Open.
