@@ -428,3 +428,12 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     change removes it for good: each change moves the stops (entries 37, 38, 43, 46). With the
     channels, tm_chain runs through at typical, slow_hot and fast_cold and stops at slow_cold;
     testmode runs through at all four corners (slow_cold with the reset of entry 62). Open.
+64. **tm_reset stops in 8 of its 16 runs** (four corners, four cases, 50 ns step limit, the reset
+    of entry 62): the 1 ms ramp at typical, slow_hot, slow_cold and fast_cold (at 0.61 to 0.76 ms,
+    as the reset releases with vddl near 0.8 V), the 1 us ramp at slow_cold (10.35 us), the
+    100 us ramp at fast_cold (74.8 us) and the brown-out at slow_cold (86.5 us, vddl coming
+    back) and fast_cold (92.1 us), all timestep too small as in entry 63. No run that reached
+    its end read a wrong drive or a high test line (reset_errors 0 in the other 8), and at the
+    crossing of fast process, 3.0 V and 125 C (vddl 1.32 V) all four cases ran through with
+    reset_errors 0, the dip to 0.5 V included. Without the reset (por_n tied to vddl) the 1 us
+    case ends with t5 high, so the mode flops' start from 1101 is real. Open, with entry 63.
