@@ -41,8 +41,7 @@ VSDI sdi_p 0 PWL(0 0 20.302u 0 20.303u {vddl} 30.102u {vddl} 30.103u 0 30.202u 0
 VSLE sle_p 0 PWL(0 0 20.42u 0 20.421u {vddl} 20.47u {vddl} 20.471u 0
 + 30.42u 0 30.421u {vddl} 30.47u {vddl} 30.471u 0 42.42u 0 42.421u {vddl} 42.47u {vddl} 42.471u 0
 + 52.42u 0 52.421u {vddl} 52.47u {vddl} 52.471u 0)
-* tester channels: each source through 1 kOhm into a 1 pF pad. Ideal edges straight onto the
-* controller's clock buffers stopped the transient on SCLK edges off the typical corner.
+* tester channels: each source through 1 kOhm into a 1 pF pad
 RRST rst_p rst_n 1k
 RSCLK sclk_p sclk 1k
 RSDI sdi_p sdi 1k

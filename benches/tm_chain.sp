@@ -10,9 +10,7 @@ vdd vdd 0 pwl(0 0 {tr} {vdd})
 vddl vddl 0 pwl(0 0 {tr} {vddl})
 vsig sig 0 pwl(0 0 {tr} 1.65)
 
-* tester channels: each source through 1 kOhm into a 1 pF pad, so that every edge reaching the
-* controller is a smooth one. Ideal 1 ns edges straight onto the clock buffers stopped the
-* transient on SCLK edges off the typical corner.
+* tester channels: each source through 1 kOhm into a 1 pF pad
 vrst rst_p 0 pwl(0 0 {tr} {vddl})
 vsclk sclk_p 0 pulse(0 {vddl} 20.05u 1n 1n 49n 100n)
 vsle sle_p 0 pulse(0 {vddl} 20.42u 1n 1n 50n 2u)
