@@ -436,4 +436,6 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     its end read a wrong drive or a high test line (reset_errors 0 in the other 8), and at the
     crossing of fast process, 3.0 V and 125 C (vddl 1.32 V) all four cases ran through with
     reset_errors 0, the dip to 0.5 V included. Without the reset (por_n tied to vddl) the 1 us
-    case ends with t5 high, so the mode flops' start from 1101 is real. Open, with entry 63.
+    case ends with t5 high, so the mode flops' start from 1101 is real. tm_pwr_rsthigh stops the
+    same way at slow_cold from code 1100 (18.09 us, as the reset releases), while 1101 there and
+    both codes at typical and fast_cold read 0 wrong drives. Open, with entry 63.
