@@ -395,3 +395,79 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     of the samples rows too, so 160 runs were started in place of 48. The run was stopped during
     slow_cold's seeds; the seeds that finished are quoted in the screen rows. Fix: a corner sweep
     of a bench with samples rows passes --samples 0, which leaves those rows out.
+
+## Controller netlist from the flow, power-on reset and the 16-code chain
+
+55. **The controller bench failed on the new codes** (rtl, as expected once t4 and t5 were in
+    the RTL): it still read three lines and took 1100 and 1101 for modes 0 and 1. Fix: the bench
+    checks t1..t5 for all 16 codes, each code entered from 1100 and 1101, the SDO read-back of
+    every load, and both resets from both new codes (failures 0, unknown_outputs 0). The planted
+    fault tests/faults/no_por_clear.patch no longer applied, since its context held the keep
+    attribute that the RTL had dropped; its hunk was taken again from the new RTL, and the
+    fault reads failures = 7.
+56. **The reserved flops no longer need the dont_touch hooks.** With mode_q[3:2] decoded into
+    t4 and t5, the flow's dead-logic pass keeps all eight flops, so flow/keep_reserved.tcl and
+    flow/release_reserved.tcl (entries 47 and 48) are gone. The routed controller holds 34 cells
+    (8 dfrbpq_1, 8 gates, 3 input and 6 output buffers, 6 clock buffers, 3 hold delays):
+    setup slack 19.22 ns, hold slack 0.208 ns, no violation (flow).
+57. **Yosys' numbered nets came out as SPICE ground.** The first netlist written from the flow's
+    6_final.v named the nets `_0_` and `_1_` as "0" and "1", and "0" is ground in SPICE. Fix:
+    a name that starts with a digit gets an n (n0, n1), and a test holds the known answer.
+    The flow ran three times from scratch (twice by hand, once under signoff) and gave the same
+    6_final.v each time; netlist_differences 0.
+58. **Power-on reset, first cut of the level sense**: a PMOS at Vsg = vddl/2 against a long NMOS
+    tripped at 0.47 V (ff, 125 C) to 1.17 V (ss, -40 C) in a DC sweep of vddl, over slow_cold's
+    1.08 V, and its load drew 0.5 uA. The sense now sets a PMOS at Vsg = 0.5 vddl against an NMOS
+    at Vgs = 0.27 vddl, so the trip follows the difference of their thresholds: 0.68 to 0.84 V
+    over tt 27 C and ss, ff at -40 and 125 C, with 0.05 to 0.22 uA from vddl at 1.2 and 1.32 V.
+59. **Power-on reset timer too short, then too long**: 0.6 pF charged by a 0.15/20 um PMOS
+    released por_n during the 10 us ramp (tm_por, fast_cold: por_hold -2.36 us, por_low_at_start
+    0.80). 2 pF and a 0.15/50 um PMOS held 3.9 us (fast_cold) to 20.1 us (slow_hot), so at
+    slow_hot the whole amplifier's first word (SLE at 20.42 us) was loaded into a controller
+    still in reset (testmode, slow_hot: S3 and S4 wrong in the mode-1 window, 2 wrong drives).
+    Fix: the 2 pF charge through 4.5 MOhm of rhigh, whose negative temperature coefficient
+    offsets the slower hot devices: hold 2.9 us (fast_cold) to 9.1 us (slow_cold), static
+    current 0.049 to 0.151 uA (tm_por, four corners).
+60. **No sweep parameter reaches a post script**: signoff sets SIGNOFF_<NAME> for the corner's
+    parameters only, so the reset bench's case was unknown to tm_post.py. The deck writes the
+    case into its line data, and the judge fails unless that column holds one known case.
+61. **The level shifter's stack node m1 floated with in low and vddl absent**, both stack
+    devices off. A 0.15/20 um hv NMOS from m1 to vss with its gate on n1 holds it whenever n1 is
+    high and is off while the stack pulls n1 low, so no state with vddl present draws more; with
+    in high and vddl absent it carries 1.7 uA through the load (a DC operating point at typical;
+    the other three input states draw as before, to the picoampere). In tm_lvlshift the shifter
+    draws 54.8 uA with in high at typical, as before, and out stays under 40 mV with vddl absent
+    at every corner.
+62. **The reset transient stopped as the power-on reset released** (tm_reset, slow_hot, 1 us
+    ramp: timestep too small at 18.66 us, with 50 ns steps up to por_n's first move). por_n rose
+    over 47 ns into the controller's input buffer. The same deck ran through with trapezoidal
+    integration, with a 5 ns step limit, with an ideal 1 ns por_n edge in place of the reset, and
+    with the controller taken out; a 20 fF load on por_n did not help. Fix: three more inverters
+    after the first output stage, so por_n rises in 0.5 ns; the deck then runs through (about
+    7 s to the stop, one ngspice run outside signoff). tm_por with it: por_low_at_start 2.7 to
+    6.5 %, por_hold 2.88 to 9.09 us, static current 0.049 to 0.151 uA.
+63. **The test-mode stops on clock and reset edges (design review D9) are not mended.** What was
+    found: the controller alone (its 34 cells, sources through 1 kOhm into 1 pF, no analog block)
+    stops at slow_cold on an SCLK edge (49.05 us, one ngspice run of 10 minutes), so neither the
+    analog blocks nor the ideal B-source SCLK are the cause; SCLK and SLE as smooth tanh edges,
+    which set no breakpoints, stopped tm_chain at slow_cold earlier (30.10 us) than 1 ns edges
+    through the 1 kOhm and 1 pF channel (40.30 us). Every stop falls where a transition starts
+    inside a long step under second-order gear, and the node named is the first free node that
+    fails Newton's test (rst_n, sdi, inp), not a node that switches. Trapezoidal integration and
+    a 5 ns step limit ran the stopped reset case of entry 62 through, and the 5 ns limit also ran
+    tm_reset's 1 ms ramp through at typical (17 minutes, against a stop at 689 us with 50 ns), so
+    the weakness lies in second-order gear on the kit's PSP devices, and no source or circuit
+    change removes it for good: each change moves the stops (entries 37, 38, 43, 46). With the
+    channels, tm_chain runs through at typical, slow_hot and fast_cold and stops at slow_cold;
+    testmode runs through at all four corners (slow_cold with the reset of entry 62). Open.
+64. **tm_reset stops in 8 of its 16 runs** (four corners, four cases, 50 ns step limit, the reset
+    of entry 62): the 1 ms ramp at typical, slow_hot, slow_cold and fast_cold (at 0.61 to 0.76 ms,
+    as the reset releases with vddl near 0.8 V), the 1 us ramp at slow_cold (10.35 us), the
+    100 us ramp at fast_cold (74.8 us) and the brown-out at slow_cold (86.5 us, vddl coming
+    back) and fast_cold (92.1 us), all timestep too small as in entry 63. No run that reached
+    its end read a wrong drive or a high test line (reset_errors 0 in the other 8), and at the
+    crossing of fast process, 3.0 V and 125 C (vddl 1.32 V) all four cases ran through with
+    reset_errors 0, the dip to 0.5 V included. Without the reset (por_n tied to vddl) the 1 us
+    case ends with t5 high, so the mode flops' start from 1101 is real. tm_pwr_rsthigh stops the
+    same way at slow_cold from code 1100 (18.09 us, as the reset releases), while 1101 there and
+    both codes at typical and fast_cold read 0 wrong drives. Open, with entry 63.
