@@ -5,7 +5,8 @@ hyddcc_bias block bench: output currents, match to IREF, output resistance, own 
 vdd   vdd 0 {vdd}
 vsup  vdd vddc 0
 iiref vddc iref 10u
-XB    iref ib0 ib1 ib2 ib3 vddc 0 hyddcc_bias
+* powered: pd at vss, pdb at the supply
+XB    iref ib0 ib1 ib2 ib3 0 vddc vddc 0 hyddcc_bias
 * outputs into voltage sources standing in for the blocks' NMOS diodes
 vo0   ib0 0 0.85
 vo1   ib1 0 0.85

@@ -13,7 +13,7 @@ iiba  vdd iba 10u
 vsig  zsa vcmref dc {vzo} ac 0
 rza   zsa za 17.5k
 vcina za zina 0
-XA    zina fbxa outa iba vdda 0 hyddcc_out_amp
+XA    zina fbxa outa iba vdda vdda 0 hyddcc_out_amp
 XNA   outa fbna vcmref 0 hyddcc_out_net
 * probe: vi from the network's fbn (fbna) to the amplifier's inn (fbxa); ii into fbna
 vi    fbxa fbna dc 0 ac 0
@@ -24,7 +24,7 @@ rla   outa 0 10k
 * B: open loop; DC closed through 1 GH, AC drive on inn through 1 F
 vsupb vdd vddb 0
 iibb  vdd ibb 10u
-XB    vcmref fbxb outb ibb vddb 0 hyddcc_out_amp
+XB    vcmref fbxb outb ibb vddb vddb 0 hyddcc_out_amp
 XNB   outb fbnb vcmref 0 hyddcc_out_net
 lbrk  fbnb fbxb 1g
 cbrk  fbxb acb 1
@@ -35,7 +35,7 @@ rlb   outb 0 10k
 * C: noise and swing, gain 6 with noiseless 50k/10k so the op-amp's own noise is read
 iibc  vdd ibc 10u
 vinc  inc 0 dc {vcmref} ac 1
-XC    inc fbc outc ibc vdd 0 hyddcc_out_amp
+XC    inc fbc outc ibc vdd vdd 0 hyddcc_out_amp
 r4c   outc fbc 50k noisy=0
 r3c   fbc vcmref 10k noisy=0
 clc   outc 0 10p

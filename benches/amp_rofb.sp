@@ -10,14 +10,14 @@ vcm   vcmref 0 {vcmref}
 vsupa vdd vdda 0
 iiba  vdd iba 10u
 vsig  ina vcmref dc 0 ac 0
-XA    ina fxa outa iba vdda 0 hyddcc_rofb_amp
+XA    ina fxa outa iba vdda vdda 0 hyddcc_rofb_amp
 via   fxa outa dc 0 ac 0
 iia   0 outa dc 0 ac 0
 cla   outa 0 3p
 
 * B: follower with the test-mode-3 load: 3 pF plus 4 kOhm + 100 pF
 iibb  vdd ibb 10u
-XB    vcmref fxb outb ibb vdd 0 hyddcc_rofb_amp
+XB    vcmref fxb outb ibb vdd vdd 0 hyddcc_rofb_amp
 vib   fxb outb dc 0 ac 0
 iib   0 outb dc 0 ac 0
 clb   outb 0 3p
@@ -26,7 +26,7 @@ ctb   tpb 0 100p
 
 * C: open loop, DC closed through 1 GH, AC on inn through 1 F, 3 pF
 iibc  vdd ibc 10u
-XC    vcmref fxc outc ibc vdd 0 hyddcc_rofb_amp
+XC    vcmref fxc outc ibc vdd vdd 0 hyddcc_rofb_amp
 lbrk  outc fxc 1g
 cbrk  fxc acc 1
 vacc  acc 0 dc 0 ac 0
@@ -35,7 +35,7 @@ clc   outc 0 3p
 * D: in its use: inp = VCMREF, Rf 36k out to ns, Rin 60k ns to the Z node (0.5 pF,
 *      high impedance); probe at ns between the network and inn
 iibd  vdd ibd 10u
-XD    vcmref fxd outd ibd vdd 0 hyddcc_rofb_amp
+XD    vcmref fxd outd ibd vdd vdd 0 hyddcc_rofb_amp
 rfd   outd nsd 36k
 rind  nsd zd 60k
 czd   zd 0 0.5p
@@ -47,7 +47,7 @@ cld   outd 0 3p
 * E: noise and swing, follower
 iibe  vdd ibe 10u
 vine  ine 0 dc {vcmref} ac 1
-XE    ine oute oute ibe vdd 0 hyddcc_rofb_amp
+XE    ine oute oute ibe vdd vdd 0 hyddcc_rofb_amp
 cle   oute 0 3p
 
 .control

@@ -8,10 +8,10 @@ vcm   vcmref 0 {vcmref}
 * rofb amp followers, 0.2 V step about VCMREF
 vst   stp 0 dc {vcmref-0.1} pulse({vcmref-0.1} {vcmref+0.1} 200n 2n 2n 2u 5u)
 iibe  vdd ibe 10u
-XE    stp oute oute ibe vdd 0 hyddcc_rofb_amp
+XE    stp oute oute ibe vdd vdd 0 hyddcc_rofb_amp
 cle   oute 0 3p
 iibb  vdd ibb 10u
-XB    stp outb outb ibb vdd 0 hyddcc_rofb_amp
+XB    stp outb outb ibb vdd vdd 0 hyddcc_rofb_amp
 clb   outb 0 3p
 rtb   outb tpb 4k
 ctb   tpb 0 100p
@@ -19,7 +19,7 @@ ctb   tpb 0 100p
 vso   sto 0 dc {vcmref-0.08333} pulse({vcmref-0.08333} {vcmref+0.08333} 200n 2n 2n 2u 5u)
 rzo   sto zo 17.5k
 iibo  vdd ibo 10u
-XO    zo fbo outo ibo vdd 0 hyddcc_out_amp
+XO    zo fbo outo ibo vdd vdd 0 hyddcc_out_amp
 XNO   outo fbo vcmref 0 hyddcc_out_net
 clo   outo 0 10p
 rlo   outo 0 10k

@@ -50,7 +50,7 @@ Xqn qo qf vcmref 0 hyddcc_out_net
 * ROFB amplifier open loop in use: DC closed through 1 GH, AC on inn through 1 F; it drives
 * its network (ns and zr at VCMREF), S3, S4, the y3 wire and both DDCCs' Y3 (cy3, from the core)
 Iibr2 vdd ibr2 10u
-XRA vcmref rinn rout ibr2 vdd 0 hyddcc_rofb_amp
+XRA vcmref rinn rout ibr2 vdd vdd 0 hyddcc_rofb_amp
 Lrb rout rinn 1g
 Crb rinn rac 1
 Vrac rac 0 dc 0 ac 0
@@ -63,7 +63,7 @@ XWr 0 0 0 0 0 ry3 0 0 0 0 rout 0 0 0 0 0 0 0 0 0 0
 
 * output amplifier open loop in use: 10 pF || 10 kOhm and its network
 Iibo vdd ibo 10u
-XOA vcmref oinn oout ibo vdd 0 hyddcc_out_amp
+XOA vcmref oinn oout ibo vdd vdd 0 hyddcc_out_amp
 XON oout ofbn vcmref 0 hyddcc_out_net
 Lob ofbn oinn 1g
 Cob oinn oac 1
@@ -76,7 +76,7 @@ XWo 0 0 0 0 0 0 0 0 0 0 0 0 0 ofbn oout 0 0 0 0 0 0
 * output amplifier in use, gain 6, for its output swing
 Iibs vdd ibs 10u
 Vsw sin 0 dc 1.65
-XSA sin sfbn sout ibs vdd 0 hyddcc_out_amp
+XSA sin sfbn sout ibs vdd vdd 0 hyddcc_out_amp
 XSN sout sfbn vcmref 0 hyddcc_out_net
 CLs sout 0 10p
 RLs sout 0 10k

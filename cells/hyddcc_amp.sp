@@ -23,21 +23,22 @@ XRiso tpi tp vss rppd w=2u l=30.8u b=0
 * gain resistors R1, R2, R1r, returned to VCMREF
 Xgnet xm zm xr vcmref vss hyddcc_gain_net
 Xrnet zr nsn fb vss hyddcc_rofb_net
-Xramp vcmref nsa fb ib2 vdd vss hyddcc_rofb_amp
+Xramp vcmref nsa fb ib2 pdb vdd vss hyddcc_rofb_amp
 
 * output stage, gain 6 about VCMREF
-Xoamp zm fbna out ib3 vdd vss hyddcc_out_amp
+Xoamp zm fbna out ib3 pdb vdd vss hyddcc_out_amp
 Xonet out fbnn vcmref vss hyddcc_out_net
 
-* bias
-Xbias iref ibm ibr ib2 ib3 vdd vss hyddcc_bias
+* bias; in power-down (pd high) the bias turns off every block, IREF's diode apart
+Xbias iref ibm ibr ib2 ib3 pd pdb vdd vss hyddcc_bias
 
 * level shifters and switch driver
 Xls1 t1 t1h vddl vdd vss hyddcc_lvlshift
 Xls2 t2 t2h vddl vdd vss hyddcc_lvlshift
 Xls3 t3 t3h vddl vdd vss hyddcc_lvlshift
 Xls4 t4 t4h vddl vdd vss hyddcc_lvlshift
-Xls5 t5 t5h vddl vdd vss hyddcc_lvlshift
+* t5 is high for as long as the part is powered down: its shifter draws no static current
+Xls5 t5 t5h vddl vdd vss hyddcc_lvlshift_pd
 Xdrv t1h t2h t3h t4h t5h s1 s2 s3 s4 s5 s6 s1b s2b s3b s4b s5b s6b pd pdb vdd vss hyddcc_swdrv
 
 * estimated wire loads of the nets between blocks

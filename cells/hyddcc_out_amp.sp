@@ -4,7 +4,7 @@
 * (sources the 10 kOhm load up to 2.65 V), NMOS sink. Miller Cc with an rppd nulling resistor.
 * Currents from the 10 uA sunk into ib: tail 50 uA, sink 340 uA; output PMOS 505 uA at
 * VCMREF (340 uA sink + 165 uA into 10 kOhm). Quiescent from vdd 0.40 mA (budget 0.45).
-.subckt hyddcc_out_amp inp inn out ib vdd vss
+.subckt hyddcc_out_amp inp inn out ib pdb vdd vss
 * bias: diode for the 10 uA into ib; L = 1u for the mirror's output resistance and match
 XMB   ib   ib   vss vss sg13_hv_nmos w=5u   l=1u   ng=1
 * tail: 5 x diode -> 50 uA; 2 uA/um keeps Vdsat ~0.15 V under the pair at inp = 1.45 V
@@ -26,4 +26,6 @@ XM7   out  ib   vss vss sg13_hv_nmos w=170u l=1u   ng=17
 * zero near the output pole: PM 65 deg at fast_cold, 70 deg typical (at feedback 1/6)
 XRZ   d2   nc   vss rppd w=1u l=28u b=0
 XCC   nc   out  cap_cmim w=19u l=19u
+* power-down: the output PMOS off (ib at vss turns off the rest), so OUT is left to its load
+XMPD  d2   pdb  vdd vdd sg13_hv_pmos w=1u   l=0.45u ng=1
 .ends hyddcc_out_amp

@@ -1,4 +1,4 @@
-.subckt hyddcc_rofb_amp inp inn out ib vdd vss
+.subckt hyddcc_rofb_amp inp inn out ib pdb vdd vss
 * out drives the y3 net (about 3 pF, in mode 3 also Riso and the tester channel). The amplifier
 * must settle well inside the ROFB loop, whose crossover sits at 3 to 5 MHz: a GBW near 20 MHz
 * left 8 dB of gain margin at slow_hot, so it runs at 40 MHz.
@@ -24,4 +24,7 @@ XM7   out  ib   vss vss sg13_hv_nmos w=120u l=1u   ng=12
 * Rz (4.2 kOhm) flattened the gain above 35 MHz and left 41 deg in the local loop at slow_cold.
 XRZ   d2   nc   vss rppd w=1u l=8u b=0
 XCC   nc   out  cap_cmim w=27u l=27u
+
+* power-down: the output PMOS off (ib at vss turns off the rest); its drain adds about 1 fF to d2
+XMPD  d2   pdb  vdd vdd sg13_hv_pmos w=1u   l=0.45u ng=1
 .ends hyddcc_rofb_amp
