@@ -9,7 +9,7 @@ VAP ap 0 dc {vcm} ac 0.5
 VAN an 0 dc {vcm} ac 0.5 180
 IBM vdd aibm 10u
 IBR vdd aibr 10u
-Xa ap an amid ap an vcmref ax az axr azr aibm aibr vdd 0 hyddcc_core
+Xa ap an amid ap an vcmref ax az axr azr aibm aibr vdd vdd 0 hyddcc_core
 VAX ax axs 0
 RA1 axs vcmref 1k
 VAZ az vcmref 0

@@ -17,7 +17,7 @@ Rx x vcmref {r1} noisy=0
 Ixi vcmref x 0
 Vz z vcmref 0
 Hz no 0 Vz {r1}
-X1 y1 y2n y3 x z ib vdd 0 hyddcc_ddcc
+X1 y1 y2n y3 x z ib vdd vdd 0 hyddcc_ddcc
 .options savecurrents=0
 .control
 set num_threads=1

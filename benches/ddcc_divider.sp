@@ -15,7 +15,7 @@ Rxm xm vcmref 1k
 Rxr xr vcmref 1k
 Vzm zm vcmref 0
 Vzr zr vcmref 0
-XC inp inn mid inp inn y3 xm zm xr zr ibm ibr vdd 0 hyddcc_core
+XC inp inn mid inp inn y3 xm zm xr zr ibm ibr vdd vdd 0 hyddcc_core
 .control
 set num_threads=1
 op

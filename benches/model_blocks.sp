@@ -25,7 +25,7 @@ XS2n y2m mid 0 vdd vdd 0 hyddcc_tgate
 Vy3 y3 vcmref dc 0 ac 0
 Vzm zm vcmref dc 0 ac 0
 Vzr zr vcmref dc 0 ac 0
-XC inp inn mid y1m y2m y3 xm zm xr zr ibm ibr vdd 0 hyddcc_core
+XC inp inn mid y1m y2m y3 xm zm xr zr ibm ibr vdd vdd 0 hyddcc_core
 Xgn xm zm xr vcmref 0 hyddcc_gain_net
 XWc inp inn y1m y2m mid 0 xm xr zm zr 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hyddcc_wires

@@ -3,7 +3,7 @@
 * so that a loop bench opens that very net with the same cells.
 
 * core
-Xcore inp inn mid y1m y2m y3c xm zm xr zr ibm ibr vdd vss hyddcc_core
+Xcore inp inn mid y1m y2m y3c xm zm xr zr ibm ibr pdb vdd vss hyddcc_core
 
 * input switches, S2 ties Y1 and Y2 to VMID in mode 2
 XS1p inp y1m s1 s1b vdd vss hyddcc_tgate

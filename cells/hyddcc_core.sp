@@ -1,12 +1,12 @@
-.subckt hyddcc_core inp inn mid y1m y2m y3 xm zm xr zr ibm ibr vdd vss
+.subckt hyddcc_core inp inn mid y1m y2m y3 xm zm xr zr ibm ibr pdb vdd vss
 * main DDCC: Vxm = Vy1m - Vy2m + Vy3
-XDM y1m y2m y3 xm zm ibm vdd vss hyddcc_ddcc
+XDM y1m y2m y3 xm zm ibm pdb vdd vss hyddcc_ddcc
 * redundant DDCC, Y1 = Y2 = VMID: Vxr = Vy3, it sees the common mode only
-XDR mid mid y3 xr zr ibr vdd vss hyddcc_ddcc
+XDR mid mid y3 xr zr ibr pdb vdd vss hyddcc_ddcc
 XDIV inp inn mid vss hyddcc_divider
 .ends hyddcc_core
 
-.subckt hyddcc_ddcc y1 y2 y3 x z ib vdd vss
+.subckt hyddcc_ddcc y1 y2 y3 x z ib pdb vdd vss
 
 * bias
 * ib diode, 1.4 uA/sq (moderate inversion) so the tails keep Vds >= 0.3 V at vcm 1.3 V;
@@ -74,6 +74,11 @@ XMSZ sz nb2 vss vss sg13_hv_nmos w=42u l=7u ng=4
 * sink cascodes: raise r_oz; X drawn as Z so the copies see equal Vds
 XMCX x ncs sx vss sg13_hv_nmos w=40u l=1u ng=4
 XMCZ z ncs sz vss sg13_hv_nmos w=40u l=1u ng=4
+
+* power-down (pdb low): with ib off nothing else drives node a, whose 7 pF the mirror's
+* subthreshold current charges for milliseconds while the X and Z PMOS feed R1 and R2 (about
+* 1 uA at typical 60 us after power-down); this pulls a to VDD. Off, it adds about 5 fF to a.
+XMPA a pdb vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 .ends hyddcc_ddcc
 
 .subckt hyddcc_divider inp inn mid vss

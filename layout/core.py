@@ -15,6 +15,7 @@ BIAS_N_W, BIAS_N_L = 28, 4
 BIAS_P_W, BIAS_P_L = 20, 1
 DIODE_W, DIODE_L = 7, 7
 REPLICA_P_W, REPLICA_S_W, REPLICA_L = 8, 6.7, 1
+PULLUP_W, PULLUP_L = 4, 1
 RC_W, RC_L, RC_SEGMENTS = 0.5, 294, 6
 RA_W, RA_L = 2, 11
 CA_SIDE = 27
@@ -28,8 +29,8 @@ LAYERS = {
     "Metal3.text": (30, 25),
 }
 
-PORTS = ["inp", "inn", "mid", "y1m", "y2m", "y3", "xm", "zm", "xr", "zr", "ibm", "ibr", "vdd", "vss"]
-SHARED = ["y3", "vdd", "vss", "inp", "inn"]
+PORTS = ["inp", "inn", "mid", "y1m", "y2m", "y3", "xm", "zm", "xr", "zr", "ibm", "ibr", "pdb", "vdd", "vss"]
+SHARED = ["y3", "pdb", "vdd", "vss", "inp", "inn"]
 
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
@@ -325,6 +326,7 @@ def ddcc_bands(drawing, nets, trans):
         load.mos("MPM", LOAD_W / LOAD_NG * part, LOAD_L, part, n(drain), n("b"), "vdd")
     for drain in ("pb", "nb2", "ncp", "ncs"):
         load.mos("MPB", BIAS_P_W, BIAS_P_L, 2, n(drain), n("pb"), "vdd")
+    load.mos("MPA", PULLUP_W, PULLUP_L, 1, n("a"), "pdb", "vdd")
 
     # X and Z devices interdigitated, four parts each
     xz = row("p")
