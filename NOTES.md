@@ -363,3 +363,31 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     cb3737d had passed by the order in which they happened to finish. Fix: each run compiles into
     its own folder (BUILD set to the run's folder); the fault then reads failures = 3 at every
     corner and the product 0 (signoff sim rtl on a patched copy and on the project).
+
+## Power-down (t5's level shifter, power-down devices, the powerdown bench)
+
+55. **make main stopped before the first bench**: the kit's PCell library writes its preprocessed
+    via_stack module to the temporary folder under a fixed name (via_stack_code_pre.py) and
+    deletes it after loading, and a KLayout run of another worktree removed the file while this
+    one was reading it (FileNotFoundError in sg13g2_pycell_lib). Fix: KLayout runs with a
+    TMPDIR of their own (make layout, signoff run signoff/hyddcc_core.toml).
+56. **The powerdown transient stopped at 20.35 us** (timestep too small, node sdo) on the first
+    SCLK edge that changed SDO, with a 1 pF load on SDO, at typical, vcm 1.3. The cause was not
+    pinned down; the same deck ran through with 10 fF or with SDO unloaded, as the testmode
+    bench leaves it. Fix: SDO unloaded.
+57. **Power-down missed its 1 uA at typical** (pd_idd_ua 1.14, powerdown, typical, vcm 1.3) with
+    the bias outputs pulled to vss alone. The DDCCs' X and Z PMOS kept conducting: with ib off,
+    node a (about 7 pF of X/Z gates and C_A) is charged only by the PMOS mirror's subthreshold
+    current, which falls as the diode node b rises, so a stays low for far longer than the run.
+    The core drew 1.06 uA at 60 us after the SLE and 0.76 uA at 170 us, through R1 and R2 into
+    VCMREF (a transient with a meter on the core's supply). An operating point of one DDCC with
+    ib at 0 puts a within 0.1 V of VDD and draws picoamperes, so only a transient shows it. Fix:
+    a 4/1 um PMOS in each DDCC pulls a to VDD with pdb low (pdb drawn as a core port). VDD then
+    reads 8.7 nA, of which the core 1.1 nA and t5's shifter 7.0 nA (same run).
+58. **pd_idd_ua read as not measured** by signoff ("seems not to be printed in uA") at 0.0087
+    against 10. Fix: the powerdown bench lists pd_idd_ua and pd_iddl_ua in as_printed.
+59. **An operating point of a leakage-only node does not converge at slow_cold**: a PMOS diode
+    chain ending in a PMOS held off by vddl failed gmin and source stepping at -40 C (a scratch
+    deck while sizing t5's shifter). Nodes held by leakage alone have no reliable operating
+    point in power-down, which is why every power-down figure comes from a transient started
+    at zero supplies.
