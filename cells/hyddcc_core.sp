@@ -75,9 +75,9 @@ XMSZ sz nb2 vss vss sg13_hv_nmos w=42u l=7u ng=4
 XMCX x ncs sx vss sg13_hv_nmos w=40u l=1u ng=4
 XMCZ z ncs sz vss sg13_hv_nmos w=40u l=1u ng=4
 
-* power-down (pdb low): with ib off nothing else drives node a, whose 7 pF the mirror's
-* subthreshold current charges for milliseconds while the X and Z PMOS feed R1 and R2 (about
-* 1 uA at typical 60 us after power-down); this pulls a to VDD. Off, it adds about 5 fF to a.
+* power-down (pdb low): pulls a to VDD. With ib off, only the mirror's subthreshold current,
+* which fades as b rises, charges the X and Z gates and C_A, so a stays low and the X and Z
+* PMOS feed R1 and R2 (about 1 uA at typical 60 us after power-down). Off, it adds a few fF to a.
 XMPA a pdb vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 .ends hyddcc_ddcc
 

@@ -377,7 +377,7 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     bench leaves it. Fix: SDO unloaded.
 57. **Power-down missed its 1 uA at typical** (pd_idd_ua 1.14, powerdown, typical, vcm 1.3) with
     the bias outputs pulled to vss alone. The DDCCs' X and Z PMOS kept conducting: with ib off,
-    node a (about 7 pF of X/Z gates and C_A) is charged only by the PMOS mirror's subthreshold
+    node a (the X and Z gates and C_A, some picofarads) is charged only by the PMOS mirror's subthreshold
     current, which falls as the diode node b rises, so a stays low for far longer than the run.
     The core drew 1.06 uA at 60 us after the SLE and 0.76 uA at 170 us, through R1 and R2 into
     VCMREF (a transient with a meter on the core's supply). An operating point of one DDCC with
