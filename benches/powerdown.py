@@ -21,7 +21,7 @@ SETTLED = (T_STOP - 2e-6, T_STOP)
 QUIET_SPAN = 10e-6
 QUIET = 0.2e-3
 BAND = 1e-3
-MAX_STEP = 25e-9
+MAX_STEP = 15e-9
 # in power-down OUT lies near 0.24 V, awake near 2.15 V
 PD_OUT_MAX = 0.6
 WAKE_OUT_MIN = 1.0

@@ -8,7 +8,8 @@ hyddcc powerdown: idle currents in code 1101 and the wake-up time, transistor tr
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
 .include cells/hyddcc.sp
-.options method=gear
+* first-order gear: with second order the run stopped at slow_cold as the power-on reset released
+.options method=gear maxord=1
 
 * supplies; IREF has a source of its own at VDD's level, so VDD's current leaves it out
 VDD vdd 0 PWL(0 0 10u {vdd})
@@ -50,7 +51,7 @@ RLE le sle 100
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
 .control
 save i(VDD) i(VDDL) i(VIREF) i(VCMREF) v(out) v(iref)
-tran 20n 130u 0 20n uic
+tran 10n 130u 0 10n uic
 wrdata pd_wave.txt i(VDD) i(VDDL) i(VIREF) i(VCMREF) v(out) v(iref)
 let last = length(time) - 1
 let t_end = time[last]

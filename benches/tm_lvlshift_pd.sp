@@ -5,20 +5,23 @@ tm_lvlshift_pd: hyddcc_lvlshift_pd levels, delays, static current, vddl absent a
 vdd vdd 0 pwl(0 0 {tr} {vdd})
 vddl vddl 0 pwl(0 0 {tr} {vddl})
 
-* xa, normal use, with its own supply meters
-vin in 0 pwl(0 0 20u 0 20.001u {vddl} 40u {vddl} 40.001u 0)
+* xa, normal use, with its own supply meters; inputs through 1 kOhm
+vin ins 0 pwl(0 0 20u 0 20.001u {vddl} 40u {vddl} 40.001u 0)
+rin ins in 1k
 vma vdda vdd 0
 vmla vddla vddl 0
 xa in outa vddla vdda 0 hyddcc_lvlshift_pd
 
 * xb, vddl absent and in forced high, as a controller output left floating
 vl0 vddl0 0 0
-vinb inb 0 pwl(0 0 {tr} {vddl})
+vinb inbs 0 pwl(0 0 {tr} {vddl})
+rinb inbs inb 1k
 xb inb outb vddl0 vdd 0 hyddcc_lvlshift_pd
 
 * xc, power-down entered, then vddl lost while in stays high
 vlc vddlc 0 pwl(0 0 {tr} {vddl} 45u {vddl} 46u 0)
-vinc inc 0 pwl(0 0 20u 0 20.001u {vddl})
+vinc incs 0 pwl(0 0 20u 0 20.001u {vddl})
+rinc incs inc 1k
 xc inc outc vddlc vdd 0 hyddcc_lvlshift_pd
 
 * load: one switch-driver input and wiring
@@ -39,8 +42,8 @@ meas tran m_i_low avg i(vma) from=14u to=19u
 meas tran m_i_high avg i(vma) from=34u to=39u
 meas tran m_il_low avg i(vmla) from=14u to=19u
 meas tran m_il_high avg i(vmla) from=34u to=39u
-meas tran m_t_rise trig v(in) val=$&vlh rise=1 targ v(outa) val=$&vh rise=1
-meas tran m_t_fall trig v(in) val=$&vlh fall=1 targ v(outa) val=$&vh fall=1
+meas tran m_t_rise trig v(ins) val=$&vlh rise=1 targ v(outa) val=$&vh rise=1
+meas tran m_t_fall trig v(ins) val=$&vlh fall=1 targ v(outa) val=$&vh fall=1
 meas tran m_out_absent_max_v max v(outb) from=0 to=60u
 meas tran m_out_ramp_max_v max v(outa) from=0 to=19u
 meas tran m_outc_pd_v find v(outc) at=44u

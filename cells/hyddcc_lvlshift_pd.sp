@@ -17,9 +17,9 @@ XMNE m1 vddl vss vss sg13_hv_nmos w=8u l=0.45u ng=1
 * load of n1, gated by out: on while out is low, off once out has risen
 XMPL n1 out vdd vdd sg13_hv_pmos w=0.3u l=0.6u ng=1
 
-* starter for vddl absent: two long PMOS diodes put the source of MPV about 1.3 V under VDD,
-* so a vddl at 1.08 V or more holds MPV in subthreshold (nanoamperes into the stack with in
-* high), while vddl at 0 V lets it raise n1 past the inverter's threshold
+* starter for vddl absent: two long PMOS diodes put the source of MPV 1.3 to 1.6 V under VDD,
+* so a vddl at 1.08 V or more holds MPV in subthreshold (7 nA typical, 16 nA fast_cold into the
+* stack with in high), while vddl at 0 V lets it raise n1 past the inverter's threshold
 XMPD1 d1 d1 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
 XMPD2 st st d1 d1 sg13_hv_pmos w=0.3u l=10u ng=1
 XMPV n1 vddl st st sg13_hv_pmos w=0.3u l=4u ng=1

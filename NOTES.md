@@ -391,3 +391,12 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     deck while sizing t5's shifter). Nodes held by leakage alone have no reliable operating
     point in power-down, which is why every power-down figure comes from a transient started
     at zero supplies.
+60. **The powerdown transient stopped at slow_cold, vcm 1.3** at 15.72 us (timestep too small,
+    node iref), as the power-on reset released, well before the first word. Steps of 10 ns at
+    most did not help, nor did the ordinary shifter in place of t5's (node sclk then); the
+    design before the power-down devices ran through the same stimulus, and so did the copy
+    without the bias cell's gate switch, so the stop follows small changes in the step sequence
+    rather than a fault of one device. The testmode bench, which passes the same release, still
+    holds at slow_cold with the power-down devices (switch_errors 0, overlap_ns 0). Fix, as for
+    tm_chain (entry 46): first-order gear in the powerdown deck, which runs through at every
+    corner.
