@@ -28,7 +28,7 @@ Vzr zr vcmref dc 0 ac 0
 XC inp inn mid y1m y2m y3 xm zm xr zr ibm ibr vdd vdd 0 hyddcc_core
 Xgn xm zm xr vcmref 0 hyddcc_gain_net
 XWc inp inn y1m y2m mid 0 xm xr zm zr 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hyddcc_wires
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hyddcc_wires
 
 * gain resistors alone
 Vga ga vcmref dc 0 ac 0
@@ -59,7 +59,7 @@ XS3 rout ry3 vdd 0 vdd 0 hyddcc_tgate
 XS4 ry3 vcmref 0 vdd vdd 0 hyddcc_tgate
 Cy3 ry3 0 {cy3}
 XWr 0 0 0 0 0 ry3 0 0 0 0 rout 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hyddcc_wires
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hyddcc_wires
 
 * output amplifier open loop in use: 10 pF || 10 kOhm and its network
 Iibo vdd ibo 10u
@@ -71,7 +71,7 @@ Voac oac 0 dc 0 ac 0
 CLo oout 0 10p
 RLo oout 0 10k
 XWo 0 0 0 0 0 0 0 0 0 0 0 0 0 ofbn oout 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hyddcc_wires
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hyddcc_wires
 
 * output amplifier in use, gain 6, for its output swing
 Iibs vdd ibs 10u

@@ -400,3 +400,7 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     holds at slow_cold with the power-down devices (switch_errors 0, overlap_ns 0). Fix, as for
     tm_chain (entry 46): first-order gear in the powerdown deck, which runs through at every
     corner.
+61. **The model bench stopped on its block deck** ("Too many parameters for subcircuit type
+    hyddcc_wires", model, typical): when hyddcc_wires gained its six ports for s6, s6b, pd, pdb,
+    t4h and t5h, the three wire instances in model_blocks.sp gained eight nodes. Fix: 41 nodes
+    each, the new ports at vss as before.
