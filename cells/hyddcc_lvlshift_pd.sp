@@ -23,6 +23,10 @@ XMPL n1 out vdd vdd sg13_hv_pmos w=0.3u l=0.6u ng=1
 XMPD1 d1 d1 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
 XMPD2 st st d1 d1 sg13_hv_pmos w=0.3u l=10u ng=1
 XMPV n1 vddl st st sg13_hv_pmos w=0.3u l=4u ng=1
+* with out low, the chain's inner nodes held at VDD: left to leakage, they stopped the whole
+* amplifier's operating point at fast_cold
+XMT1 d1 out vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMT2 st out vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1
 
 * holds out low while VDD ramps and the load is still below threshold
 XCU vdd n1 cap_cmim w=4u l=4u

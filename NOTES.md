@@ -404,3 +404,9 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     hyddcc_wires", model, typical): when hyddcc_wires gained its six ports for s6, s6b, pd, pdb,
     t4h and t5h, the three wire instances in model_blocks.sp gained eight nodes. Fix: 41 nodes
     each, the new ports at vss as before.
+62. **The whole amplifier's operating point failed at fast_cold, vcm 2.0** (op, fallbacks: gmin
+    and source stepping and the transient operating point all failed) once t5's shifter was in
+    the amplifier; the ordinary shifter in its place converged. With out low, the starter's
+    inner nodes d1 and st sit at VDD through diodes that carry no current, so only leakage
+    defined them. Fix: two small PMOS gated by out hold d1 and st at VDD whenever out is low;
+    with out high they are off and the starter works as before.
