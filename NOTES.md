@@ -471,3 +471,50 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     case ends with t5 high, so the mode flops' start from 1101 is real. tm_pwr_rsthigh stops the
     same way at slow_cold from code 1100 (18.09 us, as the reset releases), while 1101 there and
     both codes at typical and fast_cold read 0 wrong drives. Open, with entry 63.
+
+## Power-down (t5's level shifter, power-down devices, the powerdown bench)
+
+55. **make main stopped before the first bench**: the kit's PCell library writes its preprocessed
+    via_stack module to the temporary folder under a fixed name (via_stack_code_pre.py) and
+    deletes it after loading, and a KLayout run of another worktree removed the file while this
+    one was reading it (FileNotFoundError in sg13g2_pycell_lib). Fix: KLayout runs with a
+    TMPDIR of their own (make layout, signoff run signoff/hyddcc_core.toml).
+56. **The powerdown transient stopped at 20.35 us** (timestep too small, node sdo) on the first
+    SCLK edge that changed SDO, with a 1 pF load on SDO, at typical, vcm 1.3. The cause was not
+    pinned down; the same deck ran through with 10 fF or with SDO unloaded, as the testmode
+    bench leaves it. Fix: SDO unloaded.
+57. **Power-down missed its 1 uA at typical** (pd_idd_ua 1.14, powerdown, typical, vcm 1.3) with
+    the bias outputs pulled to vss alone. The DDCCs' X and Z PMOS kept conducting: with ib off,
+    node a (the X and Z gates and C_A, some picofarads) is charged only by the PMOS mirror's subthreshold
+    current, which falls as the diode node b rises, so a stays low for far longer than the run.
+    The core drew 1.06 uA at 60 us after the SLE and 0.76 uA at 170 us, through R1 and R2 into
+    VCMREF (a transient with a meter on the core's supply). An operating point of one DDCC with
+    ib at 0 puts a within 0.1 V of VDD and draws picoamperes, so only a transient shows it. Fix:
+    a 4/1 um PMOS in each DDCC pulls a to VDD with pdb low (pdb drawn as a core port). VDD then
+    reads 8.7 nA, of which the core 1.1 nA and t5's shifter 7.0 nA (same run).
+58. **pd_idd_ua read as not measured** by signoff ("seems not to be printed in uA") at 0.0087
+    against 10. Fix: the powerdown bench lists pd_idd_ua and pd_iddl_ua in as_printed.
+59. **An operating point of a leakage-only node does not converge at slow_cold**: a PMOS diode
+    chain ending in a PMOS held off by vddl failed gmin and source stepping at -40 C (a scratch
+    deck while sizing t5's shifter). Nodes held by leakage alone have no reliable operating
+    point in power-down, which is why every power-down figure comes from a transient started
+    at zero supplies.
+60. **The powerdown transient stopped at slow_cold, vcm 1.3** at 15.72 us (timestep too small,
+    node iref), as the power-on reset released, well before the first word. Steps of 10 ns at
+    most did not help, nor did the ordinary shifter in place of t5's (node sclk then); the
+    design before the power-down devices ran through the same stimulus, and so did the copy
+    without the bias cell's gate switch, so the stop follows small changes in the step sequence
+    rather than a fault of one device. The testmode bench, which passes the same release, still
+    holds at slow_cold with the power-down devices (switch_errors 0, overlap_ns 0). Fix, as for
+    tm_chain (entry 46): first-order gear in the powerdown deck, which runs through at every
+    corner.
+61. **The model bench stopped on its block deck** ("Too many parameters for subcircuit type
+    hyddcc_wires", model, typical): when hyddcc_wires gained its six ports for s6, s6b, pd, pdb,
+    t4h and t5h, the three wire instances in model_blocks.sp gained eight nodes. Fix: 41 nodes
+    each, the new ports at vss as before.
+62. **The whole amplifier's operating point failed at fast_cold, vcm 2.0** (op, fallbacks: gmin
+    and source stepping and the transient operating point all failed) once t5's shifter was in
+    the amplifier; the ordinary shifter in its place converged. With out low, the starter's
+    inner nodes d1 and st sit at VDD through diodes that carry no current, so only leakage
+    defined them. Fix: two small PMOS gated by out hold d1 and st at VDD whenever out is low;
+    with out high they are off and the starter works as before.
