@@ -30,7 +30,7 @@ xls1 t1l t1 vddl vdd 0 hyddcc_lvlshift
 xls2 t2l t2 vddl vdd 0 hyddcc_lvlshift
 xls3 t3l t3 vddl vdd 0 hyddcc_lvlshift
 xls4 t4l t4 vddl vdd 0 hyddcc_lvlshift
-xls5 t5l t5 vddl vdd 0 hyddcc_lvlshift
+xls5 t5l t5 vddl vdd 0 hyddcc_lvlshift_pd
 xdrv t1 t2 t3 t4 t5 s1 s2 s3 s4 s5 s6 s1b s2b s3b s4b s5b s6b pd pdb vdd 0 hyddcc_swdrv
 * the switches as loads: S1p S1n S2p S2n S3 S4 S5 S6 (S1 and S2 drive two each), a at the signal
 xs1p sig n1p s1 s1b vdd 0 hyddcc_tgate
