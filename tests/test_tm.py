@@ -209,17 +209,18 @@ def test_tm_post_missing_file(tmp_path):
 # ---- testmode.py
 
 def make_testmode_data(end=testmode.END, step=10e-9):
-    """Analog and drive data of an ideal run: gain 100 in mode 0, y3 1.5 mV off VCMREF in
-    mode 1, 0.2 % of the input left across Y1, Y2 in mode 2, TP 0.4 mV below Y3 in mode 3."""
+    """Analog and drive data of an ideal run: gain 100 in mode 0 and 50 after the wake-up, y3
+    1.5 mV off VCMREF in mode 1 with a 0.5 mV, 4 MHz ripple on top, 0.2 % of the input left
+    across Y1, Y2 in mode 2, TP 0.4 mV below Y3 in mode 3."""
     t = np.arange(0.0, end + step / 2, step)
     vin = 1e-3 * np.sin(2 * np.pi * testmode.F_SIG * t)
-    out = 100 * vin
-    vy3 = np.full_like(t, 1.5e-3)
+    out = np.where(t < testmode.SLE[4], 100, 50) * vin
+    vy3 = 1.5e-3 + 0.5e-3 * np.sin(2 * np.pi * 4e6 * t)
     vid = 0.002 * vin
     vtp = np.full_like(t, -0.4e-3)
     analog = np.column_stack([t, out, vin, vy3, vid, vtp])
-    changes = [(0.0, 0)] + [(s + 50e-9, m) for s, m in zip(testmode.SLE, testmode.MODES)]
-    return analog, drives(changes, end, step=2e-9, n=5)
+    changes = [(0.0, 0)] + [(s + 50e-9, c) for s, c in zip(testmode.SLE, testmode.CODES)]
+    return analog, drives(changes, end, step=2e-9)
 
 
 def write_testmode(folder, analog, drive):
@@ -233,22 +234,35 @@ def test_testmode_known_answers(tmp_path):
     assert done.returncode == 0, done.stderr
     got = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
     assert float(got["normal_gain_db"]) == pytest.approx(40.0, abs=0.01)
-    assert float(got["open_y3_mv"]) == pytest.approx(1.5, rel=1e-3)
+    # the largest excursion, ripple included: a mean would hide a ripple that averages out
+    assert float(got["open_y3_mv"]) == pytest.approx(2.0, rel=2e-3)
     assert float(got["short_vid_pct"]) == pytest.approx(0.2, rel=1e-3)
     assert float(got["tp_err_mv"]) == pytest.approx(0.4, rel=1e-3)
+    assert float(got["woken_gain_db"]) == pytest.approx(20 * np.log10(50), abs=0.01)
     assert float(got["switch_errors"]) == 0
     assert float(got["overlap_ns"]) == 0
 
 
 def test_testmode_mode_order():
-    # mode 0 is loaded last, from mode 3
-    assert testmode.MODES == [1, 2, 3, 0]
-    assert testmode.DRIVES[-1][2] == 0 and testmode.DRIVES[-2][2] == 3
+    # mode 0 is loaded from mode 3, then power-down and the wake-up into normal mode
+    assert testmode.CODES == [0b0001, 0b1010, 0b0011, 0b0100, 0b1101, 0b0000]
+    assert [w[2] for w in testmode.DRIVES[-3:]] == [0b0100, 0b1101, 0b0000]
+
+
+def test_testmode_power_down_left_on_fails(tmp_path):
+    # pd still high after the wake-up word is a wrong drive
+    analog, _ = make_testmode_data()
+    changes = [(0.0, 0)] + [(s + 50e-9, c) for s, c in zip(testmode.SLE[:5], testmode.CODES[:5])]
+    write_testmode(tmp_path, analog, drives(changes, testmode.END, step=2e-9))
+    done = run_script("testmode.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+    assert float(got["switch_errors"]) >= 1
 
 
 def test_testmode_early_end_fails(tmp_path):
     analog, drive = make_testmode_data()
-    write_testmode(tmp_path, analog[analog[:, 0] <= 70e-6], drive[drive[:, 0] <= 70e-6])
+    write_testmode(tmp_path, analog[analog[:, 0] <= 110e-6], drive[drive[:, 0] <= 110e-6])
     done = run_script("testmode.py", tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
