@@ -398,29 +398,29 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
 
 ## Controller netlist from the flow, power-on reset and the 16-code chain
 
-55. **The controller bench failed on the new codes** (rtl, as expected once t4 and t5 were in
+61. **The controller bench failed on the new codes** (rtl, as expected once t4 and t5 were in
     the RTL): it still read three lines and took 1100 and 1101 for modes 0 and 1. Fix: the bench
     checks t1..t5 for all 16 codes, each code entered from 1100 and 1101, the SDO read-back of
     every load, and both resets from both new codes (failures 0, unknown_outputs 0). The planted
     fault tests/faults/no_por_clear.patch no longer applied, since its context held the keep
     attribute that the RTL had dropped; its hunk was taken again from the new RTL, and the
     fault reads failures = 7.
-56. **The reserved flops no longer need the dont_touch hooks.** With mode_q[3:2] decoded into
+62. **The reserved flops no longer need the dont_touch hooks.** With mode_q[3:2] decoded into
     t4 and t5, the flow's dead-logic pass keeps all eight flops, so flow/keep_reserved.tcl and
     flow/release_reserved.tcl (entries 47 and 48) are gone. The routed controller holds 34 cells
     (8 dfrbpq_1, 8 gates, 3 input and 6 output buffers, 6 clock buffers, 3 hold delays):
     setup slack 19.22 ns, hold slack 0.208 ns, no violation (flow).
-57. **Yosys' numbered nets came out as SPICE ground.** The first netlist written from the flow's
+63. **Yosys' numbered nets came out as SPICE ground.** The first netlist written from the flow's
     6_final.v named the nets `_0_` and `_1_` as "0" and "1", and "0" is ground in SPICE. Fix:
     a name that starts with a digit gets an n (n0, n1), and a test holds the known answer.
     The flow ran three times from scratch (twice by hand, once under signoff) and gave the same
     6_final.v each time; netlist_differences 0.
-58. **Power-on reset, first cut of the level sense**: a PMOS at Vsg = vddl/2 against a long NMOS
+64. **Power-on reset, first cut of the level sense**: a PMOS at Vsg = vddl/2 against a long NMOS
     tripped at 0.47 V (ff, 125 C) to 1.17 V (ss, -40 C) in a DC sweep of vddl, over slow_cold's
     1.08 V, and its load drew 0.5 uA. The sense now sets a PMOS at Vsg = 0.5 vddl against an NMOS
     at Vgs = 0.27 vddl, so the trip follows the difference of their thresholds: 0.68 to 0.84 V
     over tt 27 C and ss, ff at -40 and 125 C, with 0.05 to 0.22 uA from vddl at 1.2 and 1.32 V.
-59. **Power-on reset timer too short, then too long**: 0.6 pF charged by a 0.15/20 um PMOS
+65. **Power-on reset timer too short, then too long**: 0.6 pF charged by a 0.15/20 um PMOS
     released por_n during the 10 us ramp (tm_por, fast_cold: por_hold -2.36 us, por_low_at_start
     0.80). 2 pF and a 0.15/50 um PMOS held 3.9 us (fast_cold) to 20.1 us (slow_hot), so at
     slow_hot the whole amplifier's first word (SLE at 20.42 us) was loaded into a controller
@@ -428,17 +428,17 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     Fix: the 2 pF charge through 4.5 MOhm of rhigh, whose negative temperature coefficient
     offsets the slower hot devices: hold 2.9 us (fast_cold) to 9.1 us (slow_cold), static
     current 0.049 to 0.151 uA (tm_por, four corners).
-60. **No sweep parameter reaches a post script**: signoff sets SIGNOFF_<NAME> for the corner's
+66. **No sweep parameter reaches a post script**: signoff sets SIGNOFF_<NAME> for the corner's
     parameters only, so the reset bench's case was unknown to tm_post.py. The deck writes the
     case into its line data, and the judge fails unless that column holds one known case.
-61. **The level shifter's stack node m1 floated with in low and vddl absent**, both stack
+67. **The level shifter's stack node m1 floated with in low and vddl absent**, both stack
     devices off. A 0.15/20 um hv NMOS from m1 to vss with its gate on n1 holds it whenever n1 is
     high and is off while the stack pulls n1 low, so no state with vddl present draws more; with
     in high and vddl absent it carries 1.7 uA through the load (a DC operating point at typical;
     the other three input states draw as before, to the picoampere). In tm_lvlshift the shifter
     draws 54.8 uA with in high at typical, as before, and out stays under 40 mV with vddl absent
     at every corner.
-62. **The reset transient stopped as the power-on reset released** (tm_reset, slow_hot, 1 us
+68. **The reset transient stopped as the power-on reset released** (tm_reset, slow_hot, 1 us
     ramp: timestep too small at 18.66 us, with 50 ns steps up to por_n's first move). por_n rose
     over 47 ns into the controller's input buffer. The same deck ran through with trapezoidal
     integration, with a 5 ns step limit, with an ideal 1 ns por_n edge in place of the reset, and
@@ -446,7 +446,7 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     after the first output stage, so por_n rises in 0.5 ns; the deck then runs through (about
     7 s to the stop, one ngspice run outside signoff). tm_por with it: por_low_at_start 2.7 to
     6.5 %, por_hold 2.88 to 9.09 us, static current 0.049 to 0.151 uA.
-63. **The test-mode stops on clock and reset edges (design review D9) are not mended.** What was
+69. **The test-mode stops on clock and reset edges (design review D9) are not mended.** What was
     found: the controller alone (its 34 cells, sources through 1 kOhm into 1 pF, no analog block)
     stops at slow_cold on an SCLK edge (49.05 us, one ngspice run of 10 minutes), so neither the
     analog blocks nor the ideal B-source SCLK are the cause; SCLK and SLE as smooth tanh edges,
@@ -454,36 +454,36 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     through the 1 kOhm and 1 pF channel (40.30 us). Every stop falls where a transition starts
     inside a long step under second-order gear, and the node named is the first free node that
     fails Newton's test (rst_n, sdi, inp), not a node that switches. Trapezoidal integration and
-    a 5 ns step limit ran the stopped reset case of entry 62 through, and the 5 ns limit also ran
+    a 5 ns step limit ran the stopped reset case of entry 68 through, and the 5 ns limit also ran
     tm_reset's 1 ms ramp through at typical (17 minutes, against a stop at 689 us with 50 ns), so
     the weakness lies in second-order gear on the kit's PSP devices, and no source or circuit
     change removes it for good: each change moves the stops (entries 37, 38, 43, 46). With the
     channels, tm_chain runs through at typical, slow_hot and fast_cold and stops at slow_cold;
-    testmode runs through at all four corners (slow_cold with the reset of entry 62). Open.
-64. **tm_reset stops in 8 of its 16 runs** (four corners, four cases, 50 ns step limit, the reset
-    of entry 62): the 1 ms ramp at typical, slow_hot, slow_cold and fast_cold (at 0.61 to 0.76 ms,
+    testmode runs through at all four corners (slow_cold with the reset of entry 68). Open.
+70. **tm_reset stops in 8 of its 16 runs** (four corners, four cases, 50 ns step limit, the reset
+    of entry 68): the 1 ms ramp at typical, slow_hot, slow_cold and fast_cold (at 0.61 to 0.76 ms,
     as the reset releases with vddl near 0.8 V), the 1 us ramp at slow_cold (10.35 us), the
     100 us ramp at fast_cold (74.8 us) and the brown-out at slow_cold (86.5 us, vddl coming
-    back) and fast_cold (92.1 us), all timestep too small as in entry 63. No run that reached
+    back) and fast_cold (92.1 us), all timestep too small as in entry 69. No run that reached
     its end read a wrong drive or a high test line (reset_errors 0 in the other 8), and at the
     crossing of fast process, 3.0 V and 125 C (vddl 1.32 V) all four cases ran through with
     reset_errors 0, the dip to 0.5 V included. Without the reset (por_n tied to vddl) the 1 us
     case ends with t5 high, so the mode flops' start from 1101 is real. tm_pwr_rsthigh stops the
     same way at slow_cold from code 1100 (18.09 us, as the reset releases), while 1101 there and
-    both codes at typical and fast_cold read 0 wrong drives. Open, with entry 63.
+    both codes at typical and fast_cold read 0 wrong drives. Open, with entry 69.
 
 ## Power-down (t5's level shifter, power-down devices, the powerdown bench)
 
-55. **make main stopped before the first bench**: the kit's PCell library writes its preprocessed
+71. **make main stopped before the first bench**: the kit's PCell library writes its preprocessed
     via_stack module to the temporary folder under a fixed name (via_stack_code_pre.py) and
     deletes it after loading, and a KLayout run of another worktree removed the file while this
     one was reading it (FileNotFoundError in sg13g2_pycell_lib). Fix: KLayout runs with a
     TMPDIR of their own (make layout, signoff run signoff/hyddcc_core.toml).
-56. **The powerdown transient stopped at 20.35 us** (timestep too small, node sdo) on the first
+72. **The powerdown transient stopped at 20.35 us** (timestep too small, node sdo) on the first
     SCLK edge that changed SDO, with a 1 pF load on SDO, at typical, vcm 1.3. The cause was not
     pinned down; the same deck ran through with 10 fF or with SDO unloaded, as the testmode
     bench leaves it. Fix: SDO unloaded.
-57. **Power-down missed its 1 uA at typical** (pd_idd_ua 1.14, powerdown, typical, vcm 1.3) with
+73. **Power-down missed its 1 uA at typical** (pd_idd_ua 1.14, powerdown, typical, vcm 1.3) with
     the bias outputs pulled to vss alone. The DDCCs' X and Z PMOS kept conducting: with ib off,
     node a (the X and Z gates and C_A, some picofarads) is charged only by the PMOS mirror's subthreshold
     current, which falls as the diode node b rises, so a stays low for far longer than the run.
@@ -492,14 +492,14 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     ib at 0 puts a within 0.1 V of VDD and draws picoamperes, so only a transient shows it. Fix:
     a 4/1 um PMOS in each DDCC pulls a to VDD with pdb low (pdb drawn as a core port). VDD then
     reads 8.7 nA, of which the core 1.1 nA and t5's shifter 7.0 nA (same run).
-58. **pd_idd_ua read as not measured** by signoff ("seems not to be printed in uA") at 0.0087
+74. **pd_idd_ua read as not measured** by signoff ("seems not to be printed in uA") at 0.0087
     against 10. Fix: the powerdown bench lists pd_idd_ua and pd_iddl_ua in as_printed.
-59. **An operating point of a leakage-only node does not converge at slow_cold**: a PMOS diode
+75. **An operating point of a leakage-only node does not converge at slow_cold**: a PMOS diode
     chain ending in a PMOS held off by vddl failed gmin and source stepping at -40 C (a scratch
     deck while sizing t5's shifter). Nodes held by leakage alone have no reliable operating
     point in power-down, which is why every power-down figure comes from a transient started
     at zero supplies.
-60. **The powerdown transient stopped at slow_cold, vcm 1.3** at 15.72 us (timestep too small,
+76. **The powerdown transient stopped at slow_cold, vcm 1.3** at 15.72 us (timestep too small,
     node iref), as the power-on reset released, well before the first word. Steps of 10 ns at
     most did not help, nor did the ordinary shifter in place of t5's (node sclk then); the
     design before the power-down devices ran through the same stimulus, and so did the copy
@@ -508,13 +508,33 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     holds at slow_cold with the power-down devices (switch_errors 0, overlap_ns 0). Fix, as for
     tm_chain (entry 46): first-order gear in the powerdown deck, which runs through at every
     corner.
-61. **The model bench stopped on its block deck** ("Too many parameters for subcircuit type
-    hyddcc_wires", model, typical): when hyddcc_wires gained its six ports for s6, s6b, pd, pdb,
-    t4h and t5h, the three wire instances in model_blocks.sp gained eight nodes. Fix: 41 nodes
-    each, the new ports at vss as before.
-62. **The whole amplifier's operating point failed at fast_cold, vcm 2.0** (op, fallbacks: gmin
+77. **The whole amplifier's operating point failed at fast_cold, vcm 2.0** (op, fallbacks: gmin
     and source stepping and the transient operating point all failed) once t5's shifter was in
     the amplifier; the ordinary shifter in its place converged. With out low, the starter's
     inner nodes d1 and st sit at VDD through diodes that carry no current, so only leakage
     defined them. Fix: two small PMOS gated by out hold d1 and st at VDD whenever out is low;
     with out high they are off and the starter works as before.
+
+## Model fault, the mode-1 figure and the release's rows
+
+78. **The model's planted fault was proved by a typed figure** (design review D6): R1r drawn ten
+    times too long was judged on rofb_crossover, a transistor row, and model_cmrr cannot fail
+    under it, since the model and the transistors move together. Fix: the model bench works
+    out the model's own ROFB loop gain from its fitted card, cut at Y3 as loop_rofb cuts the
+    transistors' loop, and prints model_rofb_crossover_mhz beside the transistors' figures; a
+    row holds it to 3 MHz, and a second fault entry with the same patch is caught there. The
+    model reads 3.95 MHz at typical, vcm 1.3, and 0.32 MHz with the patch applied (model bench,
+    `signoff sim` on a patched copy).
+79. **testmode_open also passed in mode 0** (design review D8): FB, which drives y3 in mode 0,
+    sits within a millivolt of VCMREF at zero input, so |V(y3) - VCMREF| read under 1 mV in
+    either mode. An AC run of hyddcc_amp with the mode set at the shifter inputs (typical,
+    vcm 1.3) showed that y3 takes a supply ripple at 4 MHz at -25.5 dB in mode 0 and at
+    -71 dB in mode 1, where S4 holds it at VCMREF. Fix: VDD carries a 100 mV, 4 MHz ripple over
+    the mode-1 window, and the figure is the largest |V(y3) - VCMREF| there (a mean of the
+    signed difference would average the ripple away). testmode at typical reads 0.030 mV; with
+    the switch driver's t1 input tied to vss in a copy, so that S3 and S4 stay as in mode 0
+    while the register holds mode 1, it reads 5.74 mV and fails (switch_errors 2), one
+    `signoff sim` at typical.
+80. **The model bench ran at vcm 1.65 V when SIGNOFF_VCM was missing**, since it took that as
+    its default. It now stops with an error, because the card must be fitted at the run's own
+    common mode (entry 51).
