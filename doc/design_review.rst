@@ -3,7 +3,10 @@ Design review
 
 The plan of hyddcc was reviewed before any circuit existed (F1 to F11), again on two later
 cases (G1, G2), and once more on the first cut (R1 to R13). The model, the controller's flow
-and the datasheet added five cases of their own (M1 to M5). Each finding was a failing case
+and the datasheet added five cases of their own (M1 to M5). The plan of the next release (the
+loop screen, power-down and the whole macro drawn) was reviewed before any circuit changed (B1
+to B5), and the release with the drawn core, the model, the flow and the datasheet after it
+(D1 to D12). Each finding was a failing case
 worked through the plan or the circuit. The table gives that case, its severity, the fix or the
 reason for none, and the bench or run that covers it. Figures name the run that made them: "the
 sign-off run" is the run named in the README's results table; a bench named with a corner is a
@@ -220,3 +223,128 @@ margin or a measurement's truth, *low* costs clarity.
      - high
      - Each run compiles into its own folder.
      - ``rtl`` with and without the fault that leaves the power-on reset out of the clear
+   * - B1
+     - Code 1101 at typical: the built level shifter draws 55 uA with its input high, IREF's node
+       runs away once the bias cell stops taking it, and OUT draws from VCMREF.
+     - high
+     - t5 has a level shifter of its own, whose load turns off with its output, so it draws
+       leakage alone in both states. In power-down the bias cell's NMOS copies are switched
+       off, its PMOS gates pulled to VDD and its four outputs to vss; each op-amp's output PMOS
+       gate and each DDCC's X/Z gate (node a, which a transient showed floating low and feeding
+       about 1 uA into R1 and R2) are pulled to VDD. IREF keeps its diode. OUT is left to its
+       load, and VCMREF's current is stated.
+     - ``powerdown`` (rows pd_idd_typical, pd_idd, pd_iddl, pd_wake), ``tm_lvlshift_pd`` (rows
+       pd_shifter_*), fault pd_shifter_load_on
+   * - B2
+     - Codes with bit 3 or bit 2 as new modes broke the built benches' words (1010 powering the
+       part down, 0100 never reaching mode 0).
+     - high
+     - Only 1100 (loop screen) and 1101 (power-down) are new; every other code keeps its mode.
+     - ``rtl`` (all 16 codes, rows logic_bench, logic_reset_unknowns), ``tm_chain`` (all 16
+       codes, rows chain_switch_errors, chain_overlap), ``testmode`` (its four words)
+   * - B3
+     - The screen's transfer used the gain to Z (16.7) for the gain from Y3 to OUT (100), and a
+       broken loop's tone and DC shift clip.
+     - high
+     - Rinj 140 kOhm (with S6 and Riso 4 Rf) and a 6 mV tone at 1 kHz: a broken loop's DC shift
+       (0.79 V for the worst ROFB offset of 20 seeds) and tone stay inside the swing at
+       slow_hot. The screen reads OUT's tone and its DC.
+     - ``screen`` (rows screen_gain, screen_out_dc at every corner, screen_gain_seeds,
+       screen_out_dc_seeds on 20 seeds), faults s3_stuck_open, rofb_ddcc_unbiased, rin_open
+   * - B4
+     - The controller netlist that every run simulated was Yosys' mapping, not the flow's final
+       netlist with its port, clock and hold buffers.
+     - high
+     - ``cells/hyddcc_ctrl.sp`` is written from the flow's final netlist by
+       ``flow/write_spice.py`` (34 cells).
+     - ``flow`` (row ctrl_netlist_current)
+   * - B5
+     - The whole CI was over its 30-minute aim before more blocks were extracted.
+     - medium
+     - The 16 codes run in the Icarus bench and the chain transient only; the whole amplifier's
+       test-mode transient keeps its four words and adds one power-down and wake-up. A budget in
+       core-minutes for each bench, from its device count, is recorded with the CI run's time.
+     - NOTES.md, "Run-time budget"
+   * - D1
+     - The drawn core costs up to 11 dB of CMRR at 1 MHz: y1m and y2m differ by 2.4 fF to
+       quiet nodes.
+     - high
+     - Answered by the redraw of the core for balance, with the input switches drawn as a
+       mirrored pair; not part of this release.
+     - ``cmrr`` on the extracted core (the stretch row cmrr_1mhz_stretch stays printed as
+       missed)
+   * - D2
+     - The core's cascode-gate generator and the bias cell's cascode have no headroom at 3.0 V,
+       slow_hot, vcm 2.0.
+     - high
+     - Answered by the redraw of the core, with a headroom row; not part of this release.
+     - to come with the redrawn core
+   * - D3
+     - The ROFB loop's gain margin (12.8 dB) and peaking (2.71 dB) at slow_hot leave little room
+       for Ccomp's bottom plate, which the schematic lacks.
+     - medium
+     - Answered by drawing the ROFB network and rechecking the loop on its extraction.
+     - ``loop_rofb`` (rows rofb_gain_margin, rofb_peaking, rofb_crossover, pm_rofb_screen)
+   * - D4
+     - The power-on reset was a timer only: a slow vddl ramp released it while vddl was low.
+     - high
+     - A level sense (the difference of a PMOS and an NMOS threshold, 0.68 to 0.84 V), then a
+       2 pF timer charged through rhigh, then inverters; no latch, every node with a DC path,
+       0.05 to 0.15 uA static.
+     - ``tm_reset`` (row reset_ramps_brownout: ramps of 1 us, 100 us and 1 ms and a brown-out
+       dip), ``tm_por`` (rows por_*, por_static_current)
+   * - D5
+     - Matching in the core stops at the input pairs (no dummies on the X/Z, sink and mirror
+       rows; TA, MNB0 and TB in three rows).
+     - medium
+     - Answered by the redraw of the core; not part of this release.
+     - to come with the redrawn core
+   * - D6
+     - The model fault's proof was a typed figure; model_cmrr cannot fail under it.
+     - medium
+     - The model bench prints the model's own ROFB crossover from its card, with a row, and
+       R1r's slip is a fault entry on that row.
+     - ``model`` (row model_rofb_crossover), fault r1r_tenfold_model
+   * - D7
+     - The controller netlist was not written again in CI, and the synthesis script named the
+       kit's install path.
+     - medium
+     - The flow bench writes the netlist again and counts the lines that differ from the
+       committed file; the flow takes the kit from PDK_ROOT and no Yosys script is left.
+     - ``flow`` (row ctrl_netlist_current)
+   * - D8
+     - testmode_open also passed in mode 0, since FB sits within a millivolt of VCMREF at zero
+       input.
+     - high
+     - A 100 mV, 4 MHz supply ripple over the mode-1 window, and the largest
+       \|V(Y3) - VCMREF\| as the figure: 0.030 mV in mode 1, 5.74 mV with the switch driver's
+       t1 input tied off in a copy.
+     - ``testmode`` (row testmode_open), NOTES.md
+   * - D9
+     - The test-mode transients stop on clock and reset edges off their corners.
+     - high
+     - Not mended. The stops come from second-order gear on the kit's devices at the start of a
+       fast transition inside a long step: the controller alone stops, and every source or
+       circuit change only moves them. The tester channels (1 kOhm into 1 pF) and a faster
+       reset edge let the whole amplifier's test-mode transient run through at every corner,
+       slow_hot included; the chain at slow_cold and half of the reset cases still stop, and
+       stand in ``signoff/pending``.
+     - ``testmode``, ``tm_chain``, ``tm_reset``, ``tm_pwr_rsthigh``; NOTES.md
+   * - D10
+     - The model is not yet a product view (no pins, card, usage or range warning in the docs).
+     - medium
+     - Answered by the datasheet work of the drawn macro; not part of this release.
+     - to come with the macro's datasheet
+   * - D11
+     - The datasheet lacks a catalogue page's rows (mean and sigma, PSRR, ranges, step response).
+     - medium
+     - Mean, sigma, least and greatest of every seeded row are in the datasheet; the other rows
+       are answered by the datasheet work of the drawn macro.
+     - ``doc/datasheet.md``, ``tests/test_datasheet.py``
+   * - D12
+     - Every top-level operating point starts gmin stepping; the shifters' n1 and the reset's
+       charge node rest on weak paths.
+     - low
+     - The shifter's stack node is pulled low while n1 is high, t5's shifter holds every node in
+       each state, and the new power-on reset has a DC path at every node.
+     - ``op`` (row op_fallbacks), ``tm_lvlshift``, ``tm_lvlshift_pd``
