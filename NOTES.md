@@ -477,8 +477,8 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
 71. **make main stopped before the first bench**: the kit's PCell library writes its preprocessed
     via_stack module to the temporary folder under a fixed name (via_stack_code_pre.py) and
     deletes it after loading, and a KLayout run of another worktree removed the file while this
-    one was reading it (FileNotFoundError in sg13g2_pycell_lib). Fix: KLayout runs with a
-    TMPDIR of their own (make layout, signoff run signoff/hyddcc_core.toml).
+    one was reading it (FileNotFoundError in sg13g2_pycell_lib). Fix: `make layout` and
+    `make layout-png` run KLayout with a TMPDIR inside the checkout's build folder.
 72. **The powerdown transient stopped at 20.35 us** (timestep too small, node sdo) on the first
     SCLK edge that changed SDO, with a 1 pF load on SDO, at typical, vcm 1.3. The cause was not
     pinned down; the same deck ran through with 10 fF or with SDO unloaded, as the testmode
