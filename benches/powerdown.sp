@@ -17,7 +17,7 @@ VDDL vddl 0 PWL(0 0 10u {vddl})
 VCMREF vcmref 0 PWL(0 0 10u 1.65)
 VIREF vref 0 PWL(0 0 10u {vdd})
 IREF vref iref PWL(0 0 10u 10u)
-VRST rst_n 0 PWL(0 0 10u {vddl})
+VRST rst_p 0 PWL(0 0 10u {vddl})
 
 * inputs through 1 kOhm
 VCP cp 0 PWL(0 0 10u {vcm})
@@ -32,7 +32,7 @@ RL out 0 10k
 CTP tp 0 10p
 RTP tp 0 10Meg
 
-* serial port, 1 ns edges through 100 Ohm: SCLK rises at 50, 150, 250 and 350 ns after 20 us
+* serial port, 1 ns edges through the tester channels: SCLK rises at 50, 150, 250 and 350 ns after 20 us
 * and after 80 us, SDI changes 48 ns ahead of each rising edge, SLE rises at 420 ns
 VCK ck 0 PWL(0 0 20.05u 0 20.051u {vddl} 20.1u {vddl} 20.101u 0 20.15u 0 20.151u {vddl}
 + 20.2u {vddl} 20.201u 0 20.25u 0 20.251u {vddl} 20.3u {vddl} 20.301u 0 20.35u 0 20.351u {vddl}
@@ -44,9 +44,16 @@ VDI di 0 PWL(0 0 20.002u 0 20.003u {vddl} 20.202u {vddl} 20.203u 0 20.302u 0 20.
 + 20.402u {vddl} 20.403u 0)
 VLE le 0 PWL(0 0 20.42u 0 20.421u {vddl} 20.47u {vddl} 20.471u 0 80.42u 0 80.421u {vddl}
 + 80.47u {vddl} 80.471u 0)
-RCK ck sclk 100
-RDI di sdi 100
-RLE le sle 100
+
+* tester channels: each source through 1 kOhm into a 1 pF pad, as in the test-mode decks
+RRST rst_p rst_n 1k
+RCK ck sclk 1k
+RDI di sdi 1k
+RLE le sle 1k
+CRST rst_n 0 1p
+CCK sclk 0 1p
+CDI sdi 0 1p
+CLE sle 0 1p
 
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
 .control
