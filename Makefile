@@ -23,7 +23,10 @@ C        ?= typical
 VENV     := build/venv
 VENV_BIN := $(abspath $(VENV))/bin
 PDK_ROOT ?= /opt/pdk
-KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# the kit's PCell library writes a fixed file name into TMPDIR, so two checkouts drawing at
+# once removed each other's copy: each checkout draws with a TMPDIR of its own
+KLAYOUT_TMP := $(abspath build/tmp)
+KLAYOUT  := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: main test pytest signoff bench rtl-sim netlist flow layout layout-png venv crossings datasheet model-records clean
 

@@ -1,4 +1,4 @@
-"""Post script of the mismatch bench, one seed: cmrr_10khz_db, offset_mv (F2), e_main and e_red
+"""Post script of the mismatch bench, one seed: cmrr_10khz_db, cmrr_1mhz_db, offset_mv (F2), e_main and e_red
 at 10 kHz and 1 MHz (dB, X-referred, F1), dIz of each DDCC (nA)."""
 import pathlib
 import sys
@@ -23,7 +23,8 @@ def main():
     freq, (acm, xm, xr, y3, mid, y1, y2) = m.read_wrdata(run / "mm_cm.txt", 7, 1e3, 1e7, 20)
     freq_d, (ad,) = m.read_wrdata(run / "mm_dm.txt", 1, 1e3, 1e7, 20)
     ad10 = m.value_at(freq_d, ad, 1e4)
-    figures = {"cmrr_10khz_db": m.cmrr_db(ad10, m.value_at(freq, acm, 1e4))}
+    figures = {"cmrr_10khz_db": m.cmrr_db(ad10, m.value_at(freq, acm, 1e4)),
+               "cmrr_1mhz_db": m.cmrr_db(m.value_at(freq_d, ad, 1e6), m.value_at(freq, acm, 1e6))}
     figures.update(m.offset_figures(op["op_vos_out_v"], 0.0, float(abs(ad10))))
     for f0, tag in ((1e4, "10khz"), (1e6, "1mhz")):
         vin = m.value_at(freq, (y1 + y2) / 2, f0)

@@ -159,7 +159,11 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise m.MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    vcm0 = float(os.environ.get("SIGNOFF_VCM", "1.65"))
+    # the fit is made at the run's own common mode: a missing one must not fall back to 1.65 V
+    vcm_text = os.environ.get("SIGNOFF_VCM")
+    if not vcm_text:
+        raise m.MeasureError("SIGNOFF_VCM must be set: the model is fitted at the run's vcm")
+    vcm0 = float(vcm_text)
 
     # block simulations and the fit
     ngspice(run, "blocks.sp", deck("model_blocks.sp", run, header, netlist))
@@ -188,7 +192,13 @@ def main():
     for name in ("gain_db", "bw_mhz", "cmrr_10khz_db", "cmrr_1mhz_db"):
         out[f"model_{name}"] = model[f"model_{name}"]
         out[f"tr_{name}"] = trans[f"tr_{name}"]
+    # the model's own ROFB loop, cut at Y3 as loop_rofb cuts the transistors'
+    fl = np.logspace(2, 9, 281)
+    loop = fit.rofb_loop(fl, params)
     out |= {
+        "model_rofb_crossover_mhz": m.crossover(fl, loop) / 1e6,
+        "model_rofb_pm_deg": m.phase_margin(fl, loop)[1],
+        "model_rofb_t_10khz": float(abs(m.value_at(fl, loop, 1e4))),
         "alpha_main": params["alpha_m"],
         "alpha_red": params["alpha_r"],
         "e_main_1mhz_db": float(m.db(m.value_at(f, checks["e_main"], 1e6))),

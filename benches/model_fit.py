@@ -176,3 +176,22 @@ def divider(freq, k):
     if not (tz > 0 and tp > 0):
         raise FitError("the divider's zero and pole must both lie in the left half plane")
     return float(tz), float(tp)
+
+
+def rofb_loop(freq, p):
+    """The model's ROFB loop gain, cut where the ROFB amplifier's output meets both DDCCs' Y3.
+
+    The model's own equations with its card p: Y3 through b3 and the X pole to the redundant's
+    X, r_x into R1r and Cx, the Z copy's pole into Z (r_oz, Cz), Rin into ns, and the ROFB
+    amplifier with Rf and Rcomp-Ccomp around it, whose own loop stays closed. Positive at low
+    frequency for negative feedback."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    x = p["b3_r"] / (1 + s * p["tx_r"])
+    ix = x / (p["rx_r"] + 1 / (1 / p["r1r"] + s * p["cx_r"]))
+    iz = p["alpha_r"] * ix / (1 + s * p["tz_r"])
+    yz = 1 / p["roz_r"] + s * p["cz_r"]
+    yf = 1 / p["rf"] + 1 / (p["rc"] + 1 / (s * p["cc"]))
+    amp = p["ar0"] / ((1 + s * p["tr1"]) * (1 + s * p["tr2"]))
+    rin = p["rin"]
+    vns = iz / ((1 + rin * (1 + amp) * yf) * (yz + 1 / rin) - 1 / rin)
+    return amp * vns

@@ -883,6 +883,29 @@ MODES = [
 ]
 
 
+def seed_statistics(values, rows):
+    """Mean, sigma (n - 1), minimum and maximum of every seeded row, one line for each of its
+    conditions at each corner; a row with a single seed gives no sigma and is an error."""
+    lines = []
+    for row in rows:
+        if not row.samples:
+            continue
+        groups = {}
+        for v in values:
+            if v.row == row.name and v.sample is not None:
+                key = " ".join([v.corner] + [f"{k}={p}" for k, p in sorted(v.params.items())])
+                groups.setdefault(key, []).append(v.value)
+        for key in sorted(groups):
+            numbers = np.array(groups[key])
+            if len(numbers) < 2:
+                raise DatasheetError(f"{row.name} at {key}: one seed gives no sigma")
+            name = PARAMETERS.get(row.name, (row.name, ""))[0]
+            lines.append((f"{name} ({row.name})", key, str(len(numbers)),
+                          fmt(float(numbers.mean())), fmt(float(numbers.std(ddof=1))),
+                          fmt(float(numbers.min())), fmt(float(numbers.max())), row.unit))
+    return lines
+
+
 def features(by_name):
     def span(name):
         s = by_name.get(name)
@@ -1075,6 +1098,11 @@ def build(run, name, core=None, config=None, plots=True):
                 "![mismatch run](datasheet_mismatch.png)", ""]
     else:
         out += ["The mismatch run is not in this run.", ""]
+    stats = seed_statistics(values, rows)
+    if stats:
+        out += ["Every seeded row's statistics over its mismatch seeds (sigma with n - 1):", "",
+                table(["Parameter (row)", "Conditions", "Seeds", "Mean", "Sigma", "Min", "Max",
+                       "Unit"], stats), ""]
     if powerup:
         out += ["Power-up at typical from a cold start with RST_N open (powerup bench, "
                 f"{sources['powerup']}).", "", "![power-up](datasheet_powerup.png)", ""]

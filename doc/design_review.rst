@@ -220,3 +220,16 @@ margin or a measurement's truth, *low* costs clarity.
      - high
      - Each run compiles into its own folder.
      - ``rtl`` with and without the fault that leaves the power-on reset out of the clear
+   * - D6
+     - The model fault's proof was a typed figure; model_cmrr cannot fail under it, since the
+       model and the transistors move together.
+     - medium
+     - The model bench prints the model's own ROFB crossover from its fitted card, with a row,
+       and R1r's slip is a fault entry on that row.
+     - ``model`` (row model_rofb_crossover), fault r1r_tenfold_model
+   * - D11
+     - The datasheet gave no mean or sigma for the mismatch figures.
+     - medium
+     - Mean, sigma, least and greatest of every seeded row, for each condition. The other
+       catalogue rows (PSRR, ranges, step response) are not yet in the datasheet.
+     - ``doc/datasheet.md``, ``tests/test_datasheet.py``

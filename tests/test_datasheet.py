@@ -400,3 +400,33 @@ def test_garbled_wave_writes_nothing(case, tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="pu_wave"):
         run_main(case, out)
     assert list(out.iterdir()) == []
+
+
+# seed statistics
+
+def test_seed_statistics_known():
+    r = datasheet.Row(name="offset", figure="mismatch.offset_mv", minimum=None, maximum=5,
+                      unit="mV", locked=True, samples=3)
+    values = [point(v, vcm="1.3", sample=k) for k, v in enumerate([1.0, 2.0, 4.0], start=1)]
+    values += [point(9.0, vcm="2.0", sample=1), point(11.0, vcm="2.0", sample=2)]
+    for v in values:
+        v.row = "offset"
+    lines = datasheet.seed_statistics(values, [r])
+    assert [line[1] for line in lines] == ["typical vcm=1.3", "typical vcm=2.0"]
+    first = lines[0]
+    assert first[2:7] == ("3", "2.333", "1.528", "1.000", "4.000")
+    assert lines[1][3:5] == ("10.00", "1.414")
+
+
+def test_seed_statistics_one_seed_fails():
+    r = datasheet.Row(name="offset", figure="mismatch.offset_mv", minimum=None, maximum=5,
+                      unit="mV", locked=True, samples=20)
+    v = point(1.0, sample=1)
+    v.row = "offset"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.seed_statistics([v], [r])
+
+
+def test_seed_statistics_in_the_datasheet(case):
+    text, _ = datasheet.build(case / "run", "abc1234", config=case / "hyddcc.toml", plots=False)
+    assert "Sigma" in text

@@ -97,3 +97,35 @@ def test_card_holds_every_parameter():
     text = model.card({"alpha_m": 0.99, "r1": 1000.5, "dhi": 0.25}, 1.3)
     assert text.startswith(".model hyddcc_fit hyddcc ")
     assert "alpha_m=0.99 " in text and "r1=1000.5 " in text and "dhi=0.25 " in text and text.rstrip().endswith("vcm0=1.3")
+
+
+ROFB = {"b3_r": 1.0, "tx_r": 0.0, "rx_r": 10.0, "r1r": 990.0, "cx_r": 0.0, "alpha_r": 0.98,
+        "tz_r": 0.0, "roz_r": 1e12, "cz_r": 0.0, "rf": 36e3, "rc": 0.0, "cc": 1e-18,
+        "ar0": 1e9, "tr1": 0.0, "tr2": 0.0, "rin": 60e3}
+
+
+def test_rofb_loop_flat_gain_known():
+    # alpha Rf/(R1r + r_x) with an ideal amplifier and no capacitance
+    t = fit.rofb_loop(np.array([1e3]), ROFB)
+    assert t[0].real == pytest.approx(0.98 * 36e3 / 1000, rel=1e-6)
+    assert abs(t[0].imag) < 1e-6
+
+
+def test_rofb_loop_counts_roz():
+    p = dict(ROFB, roz_r=240e3)
+    t = fit.rofb_loop(np.array([1e3]), p)
+    assert t[0].real == pytest.approx(0.98 * 36 * 240e3 / 300e3, rel=1e-6)
+
+
+def test_rofb_loop_crossover_from_ccomp():
+    # above Rf Ccomp's corner the loop falls as alpha/(s R1r Ccomp): 3.25 MHz for 48 pF
+    p = dict(ROFB, cc=48e-12)
+    f = np.logspace(2, 9, 701)
+    t = fit.rofb_loop(f, p)
+    assert model.m.crossover(f, t) == pytest.approx(0.98 / (2 * np.pi * 1000 * 48e-12), rel=0.02)
+
+
+def test_rofb_loop_sign_follows_b3():
+    # a Y3 gain of the wrong sign turns the loop positive
+    t = fit.rofb_loop(np.array([1e3]), dict(ROFB, b3_r=-1.0))
+    assert t[0].real < 0

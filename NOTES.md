@@ -64,13 +64,11 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
 
 17. **Operating point of the whole amplifier would not converge**: gmin and source stepping
     failed, the pseudo-transient stalled ("trouble with node iref"), and which runs failed
-    changed with vcm, seed and solver (KLU converged some, and hit singular matrices on the PSP
-    noise nodes in others). Cause: the ideal IREF source into the bias cell's cascoded diode lets
-    Newton run iref away while the diode is off, inside three nested high-gain loops. Fix, in
-    the benches only: the reference source gets a compliance clamp to VDD (a reverse-biased
-    diode, 1e-15 A), every deck takes a .nodeset of the DUT's nets from one converged typical
-    operating point (benches/make_nodeset.py, a first guess only), and [spice] sets rshunt =
-    1e12, a pseudo-transient fallback (optran), abstol 100 pA and vntol 10 uV. KLU is not used.
+    changed with vcm, seed and solver. The benches first worked round it with a compliance clamp
+    on the reference source, a nodeset taken from one typical operating point, a large rshunt
+    and the pseudo-transient fallback. None of these remains: the cause lay in the test-mode
+    chain (entry 30), every deck now converges from scratch with ngspice's own algorithm, and
+    the op bench's op_fallbacks row counts any fallback.
 18. **The ns probe read T = -4944 at 100 Hz** (loop_rofb, typical) with the ROFB loop closed:
     the path fb -> y3 -> redundant DDCC -> zr -> Rin -> ns -> Rf -> fb bypasses the amplifier's
     input and is a positive loop of its own once ns is broken, so T at ns has an open-loop
@@ -363,3 +361,27 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     cb3737d had passed by the order in which they happened to finish. Fix: each run compiles into
     its own folder (BUILD set to the run's folder); the fault then reads failures = 3 at every
     corner and the product 0 (signoff sim rtl on a patched copy and on the project).
+
+## Model fault and the model bench
+
+55. **The model's planted fault was proved by a typed figure** (design review D6): R1r drawn ten
+    times too long was judged on rofb_crossover, a transistor row, and model_cmrr cannot fail
+    under it, since the model and the transistors move together. Fix: the model bench works
+    out the model's own ROFB loop gain from its fitted card, cut at Y3 as loop_rofb cuts the
+    transistors' loop, and prints model_rofb_crossover_mhz beside the transistors' figures; a
+    row holds it to 3 MHz, and a second fault entry with the same patch is caught there. The
+    model read 3.95 MHz at typical, vcm 1.3, and 0.32 MHz with the patch applied (model bench,
+    `signoff sim` at typical on a patched copy).
+56. **The model bench ran at vcm 1.65 V when SIGNOFF_VCM was missing**, since it took that as
+    its default. It now stops with an error, because the card must be fitted at the run's own
+    common mode (entry 51).
+57. **The release with the loop screen, power-down and the flow's controller netlist did not
+    converge at the cold corners.** Merged, the whole amplifier's operating point (op, ac, cmrr)
+    failed dynamic and true gmin stepping, source stepping and the transient operating point at
+    slow_cold and fast_cold ("trouble with node iref"), while each part converged at fast_cold
+    on its own branch. Neither the power-on reset of the release, nor S6 and Rinj, nor the
+    controller netlist or the level shifter alone was the cause: taking each back out left the
+    failure at one cold corner or another (op, one `signoff sim` each). A diode from iref to
+    VDD did not help. Not fixed here; the release stays out of the product until the whole
+    amplifier converges from scratch at every corner.
+

@@ -98,10 +98,7 @@ has the table). `doc/model_records.md` holds the records that use the model: CMR
 frequency to 10 MHz at every corner, gain against temperature, and an output swing and linearity
 sweep. The planted faults were each caught by their rows: the Miller capacitor left out
 (pm_output), R1r ten times too long (rofb_crossover), the power-on reset left out of the clear
-(logic_bench) and, in the core's configuration, a swapped port label. R1r's slip moves the model
-with the circuit: the model bench at typical, vcm 1.3 V, run by `signoff sim` on a copy with the
-patch applied, gave a model CMRR at 1 MHz of 84.8 dB (95.3 dB without it) against the
-transistors' 85.0 dB.
+(logic_bench) and, in the core's configuration, a swapped port label. R1r's slip is also caught by a figure of the model itself: the model bench works out the model's own ROFB crossover from its fitted card, and the row model_rofb_crossover holds it to 3 MHz.
 
 The project's own rows hold at every corner they name: op_fallbacks 0 everywhere, alpha 0.978
 to 0.999, ROFB gain margin 12.8 to 16.4 dB, peaking 1.8 to 2.7 dB, crossover 3.34 to 4.96 MHz,
