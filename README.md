@@ -52,8 +52,11 @@ clear both registers.
 ## Results
 
 From `.ci/run` on a clean clone of commit cb3737d (2026-12-25, signoff 1.6c, 8 cores, 36
-minutes), which ran `signoff run` on both configurations. `doc/datasheet.md` is generated from
-the same run. The run on 6ddd2e0 (33 minutes, with the controller bench compiling into each
+minutes), which ran `signoff run` on both configurations. The two rows marked own (model_rofb_crossover
+and cmrr_1mhz_mismatch) come from `.ci/run` on a clean clone of 4a509d9 (32 minutes, 8 cores,
+both configurations OPEN or PASS, 4 of 4 faults caught), which gave the same figures for gain,
+bandwidth, cmrr_1mhz, cmrr_mismatch, offset, pm_rofb, pm_output, power and model_cmrr;
+`doc/datasheet.md` is generated from that run. The run on 6ddd2e0 (33 minutes, with the controller bench compiling into each
 run's own folder) gave the same figures, and its datasheet differs only in the commit named. `signoff/hyddcc_core.toml` ended
 SIGNOFF PASS: DRC clean, LVS match, extraction, the VMID transfer row and
 the project's own rule check (largest distance to a substrate tie 19.2 um against LU.b's 20 um,
@@ -74,6 +77,7 @@ corners (typical, slow_hot, slow_cold, fast_cold) and both vcm.
 | cmrr_1mhz | >= 70 dB | 95.3 / 93.6 dB | 91.2 (slow_hot, vcm 2.0) to 95.9 dB | met, core extracted |
 | cmrr_mismatch, 20 seeds | >= 60 dB | lowest 80.9 dB | typical only | met |
 | offset, 20 seeds | <= 5 mV | worst 2.95 mV | typical only | met |
+| cmrr_1mhz_mismatch (own), 20 seeds | >= 70 dB | lowest 81.4 dB | typical only | met, core extracted |
 | pm_rofb | >= 50 deg | 97.0 / 97.0 deg | 95.7 to 102.9 deg | met |
 | pm_output | >= 50 deg | 68.7 deg | 63.9 (fast_cold) to 73.2 deg | met |
 | powerup_oscillation | <= 5 mV pp | 2.7e-5 / 4.4e-5 mV | 8.5e-6 to 2.3e-4 mV | met |
@@ -87,6 +91,7 @@ corners (typical, slow_hot, slow_cold, fast_cold) and both vcm.
 | testmode_testpin | <= 1 mV | 0.69 mV | typical only | met |
 | testmode_cmrr_gap, 20 seeds | >= 20 dB | -34.4 to +33.8 dB | typical only | unmet after three attempts (pending) |
 | model_cmrr | <= 6 dB | 0.002 / 0.22 dB | 0.002 to 0.37 dB (slow_hot, vcm 1.3) | met, model against extracted |
+| model_rofb_crossover (own) | >= 3 MHz | | 3.21 to 4.85 MHz over the corners and both vcm | met, the model's own loop from its card |
 | logic_bench, logic_reset_unknowns | 0 | 0, 0 | no corners | met |
 | flow_setup_slack | >= 0 ns | 19.21 ns | slow and fast, 5 % derate | met |
 | flow_hold_slack | >= 0 ns | 0.210 ns | slow and fast, 5 % derate | met |
