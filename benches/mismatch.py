@@ -1,5 +1,5 @@
-"""Post script of the mismatch bench, one seed: cmrr_10khz_db, cmrr_1mhz_db, offset_mv (F2), e_main and e_red
-at 10 kHz and 1 MHz (dB, X-referred, F1), dIz of each DDCC (nA)."""
+"""Post script of the mismatch bench, one seed: cmrr_10khz_db, cmrr_1mhz_db, offset_mv (F2),
+e_main and e_red at 10 kHz and 1 MHz (dB, X-referred, F1), dIz of each DDCC (nA)."""
 import pathlib
 import sys
 
