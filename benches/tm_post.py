@@ -60,16 +60,23 @@ class JudgeError(RuntimeError):
     """The data cannot be judged: never a pass."""
 
 
+def check_table(table, widths, what, expect):
+    """Raise JudgeError unless table is two-dimensional with one of widths columns, finite, and
+    its first column (time) increases. Returns that column."""
+    if table.ndim != 2 or table.shape[1] not in widths or table.shape[0] < 2:
+        raise JudgeError(f"{what} of shape {table.shape}, not {expect} columns")
+    if not np.isfinite(table).all():
+        raise JudgeError(f"{what} hold a value that is not finite")
+    t = table[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise JudgeError(f"time does not increase in the {what}")
+    return t
+
+
 def check_data(data, windows):
     """Raise JudgeError unless data has 12 or 16 finite columns, reaches every window's end and
     holds MIN_SAMPLES raw samples in each window. Returns the number of drives."""
-    if data.ndim != 2 or data.shape[1] not in COLUMNS or data.shape[0] < 2:
-        raise JudgeError(f"data of shape {data.shape}, not 12 or 16 columns")
-    if not np.isfinite(data).all():
-        raise JudgeError("data hold a value that is not finite")
-    t = data[:, 0]
-    if np.any(np.diff(t) <= 0):
-        raise JudgeError("time does not increase")
+    t = check_table(data, COLUMNS, "data", "12 or 16")
     for start, end, _ in windows:
         if t[0] > start or t[-1] < end - 1e-9:
             raise JudgeError(f"data span {t[0] * 1e6:.3f} to {t[-1] * 1e6:.3f} us, the window "
@@ -146,13 +153,7 @@ def reset_windows(case):
 def judge_lines(lines, start, end):
     """Test lines t1..t5 (vddl domain) that leave 10 % of vddl in start..end; lines holds time,
     the case, vddl, t1..t5 and por_n."""
-    if lines.ndim != 2 or lines.shape[1] != LINES + 4 or lines.shape[0] < 2:
-        raise JudgeError(f"line data of shape {lines.shape}, not {LINES + 4} columns")
-    if not np.isfinite(lines).all():
-        raise JudgeError("line data hold a value that is not finite")
-    t = lines[:, 0]
-    if np.any(np.diff(t) <= 0):
-        raise JudgeError("time does not increase in the line data")
+    t = check_table(lines, (LINES + 4,), "line data", str(LINES + 4))
     if t[0] > start or t[-1] < end - 1e-9:
         raise JudgeError(f"line data end at {t[-1] * 1e6:.3f} us, before {end * 1e6:.3f} us")
     sel = (t >= start) & (t <= end)

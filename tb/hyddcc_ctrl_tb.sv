@@ -81,6 +81,17 @@ module hyddcc_ctrl_tb;
     #30;
   endtask
 
+  // a pulse on rst_n (por = 0) or por_n (por = 1) clears the mode and the shift register
+  task automatic pulse_reset(input bit por, input string name);
+    if (por) por_n = 0; else rst_n = 0;
+    #20 check(5'b00000, {name, " low"});
+    if (por) por_n = 1; else rst_n = 1;
+    #20 pulse_sle;
+    check(5'b00000, {"SLE after ", name, ": shift register was cleared"});
+    shift_word(4'b0000, rb);
+    check_readback(rb, 4'b0000, {"after ", name});
+  endtask
+
   initial begin
     #1 begin rst_n = 0; por_n = 0; end
     #99 check(5'b00000, "power-on reset");
@@ -116,26 +127,14 @@ module hyddcc_ctrl_tb;
 
     // rst_n clears both registers
     shift_word(4'b0011, rb);
-    rst_n = 0; #20;
-    check(5'b00000, "rst_n low");
-    rst_n = 1; #20;
-    pulse_sle;
-    check(5'b00000, "SLE after rst_n: shift register was cleared");
-    shift_word(4'b0000, rb);
-    check_readback(rb, 4'b0000, "after rst_n");
+    pulse_reset(0, "rst_n");
 
     // por_n clears both registers with rst_n high, from each new code
     for (int c = 0; c < 2; c++) begin
       load(c ? 4'b1101 : 4'b1100);
       check(lines(c ? 4'b1101 : 4'b1100), "new code before por_n");
       shift_word(4'b0010, rb);
-      por_n = 0; #20;
-      check(5'b00000, "por_n low");
-      por_n = 1; #20;
-      pulse_sle;
-      check(5'b00000, "SLE after por_n: shift register was cleared");
-      shift_word(4'b0000, rb);
-      check_readback(rb, 4'b0000, "after por_n");
+      pulse_reset(1, "por_n");
     end
 
     // a reset held through SCLK and SLE edges keeps everything clear
