@@ -1,7 +1,7 @@
 hyddcc noise: input-referred noise density at 100 kHz, both 1 kOhm source resistors included
 * .noise of V(out) against the positive input's source, over the differential gain of a
 * separate AC run (1 V differential), gives the input-referred density. Sparse 1.3 in place of
-* the project's KLU, which breaks .noise. The rppd_noise bench checks that the kit's poly
+* the project's KLU, which does not run .noise. The rppd_noise bench checks that the kit's poly
 * resistor makes thermal noise (F10).
 .param vcm=1.65
 .include cells/hyddcc_core.sp

@@ -86,7 +86,10 @@ GROUPS = [
 # the project's own rows that a user of the part needs
 OWN_SHOWN = ["pm_rofb_mode3", "rofb_crossover", "rofb_gain_margin", "rofb_peaking",
              "divider_arm", "powerup_drives", "powerup_no_vddl", "powerup_vddl_late",
-             "powerup_rstn_high", "testmode_switch_errors", "testmode_overlap"]
+             "powerup_rstn_high", "reset_ramps_brownout", "testmode_switch_errors",
+             "testmode_overlap", "testmode_woken_gain", "screen_gain", "screen_out_dc",
+             "screen_gain_seeds", "screen_out_dc_seeds", "pm_rofb_screen", "pd_idd_typical",
+             "pd_idd", "pd_iddl", "pd_wake", "cmrr_1mhz_mismatch", "model_rofb_crossover"]
 
 class DatasheetError(RuntimeError):
     """The run folder cannot give a datasheet (missing, garbled or inconsistent input)."""
@@ -936,7 +939,69 @@ def features(by_name):
     if noise:
         lines.append(f"- Input noise {fmt(noise.high)} nV/rtHz at 100 kHz")
     lines.append("- 3.0 to 3.6 V, -40 to 125 C, input common mode 1.3 to 2.0 V")
-    lines.append("- Serial test mode with four modes for production screening")
+    lines.append("- Serial test mode with four modes for production screening, a loop screen "
+                 "and power-down")
+    return lines
+
+
+def span_text(summary):
+    """'low to high unit' of a row's values in this run, or None when it has none."""
+    if summary is None or not summary.values:
+        return None
+    unit = f" {summary.row.unit}" if summary.row.unit else ""
+    return f"{fmt(summary.low)} to {fmt(summary.high)}{unit}"
+
+
+def screen_section(by_name):
+    gain, dc = by_name.get("screen_gain"), by_name.get("screen_out_dc")
+    seeds = by_name.get("screen_gain_seeds")
+    lines = ["### Loop screen (code 1100)", ""]
+    if span_text(gain) is None or span_text(dc) is None:
+        return lines + ["The screen bench is not in this run.", ""]
+    lines += [
+        "The loop screen measures the ROFB loop's gain itself. With code 1100 loaded, S6 joins "
+        "TP to the ROFB amplifier's summing node through Rinj (140 kOhm), and S3 keeps the loop "
+        "closed. The tester drives TP through its 50 Ohm channel and 100 pF with a 6 mV tone "
+        "at 1 kHz about VCMREF, with both inputs at the common mode, and reads OUT.",
+        "",
+        f"- Pass: |OUT / V(TP)| at 1 kHz within {limit_text(gain.row)} dB and OUT's DC within "
+        f"{limit_text(dc.row)} mV of VCMREF.",
+        f"- In this run: {span_text(gain)} and {span_text(dc)} ({where_text(gain.row)})"
+        + (f"; {span_text(seeds)} on {seeds.row.samples} seeds at typical" if span_text(seeds)
+           else "") + ".",
+        "- A loop without gain reads about 28 dB, and a loop cut at S3 puts OUT 1.3 V or more "
+        "off VCMREF (the screen bench on planted defects: S3 stuck open, the redundant DDCC "
+        "unbiased, Rin open).",
+        "",
+    ]
+    return lines
+
+
+def powerdown_section(by_name):
+    names = ["pd_idd_typical", "pd_idd", "pd_iddl", "pd_wake"]
+    spans = {n: span_text(by_name.get(n)) for n in names}
+    lines = ["### Power-down (code 1101)", ""]
+    if any(v is None for v in spans.values()):
+        return lines + ["The power-down bench is not in this run.", ""]
+    lines += [
+        "Code 1101 stops every supply branch: the bias copies, the DDCCs, both op-amps and t5's "
+        "own level shifter, which draws leakage alone. IREF keeps its diode, so the reference "
+        "node stays defined. Any other code wakes the part, and OUT settles from the SLE edge "
+        "that leaves 1101. The currents are read from the transient, never from an operating "
+        "point.",
+        "",
+        table(["Parameter", "Limit", "In this run", "Where"],
+              [("VDD current in power-down, typical", limit_text(by_name[names[0]].row) + " uA",
+                spans[names[0]], where_text(by_name[names[0]].row)),
+               ("VDD current in power-down", limit_text(by_name[names[1]].row) + " uA",
+                spans[names[1]], where_text(by_name[names[1]].row)),
+               ("VDDL current in power-down", limit_text(by_name[names[2]].row) + " uA",
+                spans[names[2]], where_text(by_name[names[2]].row)),
+               ("Wake-up to within 1 mV of OUT, 5 mV input difference",
+                limit_text(by_name[names[3]].row) + " us", spans[names[3]],
+                where_text(by_name[names[3]].row))]),
+        "",
+    ]
     return lines
 
 
@@ -1150,6 +1215,8 @@ def build(run, name, core=None, config=None, plots=True):
                 "drives.", "", "![mode changes](datasheet_modes.png)", ""]
     else:
         out += ["The test-mode transient's waveforms are not in this run.", ""]
+    out += screen_section(by_name)
+    out += powerdown_section(by_name)
     out += gap_section(by_name.get("testmode_cmrr_gap"))
     out += model_section(model, name)
     out += layout_section(core, name, config.parent / "hyddcc_core.toml")
