@@ -263,7 +263,8 @@ margin or a measurement's truth, *low* costs clarity.
      - medium
      - The 16 codes run in the Icarus bench and the chain transient only; the whole amplifier's
        test-mode transient keeps its four words and adds one power-down and wake-up. A budget in
-       core-minutes for each bench, from its device count, is recorded with the CI run's time.
+       core-minutes for each bench, from its device count, is recorded with the CI run's time
+       by ``benches/runtime.py``.
      - NOTES.md, "Run-time budget"
    * - D1
      - The drawn core costs up to 11 dB of CMRR at 1 MHz: y1m and y2m differ by 2.4 fF to
@@ -323,13 +324,16 @@ margin or a measurement's truth, *low* costs clarity.
    * - D9
      - The test-mode transients stop on clock and reset edges off their corners.
      - high
-     - Not mended. The stops come from second-order gear on the kit's devices at the start of a
-       fast transition inside a long step: the controller alone stops, and every source or
-       circuit change only moves them. The tester channels (1 kOhm into 1 pF) and a faster
-       reset edge let the whole amplifier's test-mode transient run through at every corner,
-       slow_hot included; the chain at slow_cold and half of the reset cases still stop, and
-       stand in ``signoff/pending``.
-     - ``testmode``, ``tm_chain``, ``tm_reset``, ``tm_pwr_rsthigh``; NOTES.md
+     - Partly mended. The tester channels (1 kOhm into 1 pF) and a faster reset edge came
+       first; the rest of the stops at typical, slow_hot and fast_cold went with KLU as the
+       benches' linear solver, which is an option and not the circuit or source mend the finding
+       asks for. What is left is the controller's wake-up on a cold vddl ramp: the 34 cells
+       alone stop at 0 C and below as vddl passes 0.44 to 0.8 V, whatever the solver,
+       integration, tolerances or step limit, because their nets' charges lie under ngspice's
+       charge tolerance. Those runs stand in ``signoff/pending`` (reset_ramps_brownout,
+       powerup_rstn_high at slow_cold).
+     - ``testmode``, ``tm_chain``, ``tm_reset``, ``tm_pwr_rsthigh``; NOTES.md entries 69, 70,
+       81 and 82
    * - D10
      - The model is not yet a product view (no pins, card, usage or range warning in the docs).
      - medium
@@ -346,5 +350,7 @@ margin or a measurement's truth, *low* costs clarity.
        charge node rest on weak paths.
      - low
      - The shifter's stack node is pulled low while n1 is high, t5's shifter holds every node in
-       each state, and the new power-on reset has a DC path at every node.
-     - ``op`` (row op_fallbacks), ``tm_lvlshift``, ``tm_lvlshift_pd``
+       each state, and the new power-on reset has a DC path at every node. The merged release
+       then failed every operating point at slow_cold and fast_cold with Sparse 1.3 (NaN at
+       every node), and converges with KLU at every corner, still through gmin stepping.
+     - ``op`` (row op_fallbacks), ``tm_lvlshift``, ``tm_lvlshift_pd``; NOTES.md entry 81

@@ -430,3 +430,38 @@ def test_seed_statistics_one_seed_fails():
 def test_seed_statistics_in_the_datasheet(case):
     text, _ = datasheet.build(case / "run", "abc1234", config=case / "hyddcc.toml", plots=False)
     assert "Sigma" in text
+
+
+# loop screen and power-down sections
+
+def own_summary(name, unit, minimum, maximum, numbers):
+    r = datasheet.Row(name=name, figure="b.f", minimum=minimum, maximum=maximum, unit=unit,
+                      locked=False)
+    values = [datasheet.Value(name, c, {}, None, v, unit)
+              for c, v in zip(datasheet.CORNERS, numbers)]
+    return datasheet.summarize(r, values)
+
+
+def test_screen_section_gives_bands_and_figures():
+    by_name = {"screen_gain": own_summary("screen_gain", "dB", -6.1, -0.1, [-3.1, -3.2]),
+               "screen_out_dc": own_summary("screen_out_dc", "mV", -500, 500, [4.1, 4.9])}
+    text = "\n".join(datasheet.screen_section(by_name))
+    assert "-6.1 to -0.1 dB" in text
+    assert "-500 to 500 mV" in text
+    assert "-3.200 to -3.100 dB" in text
+
+
+def test_screen_section_without_its_bench():
+    text = "\n".join(datasheet.screen_section({}))
+    assert "not in this run" in text
+
+
+def test_powerdown_section_needs_every_row():
+    by_name = {"pd_idd_typical": own_summary("pd_idd_typical", "uA", None, 1, [0.009]),
+               "pd_idd": own_summary("pd_idd", "uA", None, 10, [0.009, 0.027]),
+               "pd_iddl": own_summary("pd_iddl", "uA", None, 1, [0.1, 0.2])}
+    assert "not in this run" in "\n".join(datasheet.powerdown_section(by_name))
+    by_name["pd_wake"] = own_summary("pd_wake", "us", None, 20, [1.2, 1.5])
+    text = "\n".join(datasheet.powerdown_section(by_name))
+    assert "<= 20 us" in text
+    assert "1.200 to 1.500 us" in text

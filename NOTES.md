@@ -538,3 +538,42 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
 80. **The model bench ran at vcm 1.65 V when SIGNOFF_VCM was missing**, since it took that as
     its default. It now stops with an error, because the card must be fitted at the run's own
     common mode (entry 51).
+
+## The release's convergence
+
+81. **The whole amplifier's operating point failed at slow_cold and fast_cold** once the loop
+    screen, power-down and the flow's controller were merged (op, ac, cmrr: dynamic and true
+    gmin stepping, source stepping and the transient operating point all failed, every node
+    NaN at the end, "trouble with node iref"). Each branch alone had converged at fast_cold.
+    Bisection on the op deck at slow_cold, vcm 1.3 (one ngspice run each, outside signoff):
+    the amplifier with the controller's outputs replaced by 0 V converged in 4.5 s, and so did
+    the controller present with its outputs left open; with t1 alone connected it converged,
+    with t2, t3 or t4 alone it failed. At fast_cold the power-on reset present but
+    disconnected failed while the reset removed converged; the gmin stepping failed even with
+    its target raised to 1e-4 S. Each DC sweep of one test line from 0 to vddl, with the others
+    at 0, ran through at every point. So no block or value is at fault: the outcome flips with
+    any change to the matrix, as in entries 37, 38, 43 and 46. The same unchanged decks with
+    ngspice's KLU solver in place of Sparse 1.3 converged in dynamic gmin stepping at
+    slow_cold and fast_cold, both vcm, the original merge and the two failing variants (8 to
+    10 s each). Which step of Sparse 1.3's factorisation loses this matrix was not traced; its
+    runs ended with every node NaN. Fix: KLU is the linear
+    solver of every bench (`[spice] options`); the decks that run .noise (noise, rppd_noise,
+    screen and the model bench's block decks) select Sparse 1.3 again, since ngspice does not
+    run .noise with KLU. With KLU, op reads 0 fallbacks at slow_cold and fast_cold, both vcm
+    (`signoff sim` op at each corner), and powerdown at fast_cold, which had stopped at
+    80.05 us, runs through (pd_idd 0.018 uA, pd_iddl 0.165 uA, wake-up 1.24 us).
+82. **The controller's wake-up on a cold vddl ramp stops the transient.** With KLU, tm_reset
+    still stopped at slow_cold in the 1 us ramp (10.40 us) and the brown-out (98 us), and
+    tm_pwr_rsthigh at slow_cold from codes 0000 and 1100 (18.08 us, as the reset releases).
+    The controller alone (its 34 cells, inputs tied low through 1 kOhm and 1 pF, rst_n and
+    por_n at vddl, no analog block and no initial condition) stops the same way while vddl
+    rises through 0.44 to 0.8 V in 1 us: at 0 C and below for ss, tt and ff models, not at
+    27 C or 125 C, with KLU or Sparse 1.3, gear or trapezoidal integration, reltol 1e-3 or
+    1e-4, gmin from 1e-10 to 1e-15, and with a 5 ns step limit. Between the last two accepted
+    points (23 ns apart) the clock and reset buffers, still in subthreshold, move by 0.2 V.
+    Single cells and a lone flop run through. The charges on these nets (fF at a few hundred
+    mV) lie far under ngspice's charge tolerance of 10 fC, so the step control does not see
+    them: chgtol 1e-16 ran three of the four stopped slow_cold runs through and the fourth
+    to 22.2 us, and 2 fF of wiring on every net of the controller moved the stop from 10.44 to
+    10.71 us. Neither is a mend in the circuit or the bench's sources, so the two rows stand in
+    `signoff/pending` with their figures (reset_ramps_brownout, powerup_rstn_high).

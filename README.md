@@ -8,7 +8,8 @@ difference current conveyor (DDCC). A matched redundant DDCC and redundant outpu
 (ROFB) cancel the common-mode error that the two DDCCs share, following "A Low-Offset High CMRR
 Current-Mode Instrumentation Amplifier Using Differential Difference Current Conveyor",
 sections II and III. A 1.2 V test controller (SystemVerilog, mapped to the kit's sg13g2
-standard cells) selects four modes for production screening.
+standard cells, placed and routed by the kit's OpenROAD flow) selects four modes for production
+screening, a loop screen that measures the ROFB loop's gain, and a power-down mode.
 
 The core (both DDCCs and the input common-mode divider) is drawn in KLayout from the kit's
 PCells, passes the kit's DRC and LVS, and its extracted netlist replaces the schematic in every
@@ -32,22 +33,33 @@ the run that made it.
                  +-- Y1, Y2 ┐ redundant      +--[S4]-- VCMREF (mode 1)
         y3 net ---------> Y3 ┘ DDCC   X --R1r 1k-- VCMREF, Z --Rin 60k--> ROFB amp (-)
  S2p/S2n tie Y1, Y2 to VMID (mode 2). S5 and Riso 4k take FB to TP (mode 3).
- Test controller on vddl (4-bit shift register, mode register, RST_N AND power-on reset)
- -> level shifters -> break-before-make switch driver -> S1..S5.
+ S6 and Rinj 140k join TP to the ROFB amplifier's summing node (loop screen, 1100).
+ Test controller on vddl (4-bit shift register, mode register, RST_N AND a level-sensing
+ power-on reset) -> level shifters -> break-before-make switch driver -> S1..S6, pd.
 ```
 
 ## Test modes
 
-| bits[1:0] | mode | S1 | S2 | S3 | S4 | S5 |
-|---|---|---|---|---|---|---|
-| 00 | normal (reset state) | on | off | on | off | off |
-| 01 | ROFB loop opened, Y3 at VCMREF | on | off | off | on | off |
-| 10 | inputs shorted to VMID (offset) | off | on | on | off | off |
-| 11 | Y3 to the test pin | on | off | on | off | on |
+| code 3:0 | mode | S1 | S2 | S3 | S4 | S5 | S6 | bias |
+|---|---|---|---|---|---|---|---|---|
+| xx00 but 1100 | normal (reset state) | on | off | on | off | off | off | on |
+| xx01 but 1101 | ROFB loop opened, Y3 at VCMREF | on | off | off | on | off | off | on |
+| xx10 | inputs shorted to VMID (offset) | off | on | on | off | off | off | on |
+| xx11 | Y3 to the test pin | on | off | on | off | on | off | on |
+| 1100 | loop screen: TP through Rinj to the ROFB summing node | on | off | on | off | off | on | on |
+| 1101 | power-down: every supply branch off | on | off | on | off | off | off | off |
 
-The register is loaded MSB first on SDI at rising SCLK and copied to the mode register on a
-rising SLE. RST_N (asynchronous, active low, with an on-chip pull-down) and the power-on reset
-clear both registers.
+All 16 codes select a row of this table; only 1100 and 1101 give the upper bits a meaning, so
+words written for modes 0 to 3 keep theirs. The register is loaded MSB first on SDI at rising
+SCLK and copied to the mode register on a rising SLE; SDO reads the shift register back. RST_N
+(asynchronous, active low, with an on-chip pull-down) and the power-on reset, which senses
+vddl's level and then runs a timer, clear both registers.
+
+Loop screen: load 1100, hold both inputs at the common mode, drive TP about VCMREF through
+the tester's 50 Ohm and 100 pF with a 6 mV tone at 1 kHz, and read OUT. An intact loop gives
+|OUT/V(TP)| of -6.1 to -0.1 dB and OUT within 500 mV of VCMREF; a loop without gain reads
+about 28 dB, and a loop cut at S3 puts OUT 1.3 V or more off. Power-down: load 1101; any other
+code wakes the part.
 
 ## Results
 
@@ -135,8 +147,9 @@ runs start together and the rest of the run goes on beside them), and prints the
 installs make and python3-venv where missing and runs `make test`.
 
 Other targets: `make bench B=cmrr C=slow_hot` runs one bench at one corner, `make rtl-sim` the
-controller's Icarus bench, `make netlist` maps the controller with Yosys and rewrites the
-generated `cells/hyddcc_ctrl.sp`, `make layout-png` redraws `doc/core_layout.png`, and
+controller's Icarus bench (all 16 codes, read-back and both resets), `make netlist` runs the
+controller through the flow and writes `cells/hyddcc_ctrl.sp` from its final netlist with
+`flow/write_spice.py` (CI writes it again and counts the differing lines), `make layout-png` redraws `doc/core_layout.png`, and
 `make crossings` runs each block's shortest bench at the four crossings of the ranges (fast
 process at 3.0 V and 125 C, slow process at 3.6 V and -40 C, and passives against transistors),
 which is not part of CI. `make flow` takes the controller through ORFS and prints its slack and
@@ -150,10 +163,13 @@ The project needs `signoff` (the sign-off tool on the machine's PATH). Its last 
 verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every item that failed
 stands in `signoff/pending` with its reason. The locked limits are `signoff/hyddcc.limits.toml`
 and `signoff/hyddcc_core.limits.toml`, equal copies of the lock. `signoff/hyddcc.toml` adds the
-cells, the benches, the project's own rows and three planted faults: the output amplifier's
-Miller capacitor left out (row pm_output), R1r drawn ten times too long, which moves the model's
-loop gain (row rofb_crossover), and the power-on reset left out of the controller's clear (row
-logic_bench). The `model` bench simulates the core, the op-amps and the networks as blocks
+cells, the benches, the project's own rows and eight planted faults: the output amplifier's
+Miller capacitor left out (row pm_output), R1r drawn ten times too long (rows rofb_crossover
+and, on the model's own loop, model_rofb_crossover), the power-on reset left out of the
+controller's clear (row logic_bench), S3 stuck open (screen_out_dc), the redundant DDCC
+unbiased and Rin open (screen_gain), and t5's level-shifter load left on (its idle-current
+row). Every bench uses ngspice's KLU solver, except the decks that run .noise, which ngspice
+runs only with Sparse 1.3 (NOTES.md entry 81). The `model` bench simulates the core, the op-amps and the networks as blocks
 through signoff's header and netlist, fits the model's parameters, runs the model and the
 amplifier on transistors, and prints cmrr_err_db with the model's gain, bandwidth and CMRR beside
 the transistors'. The `flow` bench runs the controller through ORFS from scratch (the flow's own
@@ -167,11 +183,11 @@ row, the project's own LU.b and wide-metal spacing check, and the planted label-
 
 | path | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `hyddcc_core.sp` is the drawn core's schematic, `hyddcc_ctrl.sp` is generated by `make netlist`, `hyddcc_wires.sp` holds the estimated wire loads |
-| `benches/` | ngspice decks and their Python post scripts (`hyddcc_meas.py` is the shared measurement code), the model bench (`model.py`, `model_fit.py` and its decks), `crossings.toml` for `make crossings` |
+| `cells/` | one SPICE subcircuit a block; `hyddcc_core.sp` is the drawn core's schematic, `hyddcc_ctrl.sp` is generated from the flow's final netlist by `make netlist`, `hyddcc_wires.sp` holds the estimated wire loads |
+| `benches/` | ngspice decks and their Python post scripts (`hyddcc_meas.py` is the shared measurement code), the model bench (`model.py`, `model_fit.py` and its decks), `crossings.toml` for `make crossings`, `runtime.py`, which tabulates a sign-off run's core-minutes against each bench's budget |
 | `layout/` | `core.py` draws the core, `png.py` its picture, `rules.py` the project's LU.b and wide-metal check |
 | `rtl/`, `tb/` | the controller and its self-checking bench |
-| `flow/` | the controller's Yosys script and netlist writer, and its ORFS configuration, SDC, run script and figures |
+| `flow/` | the controller's ORFS configuration, SDC, run script and figures, and the writer of its SPICE netlist |
 | `model/` | `hyddcc.va`, the Verilog-A model, and `records.py`, which writes `doc/model_records.md` |
 | `signoff/` | configurations, locked limits, the pending list |
 | `tests/` | pytest of the measurement, fitting, flow, datasheet and rules code; `cases/` own inputs, `faults/` the planted patches |
