@@ -10,6 +10,9 @@ hyddcc ac: differential gain at 10 kHz and -3 dB bandwidth
 VIP inp_s 0 dc {vcm} ac 0.5
 VIN inn_s 0 dc {vcm} ac 0.5 180
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
+* KLU: with Sparse 1.3 the whole amplifier's operating point fails at slow_cold and fast_cold
+* (every node NaN; NOTES.md entry 81)
+.options klu
 .control
 ac dec 40 1k 1G
 wrdata ac_out.txt v(out)

@@ -41,8 +41,6 @@ r3c   fbc vcmref 10k noisy=0
 clc   outc 0 10p
 rlc   outc 0 10k
 
-* Sparse 1.3 in place of the project's KLU, which does not run .noise
-.options sparse
 .control
 save all
 op

@@ -50,8 +50,6 @@ vine  ine 0 dc {vcmref} ac 1
 XE    ine oute oute ibe vdd vdd 0 hyddcc_rofb_amp
 cle   oute 0 3p
 
-* Sparse 1.3 in place of the project's KLU, which does not run .noise
-.options sparse
 .control
 save all
 op

@@ -12,6 +12,9 @@ hyddcc cmrr: common-mode rejection at 1 MHz; X-referred errors of both DDCCs and
 VIP inp_s 0 dc {vcm} ac 1
 VIN inn_s 0 dc {vcm} ac 1
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
+* KLU: with Sparse 1.3 the whole amplifier's operating point fails at slow_cold and fast_cold
+* (every node NaN; NOTES.md entry 81)
+.options klu
 .control
 ac dec 40 1k 100Meg
 wrdata cm_out.txt v(out) v(xdut.xamp.xm) v(xdut.xamp.xr) v(xdut.y3) v(xdut.xamp.mid) v(xdut.xamp.y1m) v(xdut.xamp.y2m)

@@ -19,8 +19,6 @@ Vz z vcmref 0
 Hz no 0 Vz {r1}
 X1 y1 y2n y3 x z ib vdd vdd 0 hyddcc_ddcc
 .options savecurrents=0
-* Sparse 1.3 in place of the project's KLU, which does not run .noise
-.options sparse
 .control
 set num_threads=1
 * operating point at vcm

@@ -10,6 +10,9 @@ hyddcc mismatch: one seed a run: CMRR at 10 kHz, input-referred offset, X-referr
 VIP inp_s 0 dc {vcm} ac 1
 VIN inn_s 0 dc {vcm} ac 1
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
+* KLU: with Sparse 1.3 the whole amplifier's operating point fails at slow_cold and fast_cold
+* (every node NaN; NOTES.md entry 81)
+.options klu
 .control
 op
 let vos_out = v(out) - v(vcmref)

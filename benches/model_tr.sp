@@ -9,6 +9,9 @@ hyddcc model: the amplifier on transistors, differential and common-mode respons
 VIP inp_s 0 dc {vcm} ac 0
 VIN inn_s 0 dc {vcm} ac 0
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
+* KLU: with Sparse 1.3 the whole amplifier's operating point fails at slow_cold and fast_cold
+* (every node NaN; NOTES.md entry 81)
+.options klu
 .control
 op
 echo "op_done = 1"

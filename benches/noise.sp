@@ -1,8 +1,8 @@
 hyddcc noise: input-referred noise density at 100 kHz, both 1 kOhm source resistors included
 * .noise of V(out) against the positive input's source, over the differential gain of a
-* separate AC run (1 V differential), gives the input-referred density. Sparse 1.3 in place of
-* the project's KLU, which does not run .noise. The rppd_noise bench checks that the kit's poly
-* resistor makes thermal noise (F10).
+* separate AC run (1 V differential), gives the input-referred density. KLU is not selected:
+* ngspice does not run .noise with it (the noise row is at typical, where Sparse 1.3 converges).
+* The rppd_noise bench checks that the kit's poly resistor makes thermal noise (F10).
 .param vcm=1.65
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
@@ -11,7 +11,6 @@ hyddcc noise: input-referred noise density at 100 kHz, both 1 kOhm source resist
 VIP inp_s 0 dc {vcm} ac 0.5
 VIN inn_s 0 dc {vcm} ac 0.5 180
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
-.options sparse
 .control
 ac lin 1 100k 100k
 let ad = mag(v(out))

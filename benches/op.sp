@@ -7,6 +7,9 @@ hyddcc op: the whole amplifier's operating point from scratch, as in the ac deck
 VIP inp_s 0 {vcm}
 VIN inn_s 0 {vcm}
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
+* KLU: with Sparse 1.3 the whole amplifier's operating point fails at slow_cold and fast_cold
+* (every node NaN; NOTES.md entry 81)
+.options klu
 .control
 op
 

@@ -56,6 +56,9 @@ CDI sdi 0 1p
 CLE sle 0 1p
 
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
+* KLU, as in every deck of the whole amplifier with its controller but testmode's (NOTES.md
+* entry 81); with Sparse 1.3 this transient stopped at fast_cold
+.options klu
 .control
 save i(VDD) i(VDDL) i(VIREF) i(VCMREF) v(out) v(iref)
 tran 10n 130u 0 10n uic

@@ -46,6 +46,9 @@ RSIN2 q2 q2c 1
 CSIN2 q2c 0 1p
 
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
+* KLU, as in every deck of the whole amplifier with its controller but testmode's (NOTES.md
+* entry 81)
+.options klu
 .control
 save v(out) v(vcmref) v(inp_s) v(inn_s) v(vdd) i(VDD) v(xdut.xamp.s1) v(xdut.xamp.s2)
 + v(xdut.xamp.s3) v(xdut.xamp.s4) v(xdut.xamp.s5)

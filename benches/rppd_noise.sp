@@ -6,8 +6,6 @@ hyddcc rppd_noise: thermal noise of the kit's rppd in .noise
 VDD vdd 0 {vdd}
 IRN 0 rn dc 0 ac 1
 XRN rn 0 0 rppd w=2u l=7.47u b=0
-* Sparse 1.3 in place of the project's KLU, which does not run .noise
-.options sparse
 BT tc 0 V = temper
 RT tc 0 1Meg
 .control

@@ -26,8 +26,6 @@ VPY y3c y3s dc 0 ac 0
 IPY 0 y3c dc 0 ac 0
 
 Xdut inp inn out vcmref iref tp t1 t2 t3 t4 t5 y3s y3c ns ns fbn fbn vdd vddl 0 hyddcc_amp
-* Sparse 1.3 in place of the project's KLU, which does not run .noise
-.options sparse
 .control
 op
 * differences taken here, since echo prints six digits

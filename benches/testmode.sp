@@ -18,7 +18,9 @@ hyddcc testmode: transistor transient, the serial register loaded six times at 1
 .include cells/hyddcc_core.sp
 .include cells/hyddcc_amp.sp
 .include cells/hyddcc.sp
-* default abstol and vntol: relaxed ones stalled the power-on reset's nodes at SCLK edges
+* default abstol and vntol: relaxed ones stalled the power-on reset's nodes at SCLK edges.
+* Sparse 1.3, not the KLU of the other whole-amplifier decks: the transient starts from uic, so
+* it has no operating point to lose, and with KLU it had not finished after 30 minutes at typical.
 .options method=gear reltol=1e-4
 VDD vdd_dc 0 PWL(0 0 10u {vdd})
 * ripple gated on over 22 to 22.5 us and off over 29.5 to 30 us

@@ -325,13 +325,12 @@ margin or a measurement's truth, *low* costs clarity.
      - The test-mode transients stop on clock and reset edges off their corners.
      - high
      - Partly mended. The tester channels (1 kOhm into 1 pF) and a faster reset edge came
-       first; the rest of the stops at typical, slow_hot and fast_cold went with KLU as the
-       benches' linear solver, which is an option and not the circuit or source mend the finding
-       asks for. What is left is the controller's wake-up on a cold vddl ramp: the 34 cells
+       first. KLU as the linear solver of the whole amplifier's decks (an option, and not the
+       circuit or source mend the finding asks for) ran powerdown through at fast_cold. What
+       is left centres on the controller's wake-up and reset release: the 34 cells
        alone stop at 0 C and below as vddl passes 0.44 to 0.8 V, whatever the solver,
        integration, tolerances or step limit, because their nets' charges lie under ngspice's
-       charge tolerance. Those runs stand in ``signoff/pending`` (reset_ramps_brownout,
-       powerup_rstn_high at slow_cold).
+       charge tolerance. The rows whose runs stop stand in ``signoff/pending``.
      - ``testmode``, ``tm_chain``, ``tm_reset``, ``tm_pwr_rsthigh``; NOTES.md entries 69, 70,
        81 and 82
    * - D10
@@ -352,5 +351,6 @@ margin or a measurement's truth, *low* costs clarity.
      - The shifter's stack node is pulled low while n1 is high, t5's shifter holds every node in
        each state, and the new power-on reset has a DC path at every node. The merged release
        then failed every operating point at slow_cold and fast_cold with Sparse 1.3 (NaN at
-       every node), and converges with KLU at every corner, still through gmin stepping.
+       every node); its decks select KLU, with which it converges at every corner, still
+       through gmin stepping.
      - ``op`` (row op_fallbacks), ``tm_lvlshift``, ``tm_lvlshift_pd``; NOTES.md entry 81

@@ -556,15 +556,20 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     ngspice's KLU solver in place of Sparse 1.3 converged in dynamic gmin stepping at
     slow_cold and fast_cold, both vcm, the original merge and the two failing variants (8 to
     10 s each). Which step of Sparse 1.3's factorisation loses this matrix was not traced; its
-    runs ended with every node NaN. Fix: KLU is the linear
-    solver of every bench (`[spice] options`); the decks that run .noise (noise, rppd_noise,
-    screen and the model bench's block decks) select Sparse 1.3 again, since ngspice does not
-    run .noise with KLU. With KLU, op reads 0 fallbacks at slow_cold and fast_cold, both vcm
-    (`signoff sim` op at each corner), and powerdown at fast_cold, which had stopped at
-    80.05 us, runs through (pd_idd 0.018 uA, pd_iddl 0.165 uA, wake-up 1.24 us).
-82. **The controller's wake-up on a cold vddl ramp stops the transient.** With KLU, tm_reset
-    still stopped at slow_cold in the 1 us ramp (10.40 us) and the brown-out (98 us), and
-    tm_pwr_rsthigh at slow_cold from codes 0000 and 1100 (18.08 us, as the reset releases).
+    runs ended with every node NaN. Fix: the decks of the whole amplifier with its controller
+    (op, ac, cmrr, mismatch, the model bench's transistor deck, powerup, powerdown) select KLU.
+    With it, op reads 0 fallbacks at slow_cold and fast_cold, both vcm (`signoff sim` op at
+    each corner), and powerdown at fast_cold, which had stopped at 80.05 us, runs through
+    (pd_idd 0.018 uA, pd_iddl 0.165 uA, wake-up 1.24 us). KLU as every bench's solver was
+    tried first, in one sign-off run, and undone: the model bench's block deck then failed
+    gmin stepping at typical, the test-mode transient had not finished after 30 minutes at
+    typical, and tm_pwr_rsthigh stopped in five of its 24 runs (two at typical) against one
+    with Sparse 1.3. The other decks keep ngspice's default, Sparse 1.3; noise must, since
+    ngspice does not run .noise with KLU, and its row is at typical, where Sparse converges.
+82. **The controller's wake-up on a cold vddl ramp stops the transient.** With KLU (entry 81),
+    tm_reset still stopped at slow_cold in the 1 us ramp (10.40 us) and the brown-out (98 us),
+    and tm_pwr_rsthigh at slow_cold from codes 0000 and 1100 (18.08 us, as the reset releases);
+    with Sparse 1.3, in the runs of entry 70.
     The controller alone (its 34 cells, inputs tied low through 1 kOhm and 1 pF, rst_n and
     por_n at vddl, no analog block and no initial condition) stops the same way while vddl
     rises through 0.44 to 0.8 V in 1 us: at 0 C and below for ss, tt and ff models, not at

@@ -168,8 +168,9 @@ Miller capacitor left out (row pm_output), R1r drawn ten times too long (rows ro
 and, on the model's own loop, model_rofb_crossover), the power-on reset left out of the
 controller's clear (row logic_bench), S3 stuck open (screen_out_dc), the redundant DDCC
 unbiased and Rin open (screen_gain), and t5's level-shifter load left on (its idle-current
-row). Every bench uses ngspice's KLU solver, except the decks that run .noise, which ngspice
-runs only with Sparse 1.3 (NOTES.md entry 81). The `model` bench simulates the core, the op-amps and the networks as blocks
+row). The decks of the whole amplifier with its controller select ngspice's KLU solver, with
+which its operating point converges at the cold corners; testmode and the rest keep ngspice's
+default, Sparse 1.3 (NOTES.md entry 81). The `model` bench simulates the core, the op-amps and the networks as blocks
 through signoff's header and netlist, fits the model's parameters, runs the model and the
 amplifier on transistors, and prints cmrr_err_db with the model's gain, bandwidth and CMRR beside
 the transistors'. The `flow` bench runs the controller through ORFS from scratch (the flow's own
