@@ -329,8 +329,10 @@ margin or a measurement's truth, *low* costs clarity.
        circuit or source mend the finding asks for) ran powerdown through at fast_cold. What
        is left centres on the controller's wake-up and reset release: the 34 cells
        alone stop at 0 C and below as vddl passes 0.44 to 0.8 V, whatever the solver,
-       integration, tolerances or step limit, because their nets' charges lie under ngspice's
-       charge tolerance. The rows whose runs stop stand in ``signoff/pending``.
+       integration, tolerances or step limit. Their nets' charges lie under ngspice's charge
+       tolerance, and a lower tolerance ran three of four such runs through, so the step control
+       likely misses the cells' edges; that is not proven. The rows whose runs stop stand in
+       ``signoff/pending``.
      - ``testmode``, ``tm_chain``, ``tm_reset``, ``tm_pwr_rsthigh``; NOTES.md entries 69, 70,
        81 and 82
    * - D10

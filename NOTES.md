@@ -577,8 +577,8 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     1e-4, gmin from 1e-10 to 1e-15, and with a 5 ns step limit. Between the last two accepted
     points (23 ns apart) the clock and reset buffers, still in subthreshold, move by 0.2 V.
     Single cells and a lone flop run through. The charges on these nets (fF at a few hundred
-    mV) lie far under ngspice's charge tolerance of 10 fC, so the step control does not see
-    them: chgtol 1e-16 ran three of the four stopped slow_cold runs through and the fourth
-    to 22.2 us, and 2 fF of wiring on every net of the controller moved the stop from 10.44 to
+    mV) lie far under ngspice's charge tolerance of 10 fC, so the step control likely misses
+    the edges (not proven): chgtol 1e-16 ran three of the four stopped slow_cold runs through
+    and the fourth to 22.2 us, and 2 fF of wiring on every net of the controller moved the stop from 10.44 to
     10.71 us. Neither is a mend in the circuit or the bench's sources, so the two rows stand in
     `signoff/pending` with their figures (reset_ramps_brownout, powerup_rstn_high).
