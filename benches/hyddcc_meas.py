@@ -98,7 +98,10 @@ def crossover(freq, loop):
 
 
 def phase_margin(freq, loop):
-    """Worst phase margin over every crossing of |T| = 1, and the crossing that gives it."""
+    """Worst phase margin over every crossing of |T| = 1, and the crossing that gives it. Each
+    margin is folded into -180 to 180 deg, as the gain margin folds the phase, so that a phase
+    that unwrapped past +180 deg (a step of nearly 360 deg between two points) reads as the
+    negative margin it is."""
     freq, loop, phase = _loop_phase(freq, loop)
     mag = db(loop)
     if mag[0] < 0:
@@ -106,7 +109,8 @@ def phase_margin(freq, loop):
     hits = _crossings(freq, mag, 0.0)
     if not hits:
         raise MeasureError("|T| never crosses 1")
-    margins = [(180.0 + _phase_at(freq, phase, f, i), f) for f, i, _ in hits]
+    margins = [(float(np.mod(360.0 + _phase_at(freq, phase, f, i), 360.0) - 180.0), f)
+               for f, i, _ in hits]
     pm, fc = min(margins)
     return fc, pm
 

@@ -421,3 +421,13 @@ def test_powerup_figures_known_waveform():
     assert fig["offset_signed_mv"] == pytest.approx(-0.2, abs=1e-3)
     assert fig["offset_mv"] == pytest.approx(0.2, abs=1e-3)
     assert fig["osc_pp_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_phase_margin_folds_a_phase_that_unwrapped_upwards():
+    # the true phase drops from -10 to -200 deg between two points, which unwrap reads as +160
+    freq = np.array([1e3, 1e4, 1e5, 1e6])
+    mag = np.array([100.0, 10.0, 2.0, 0.5])
+    phase = np.radians([0.0, -5.0, -10.0, -200.0])
+    fc, pm = m.phase_margin(freq, mag * np.exp(1j * phase))
+    assert 1e5 < fc < 1e6
+    assert -180.0 < pm < 0.0

@@ -582,3 +582,12 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     and the fourth to 22.2 us, and 2 fF of wiring on every net of the controller moved the stop from 10.44 to
     10.71 us. Neither is a mend in the circuit or the bench's sources, so the two rows stand in
     `signoff/pending` with their figures (reset_ramps_brownout, powerup_rstn_high).
+83. **The Miller-capacitor fault went uncaught in the release's sign-off run** (`.ci/run` on
+    bdc9f27): in the patched copy at fast_cold the output loop's phase never reaches -180 deg
+    in the sweep, so loop_out's post script stopped on the gain margin, which no row reads,
+    and took pm_deg with it; the row then held an error, not a failure. Its phase also drops by
+    nearly 360 deg between two points there, so unwrapping read +158 deg and the margin
+    +338 deg. Fix: loop_out prints gm_db only where the phase reaches -180 deg, and the phase
+    margin is folded into -180 to 180 deg as the gain margin folds the phase; the patched copy
+    then reads -22.2 deg at fast_cold, and the product 68.7 deg at typical, as before (the post
+    script on that run's data).
