@@ -631,34 +631,41 @@ def plot_powerup(folders):
     return png(plt, fig)
 
 
-MODE_NAMES = {0: "normal", 1: "loop opened", 2: "inputs shorted", 3: "Y3 to TP"}
+MODE_NAMES = {0: "normal", 1: "loop opened", 2: "inputs shorted", 3: "Y3 to TP",
+              4: "loop screen", 5: "power-down"}
+# drive columns of the test-mode transient: time, vdd, s1..s6, pd, then the complements
+DRIVES = ["S1", "S2", "S3", "S4", "S5", "S6", "pd"]
 
 
 def modes_from_drives(drives):
-    """Mode at each sample from the switch drives S1..S5, against half of VDD."""
+    """Mode at each sample from the drives S1..S6 and pd, against half of VDD: 0 to 3, 4 for the
+    loop screen (1100), 5 for power-down (1101)."""
     half = drives[:, 1:2] / 2
-    on = drives[:, 2:7] > half
+    on = drives[:, 2:2 + len(DRIVES)] > half
     mode = np.zeros(len(drives), dtype=int)
     mode[~on[:, 2] & on[:, 3]] = 1
     mode[on[:, 1] & ~on[:, 0]] = 2
     mode[on[:, 4]] = 3
+    mode[on[:, 5]] = 4
+    mode[on[:, 6]] = 5
     return mode
 
 
 def plot_mode_change(folder):
     plt = pyplot()
     analog = load_numbers(folder / "tm_analog.dat", 6, skip=1)
-    drives = load_numbers(folder / "tm_drives.dat", 12, skip=1)
+    drives = load_numbers(folder / "tm_drives.dat", 2 + 2 * len(DRIVES), skip=1)
     time, out = analog[:, 0] * 1e6, analog[:, 1]
     mode = modes_from_drives(drives)
     fig, (upper, lower) = plt.subplots(2, 1, figsize=(8, 5), sharex=True,
                                        gridspec_kw={"height_ratios": [3, 2]})
     upper.plot(time, out, lw=0.6, color="tab:blue")
     upper.set_ylabel("OUT (V)")
-    for k in range(5):
+    top = len(DRIVES) - 1
+    for k in range(len(DRIVES)):
         level = drives[:, 2 + k] / np.maximum(drives[:, 1], 1e-3)
-        lower.plot(drives[:, 0] * 1e6, 1.3 * (4 - k) + np.clip(level, 0, 1), lw=0.8)
-    lower.set_yticks([1.3 * (4 - k) + 0.5 for k in range(5)], [f"S{k + 1}" for k in range(5)])
+        lower.plot(drives[:, 0] * 1e6, 1.3 * (top - k) + np.clip(level, 0, 1), lw=0.8)
+    lower.set_yticks([1.3 * (top - k) + 0.5 for k in range(len(DRIVES))], DRIVES)
     lower.set_xlabel("time (us)")
     lower.grid(False)
     shown_from = 15.0
@@ -1211,8 +1218,8 @@ def build(run, name, core=None, config=None, plots=True):
         out += [f"{caption} Test-mode transient at typical (testmode bench, "
                 f"{sources['testmode']}, the controller as its standard-cell netlist): the "
                 "register is loaded with modes "
-                "1, 2, 3 and 0 in turn. The mode of each window is read from the switch "
-                "drives.", "", "![mode changes](datasheet_modes.png)", ""]
+                "1, 2, 3 and 0 in turn, then with power-down (1101) and normal mode (0000). The "
+                "mode of each window is read from the switch drives.", "", "![mode changes](datasheet_modes.png)", ""]
     else:
         out += ["The test-mode transient's waveforms are not in this run.", ""]
     out += screen_section(by_name)

@@ -299,25 +299,29 @@ def test_own_rows_chosen():
 # plots
 
 def modes(table):
-    """Drive columns (time, vdd, s1..s5) for each mode in turn, 1 us each."""
+    """Drive columns (time, vdd, s1..s6, pd, complements) for each mode in turn, 1 us each."""
     rows = []
     for k, mode in enumerate(table):
-        states = [1, 0, 1, 0, 0]
+        states = [1, 0, 1, 0, 0, 0, 0]
         if mode == 1:
-            states = [1, 0, 0, 1, 0]
+            states = [1, 0, 0, 1, 0, 0, 0]
         elif mode == 2:
-            states = [0, 1, 1, 0, 0]
+            states = [0, 1, 1, 0, 0, 0, 0]
         elif mode == 3:
-            states = [1, 0, 1, 0, 1]
+            states = [1, 0, 1, 0, 1, 0, 0]
+        elif mode == 4:
+            states = [1, 0, 1, 0, 0, 1, 0]
+        elif mode == 5:
+            states = [1, 0, 1, 0, 0, 0, 1]
         for t in np.linspace(k * 1e-6, (k + 1) * 1e-6, 10, endpoint=False):
             rows.append([t, 3.3] + [3.3 * x for x in states] + [3.3 * (1 - x) for x in states])
     return np.array(rows)
 
 
 def test_modes_from_drives():
-    drives = modes([2, 0, 3, 1])
+    drives = modes([2, 0, 3, 1, 4, 5])
     found = datasheet.modes_from_drives(drives)
-    assert list(found[::10]) == [2, 0, 3, 1]
+    assert list(found[::10]) == [2, 0, 3, 1, 4, 5]
 
 
 def write_waves(case):
@@ -353,8 +357,8 @@ def write_waves(case):
     analog = np.column_stack([time, 1.65 + 0.1 * np.sin(2e5 * np.pi * time)] +
                              [np.zeros_like(time)] * 4)
     np.savetxt(folder / "tm_analog.dat", analog, header="time out vin vy3 vid vtp", comments="")
-    np.savetxt(folder / "tm_drives.dat", drives, header="time vdd s1 s2 s3 s4 s5 s1b s2b s3b "
-               "s4b s5b", comments="")
+    np.savetxt(folder / "tm_drives.dat", drives, header="time vdd s1 s2 s3 s4 s5 s6 pd s1b s2b "
+               "s3b s4b s5b s6b pdb", comments="")
 
 
 def test_frequency_curves(case):

@@ -591,3 +591,46 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     margin is folded into -180 to 180 deg as the gain margin folds the phase; the patched copy
     then reads -22.2 deg at fast_cold, and the product 68.7 deg at typical, as before (the post
     script on that run's data).
+
+## Run-time budget
+
+The whole CI aims at 30 minutes on 8 cores, 240 core-minutes. `benches/runtime.py` shares them
+among the benches in proportion to devices x runs x weight (20 for a deck with a transient, 1
+for one without) and sets each bench's time in the sign-off run of `.ci/run` on 568848c beside its
+budget; the planted faults' reruns come on top. That run took 58 minutes on 8 cores,
+over the aim: the nine power-up runs alone take 178 core-minutes, the 16-code chain 70, and
+the whole amplifier's test-mode and power-down transients 32 and 29. Making the power-up runs
+cheaper without changing their judged window is work for the drawing of the signal path.
+Table written by `benches/runtime.py build/signoff/hyddcc` on that run:
+
+| bench | runs | devices a run | core-minutes | budget | within |
+|---|---|---|---|---|---|
+| ac | 8 | 914 | 1.3 | 1.8 | yes |
+| alpha | 8 | 338 | 0.3 | 0.7 | yes |
+| cmrr | 8 | 914 | 2.0 | 1.8 | no |
+| ddcc_block | 8 | 30 | 0.1 | 0.1 | no |
+| ddcc_divider | 4 | 338 | 0.3 | 0.3 | yes |
+| flow | 4 | command | 3.7 | none | |
+| loop_out | 4 | 510 | 1.3 | 0.5 | no |
+| loop_rofb | 24 | 510 | 13.7 | 3.0 | no |
+| mismatch | 40 | 914 | 15.2 | 9.1 | no |
+| model | 8 | command | 5.5 | none | |
+| noise | 1 | 914 | 0.3 | 0.2 | no |
+| op | 8 | 914 | 1.1 | 1.8 | yes |
+| powerdown | 4 | 914 | 29.3 | 18.2 | no |
+| powerup | 9 | 914 | 177.6 | 40.9 | no |
+| rppd_noise | 1 | 1 | 0.0 | 0.0 | no |
+| rtl | 4 | command | 0.0 | none | |
+| screen | 48 | 510 | 23.4 | 6.1 | no |
+| testmode | 4 | 914 | 31.9 | 18.2 | no |
+| testmode_ac | 20 | 510 | 6.0 | 2.5 | no |
+| tm_chain | 4 | 513 | 70.2 | 10.2 | no |
+| tm_lvlshift | 4 | 14 | 0.1 | 0.3 | yes |
+| tm_lvlshift_pd | 4 | 42 | 0.5 | 0.8 | yes |
+| tm_por | 4 | 38 | 0.3 | 0.8 | yes |
+| tm_pwr_late | 4 | 513 | 8.9 | 10.2 | yes |
+| tm_pwr_novddl | 4 | 513 | 4.0 | 10.2 | yes |
+| tm_pwr_rsthigh | 24 | 513 | 26.7 | 61.3 | yes |
+| tm_reset | 16 | 513 | 16.7 | 40.8 | yes |
+| tm_tgate | 4 | 4 | 0.0 | 0.0 | no |
+| all | | | 440.6 | 240 | no |

@@ -63,17 +63,13 @@ code wakes the part.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit cb3737d (2026-12-25, signoff 1.6c, 8 cores, 36
-minutes), which ran `signoff run` on both configurations. The two rows marked own (model_rofb_crossover
-and cmrr_1mhz_mismatch) come from `.ci/run` on a clean clone of 4a509d9 (32 minutes, 8 cores,
-both configurations OPEN or PASS, 4 of 4 faults caught), which gave the same figures for gain,
-bandwidth, cmrr_1mhz, cmrr_mismatch, offset, pm_rofb, pm_output, power and model_cmrr;
-`doc/datasheet.md` is generated from that run. The run on 6ddd2e0 (33 minutes, with the controller bench compiling into each
-run's own folder) gave the same figures, and its datasheet differs only in the commit named. `signoff/hyddcc_core.toml` ended
-SIGNOFF PASS: DRC clean, LVS match, extraction, the VMID transfer row and
-the project's own rule check (largest distance to a substrate tie 19.2 um against LU.b's 20 um,
-no wide-metal spacing violation). `signoff/hyddcc.toml` ended SIGNOFF OPEN, with every failed
-item in `signoff/pending`.
+From `.ci/run` on a clean clone of commit 568848c (2026-12-26, signoff 1.6c, 8 cores, with an
+empty HOME; 58 minutes), which ran pytest and `signoff run` on both configurations.
+`signoff/hyddcc_core.toml` ended SIGNOFF PASS: DRC clean, LVS match, extraction, the VMID
+transfer row and the project's own rule check (largest distance to a substrate tie 19.2 um
+against LU.b's 20 um, no wide-metal spacing violation). `signoff/hyddcc.toml` ended SIGNOFF OPEN,
+with every failed item in `signoff/pending`, and caught its eight planted faults.
+`doc/datasheet.md` is generated from that run.
 
 In every row that simulates the amplifier, the core is Magic's C-only extraction of the drawn
 layout (signoff's table labels these runs "schematic" because the other cells are); the bias,
@@ -87,45 +83,63 @@ corners (typical, slow_hot, slow_cold, fast_cold) and both vcm.
 | gain_typical | 38.5 to 41.5 dB | 39.90 / 40.04 dB | typical only | met |
 | bandwidth | >= 3 MHz | 11.01 / 10.98 MHz | 8.42 (slow_hot) to 13.81 MHz | met, core extracted |
 | cmrr_1mhz | >= 70 dB | 95.3 / 93.6 dB | 91.2 (slow_hot, vcm 2.0) to 95.9 dB | met, core extracted |
-| cmrr_mismatch, 20 seeds | >= 60 dB | lowest 80.9 dB | typical only | met |
-| offset, 20 seeds | <= 5 mV | worst 2.95 mV | typical only | met |
-| cmrr_1mhz_mismatch (own), 20 seeds | >= 70 dB | lowest 81.4 dB | typical only | met, core extracted |
+| cmrr_mismatch, 20 seeds | >= 60 dB | lowest 82.3 dB | typical only | met |
+| offset, 20 seeds | <= 5 mV | worst 2.80 mV | typical only | met |
+| cmrr_1mhz_mismatch (own), 20 seeds | >= 70 dB | lowest 81.5 dB | typical only | met, core extracted |
 | pm_rofb | >= 50 deg | 97.0 / 97.0 deg | 95.7 to 102.9 deg | met |
 | pm_output | >= 50 deg | 68.7 deg | 63.9 (fast_cold) to 73.2 deg | met |
-| powerup_oscillation | <= 5 mV pp | 2.7e-5 / 4.4e-5 mV | 8.5e-6 to 2.3e-4 mV | met |
+| powerup_oscillation | <= 5 mV pp | 2.6e-5 / 4.6e-5 mV | 7.9e-6 to 2.3e-4 mV | met |
 | powerup_settles | <= 5 mV | 0.034 / 0.034 mV | 0.027 to 0.041 mV | met |
 | power | <= 10 mW | 6.16 mW | typical only | met |
 | cmrr_1mhz_stretch | >= 100 dB | 95.3 / 93.6 dB | typical only | missed (stretch, gates nothing) |
 | noise (stretch) | <= 25 nV/rtHz | 21.1 nV/rtHz | typical only | met (stretch) |
 | testmode_normal | 38.5 to 41.5 dB | 40.02 dB | typical only | met |
-| testmode_open | <= 1 mV | 1.2e-5 mV | typical only | met |
+| testmode_open | <= 1 mV | 0.030 mV (largest under a 100 mV, 4 MHz VDD ripple) | typical only | met |
 | testmode_short | <= 1 % | 1.1e-6 % | typical only | met |
 | testmode_testpin | <= 1 mV | 0.69 mV | typical only | met |
-| testmode_cmrr_gap, 20 seeds | >= 20 dB | -34.4 to +33.8 dB | typical only | unmet after three attempts (pending) |
+| testmode_cmrr_gap, 20 seeds | >= 20 dB | -20.6 to +17.3 dB | typical only | unmet after three attempts (pending) |
 | model_cmrr | <= 6 dB | 0.002 / 0.22 dB | 0.002 to 0.37 dB (slow_hot, vcm 1.3) | met, model against extracted |
-| model_rofb_crossover (own) | >= 3 MHz | | 3.21 to 4.85 MHz over the corners and both vcm | met, the model's own loop from its card |
-| logic_bench, logic_reset_unknowns | 0 | 0, 0 | no corners | met |
-| flow_setup_slack | >= 0 ns | 19.21 ns | slow and fast, 5 % derate | met |
-| flow_hold_slack | >= 0 ns | 0.210 ns | slow and fast, 5 % derate | met |
+| model_rofb_crossover (own) | >= 3 MHz | 3.95 / 3.95 MHz | 3.21 to 4.85 MHz | met, the model's own loop from its card |
+| logic_bench, logic_reset_unknowns | 0 | 0, 0 | no corners, all 16 codes | met |
+| flow_setup_slack | >= 0 ns | 19.22 ns | slow and fast, 5 % derate | met |
+| flow_hold_slack | >= 0 ns | 0.208 ns | slow and fast, 5 % derate | met |
 | flow_violations | 0 | 0 | routed | met |
 
-The model matches the transistors' gain within 0.002 dB and their bandwidth within 7 % at every
-corner, and its CMRR at 10 kHz lies 5 dB or less from theirs (the model bench; the datasheet
-has the table). `doc/model_records.md` holds the records that use the model: CMRR against
-frequency to 10 MHz at every corner, gain against temperature, and an output swing and linearity
-sweep. The planted faults were each caught by their rows: the Miller capacitor left out
-(pm_output), R1r ten times too long (rofb_crossover), the power-on reset left out of the clear
-(logic_bench) and, in the core's configuration, a swapped port label. R1r's slip is also caught by a figure of the model itself: the model bench works out the model's own ROFB crossover from its fitted card, and the row model_rofb_crossover holds it to 3 MHz.
+The release's own rows (loop screen, power-down, reset):
 
-The project's own rows hold at every corner they name: op_fallbacks 0 everywhere, alpha 0.978
-to 0.999, ROFB gain margin 12.8 to 16.4 dB, peaking 1.8 to 2.7 dB, crossover 3.34 to 4.96 MHz,
-the ROFB amplifier's own loop in use 86.6 to 97.5 deg, X loop 62.3 to 77.4 deg, divider arms
-329.5 to 548.8 kOhm, the power-on reset, the test-mode chain, and the whole amplifier's
-test-mode transient at typical, slow_cold and fast_cold (0 wrong drives, 0 ns overlap).
-The gap row is out of reach for this architecture: each DDCC's shared common-mode error is
-comparable to its random part, not the 45 times the row needs. NOTES.md records the three
-attempts and the crossings of the ranges, which were run once outside CI. `doc/design_review.rst`
-lists every finding of the design review with the run that covers it.
+| row | limit | typical | over the corners | status |
+|---|---|---|---|---|
+| screen_gain | -6.1 to -0.1 dB | -3.10 / -3.10 dB | -3.10 to -3.06 dB | met |
+| screen_out_dc | -500 to 500 mV | 4.1 / 4.1 mV | 3.4 to 4.9 mV | met |
+| screen_gain_seeds, 20 seeds | -6.1 to -0.1 dB | -3.25 to -2.94 dB | typical only | met |
+| screen_out_dc_seeds, 20 seeds | -500 to 500 mV | -159 to +278 mV | typical only | met |
+| pm_rofb_screen | >= 50 deg | 97.0 / 97.0 deg | 95.7 to 102.9 deg | met |
+| pd_idd_typical, pd_idd | <= 1 uA, <= 10 uA | 0.0087 uA | 0.0014 to 0.027 uA | met |
+| pd_iddl | <= 1 uA | 0.108 uA | 0.054 to 0.165 uA | met |
+| pd_wake | <= 20 us | 1.37 us | 1.24 to 1.51 us | met |
+| por_static_current | <= 0.3 uA | 0.100 uA | 0.049 to 0.151 uA | met |
+| ctrl_netlist_current | 0 lines | 0 | no corners | met |
+| reset_ramps_brownout | 0 errors | 0 where the runs end | 4 of 16 runs stop | pending (design review D9) |
+| powerup_rstn_high | 0 errors | 0 where the runs end | slow_cold from 1100 stops | pending (design review D9) |
+| testmode_switch_errors, _overlap, _woken_gain | 0, 0, 38.5 to 41.5 dB | 0, 0, 40.02 dB | slow_hot stops at 15.02 us | pending (design review D9) |
+
+The model matches the transistors' gain within 0.002 dB and their bandwidth within 7 % at every
+corner (the model bench; the datasheet has the table). `doc/model_records.md` holds the records
+that use the model. The planted faults were each caught by their rows: the Miller capacitor left
+out (pm_output), R1r ten times too long (rofb_crossover, and model_rofb_crossover from the
+model's own fitted card), the power-on reset left out of the controller's clear (logic_bench),
+S3 stuck open (screen_out_dc), the redundant DDCC unbiased and Rin open (screen_gain), t5's
+shifter load left on (its idle-current row) and, in the core's configuration, a swapped port
+label.
+
+The project's own rows hold at every corner they name, besides the three pending above:
+op_fallbacks 0 everywhere, alpha 0.978 to 0.999, ROFB gain margin 12.8 to 16.3 dB, peaking 1.8
+to 2.7 dB, crossover 3.34 to 4.96 MHz, the test-mode chain through all 16 codes at every corner
+(0 wrong drives, 0 ns overlap). The gap row is out of reach for this architecture: each DDCC's
+shared common-mode error is comparable to its random part, not the 45 times the row needs;
+the loop screen measures the loop itself instead. NOTES.md records the attempts, the
+convergence work of this release (entries 81 to 83) and the run-time budget.
+`doc/design_review.rst` lists every finding of the design review with the run that covers it.
 
 ![drawn core](doc/core_layout.png)
 
