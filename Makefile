@@ -7,7 +7,7 @@
 #   make netlist   the controller through ORFS, then cells/hyddcc_ctrl.sp from its final netlist
 #   make flow      the controller through ORFS for ihp-sg13g2 (build/flow), then its slack
 #                  and violations
-#   make layout    draw the core in KLayout (build/layout/hyddcc_core.gds)
+#   make layout    draw the core and every drawn leaf in KLayout (build/layout/hyddcc_*.gds)
 #   make layout-png  remake doc/core_layout.png from that GDS
 #   make crossings   each block's shortest bench at the corner crossings (not part of CI)
 #   make datasheet RUN=build/signoff/hyddcc NAME=<commit of the run>   doc/datasheet.md and plots
@@ -19,6 +19,9 @@ RTL      := rtl/hyddcc_ctrl.sv
 TB       := tb/hyddcc_ctrl_tb.sv
 CONFIG   := signoff/hyddcc.toml
 CORE     := signoff/hyddcc_core.toml
+# every drawn block: one script in layout/ and one configuration of kind analog each
+LAYOUT_SCRIPTS := $(filter-out layout/rules.py layout/png.py,$(wildcard layout/*.py))
+LEAF_CONFIGS   := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/hyddcc_*.toml))
 C        ?= typical
 VENV     := build/venv
 VENV_BIN := $(abspath $(VENV))/bin
@@ -55,8 +58,10 @@ JOBS     := $(shell echo $$(( $$(nproc) + 2 )))
 # signoff's last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0
 # with every unmet item in signoff/pending, printed here
 signoff: venv layout
-	@PATH="$(VENV_BIN):$$PATH" signoff run $(CORE) > build/signoff_core.log 2>&1; rc=$$?; \
-	  tail -n 20 build/signoff_core.log; exit $$rc
+	@for c in $(LEAF_CONFIGS); do \
+	  log=build/signoff_$$(basename $$c .toml).log; \
+	  PATH="$(VENV_BIN):$$PATH" signoff run $$c > $$log 2>&1; rc=$$?; \
+	  tail -n 20 $$log; [ $$rc -eq 0 ] || exit $$rc; done
 	@PATH="$(VENV_BIN):$$PATH" signoff run -j $(JOBS) $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
 	  tail -n 60 build/signoff_run.log; \
 	  echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
@@ -81,7 +86,8 @@ flow:
 	python3 flow/flow_figures.py build/flow
 
 layout:
-	$(KLAYOUT) -r layout/core.py
+	@for script in $(LAYOUT_SCRIPTS); do echo "$(KLAYOUT) -r $$script"; \
+	  $(KLAYOUT) -r $$script || exit 1; done
 
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py
