@@ -331,10 +331,12 @@ margin or a measurement's truth, *low* costs clarity.
        alone stop at 0 C and below as vddl passes 0.44 to 0.8 V, whatever the solver,
        integration, tolerances or step limit. Their nets' charges lie under ngspice's charge
        tolerance, and a lower tolerance ran three of four such runs through, so the step control
-       likely misses the cells' edges; that is not proven. The rows whose runs stop stand in
-       ``signoff/pending``.
+       likely misses the cells' edges; that is not proven. With ngspice's debug output, every
+       solution tried at a stop holds NaN for every step down to 6e-20 s, and the controller
+       alone stops at typical too, while taking out any one group of its cells runs it through.
+       The rows whose runs stop stand in ``signoff/pending``.
      - ``testmode``, ``tm_chain``, ``tm_reset``, ``tm_pwr_rsthigh``; NOTES.md entries 69, 70,
-       81 and 82
+       81, 82 and 84
    * - D10
      - The model is not yet a product view (no pins, card, usage or range warning in the docs).
      - medium

@@ -591,6 +591,25 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     margin is folded into -180 to 180 deg as the gain margin folds the phase; the patched copy
     then reads -22.2 deg at fast_cold, and the product 68.7 deg at typical, as before (the post
     script on that run's data).
+84. **The stops of design review D9 are NaN solutions, not steps too long.** tm_reset at typical
+    stops in its 1 us ramp at 10.25 us with vddl at 0.30 V (one ngspice run of 6 s outside
+    signoff), and at slow_cold in the 100 us ramp at 83.09 us, as por_n starts to rise with vddl
+    at 0.79 V. With ngspice's debug output on, every solution tried after the last accepted point
+    of the slow_cold run holds NaN (the first free node, rst_n, is reported NaN), for every step
+    from 50 ns down to 6.25e-20 s, so step control is not what fails: one element's stamp turns
+    the whole solution NaN. The controller alone at typical and 27 C (its 34 cells, por_n and
+    rst_n at vddl through 1 kOhm, inputs low through 1 kOhm into 1 pF, no initial condition,
+    vddl from 0 to 1.2 V in 1 us) stops the same way at 10.38 us. Taking out any one group of
+    its cells (clock buffers, mode flops, shift flops, decode gates, input buffers, output
+    buffers, the reset gate) lets it run to its end, and only the hold buffers' removal still
+    stops (10.30 us), so no cell is at fault alone. With por_n held low by a 0 V source the
+    chain runs through at typical. A shunt of 1 TOhm or 1 POhm on every node (as a diagnosis
+    only) ran the slow_cold 100 us ramp through and stopped the brown-out case earlier
+    (28.06 us and 86.5 us against 98.1 us). Which element returns NaN was not found, since
+    ngspice reports the node and not the device. Circuit and source mends tried so far: a
+    faster reset edge (entry 68), the tester channels and smooth clock edges (entry 69), and
+    2 fF of wiring on every controller net (entry 82); each moved the stops, none removed them.
+    reset_ramps_brownout and powerup_rstn_high stay in `signoff/pending` with these attempts.
 
 ## Run-time budget
 
