@@ -8,7 +8,7 @@
 #   make flow      the controller through ORFS for ihp-sg13g2 (build/flow), then its slack
 #                  and violations
 #   make layout    draw the core and every drawn leaf in KLayout (build/layout/hyddcc_*.gds)
-#   make layout-png  remake doc/core_layout.png from that GDS
+#   make layout-png  remake doc/NAME_layout.png of every drawn block from its GDS
 #   make crossings   each block's shortest bench at the corner crossings (not part of CI)
 #   make datasheet RUN=build/signoff/hyddcc NAME=<commit of the run>   doc/datasheet.md and plots
 #   make model-records   records too long for CI, from the model (doc/model_records.md)
