@@ -57,11 +57,13 @@ JOBS     := $(shell echo $$(( $$(nproc) + 2 )))
 
 # signoff's last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0
 # with every unmet item in signoff/pending, printed here
+# the drawn blocks' own sign-offs run side by side, each on one core, ahead of the amplifier's
 signoff: venv layout
 	@for c in $(LEAF_CONFIGS); do \
-	  log=build/signoff_$$(basename $$c .toml).log; \
-	  PATH="$(VENV_BIN):$$PATH" signoff run $$c > $$log 2>&1; rc=$$?; \
-	  tail -n 20 $$log; [ $$rc -eq 0 ] || exit $$rc; done
+	  PATH="$(VENV_BIN):$$PATH" signoff run $$c > build/signoff_$$(basename $$c .toml).log 2>&1 & \
+	  done; wait
+	@for c in $(LEAF_CONFIGS); do log=build/signoff_$$(basename $$c .toml).log; \
+	  echo "== $$c"; tail -n 20 $$log; tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; done
 	@PATH="$(VENV_BIN):$$PATH" signoff run -j $(JOBS) $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
 	  tail -n 60 build/signoff_run.log; \
 	  echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
