@@ -14,29 +14,32 @@ XDIV inp inn mid vss hyddcc_divider
 XMNB0 ib ib vss vss sg13_hv_nmos w=28u l=4u ng=2
 * 10 uA into the PMOS bias diode
 XMNB1 pb ib vss vss sg13_hv_nmos w=28u l=4u ng=2
-* PMOS bias diode, 10 uA; W/L 20 for Vsd(sat) near 0.15 V in the sources it feeds
-XMPB0 pb pb vdd vdd sg13_hv_pmos w=20u l=1u ng=2
+* PMOS bias diode, 10 uA; W/L 60 puts the sources' Vdsat near 0.165 V at slow_hot (0.205 V at
+* W/L 20), which MPB2 needs under ncp
+XMPB0 pb pb vdd vdd sg13_hv_pmos w=60u l=1u ng=2
 * 10 uA into the sink diode nb2
-XMPB1 nb2 pb vdd vdd sg13_hv_pmos w=20u l=1u ng=2
+XMPB1 nb2 pb vdd vdd sg13_hv_pmos w=60u l=1u ng=2
 * sink bias diode, 10 uA/sq: strong inversion (gm/Id ~4) keeps the X-to-Z copy error low
 XMNB2 nb2 nb2 vss vss sg13_hv_nmos w=7u l=7u ng=1
 * 10 uA into the pair-cascode generator
-XMPB2 ncp pb vdd vdd sg13_hv_pmos w=20u l=1u ng=2
+XMPB2 ncp pb vdd vdd sg13_hv_pmos w=60u l=1u ng=2
 * replica of the pair cascodes at 1/15 of their current
 XMNC1R ncp ncp nr vss sg13_hv_nmos w=8u l=1u ng=1
-* 10 uA x 150 kOhm: pair drains (a', b') at 1.55 V (1.40 bcs, 1.62 wcs): pair A stays
-* saturated at vcm 2.0 V (Vt 0.85 with body effect); MPB2 keeps 0.18 V at ss, -40 C, 3.0 V
-XRC1 nr vss vss rppd w=0.5u l=294u b=0
+* 10 uA x 148 kOhm: pair drains (a', b') at 1.50 V (1.37 fast_cold, 1.63 slow_hot), so at vcm
+* 2.0 V pair A keeps 0.19 V over Vdsat at fast_cold and MPB2 0.05 V at slow_hot. 294 um left
+* MPB2 2 mV into triode at slow_hot; shorter lowers pair A's Vds and with it CMRR at vcm 2.0 V.
+XRC1 nr vss vss rppd w=0.5u l=285u b=0
 * 10 uA into the sink-cascode generator
-XMPB3 ncs pb vdd vdd sg13_hv_pmos w=20u l=1u ng=2
+XMPB3 ncs pb vdd vdd sg13_hv_pmos w=60u l=1u ng=2
 * replica of the sink cascodes (W 1/6 of theirs at 1/6 of the current)
 XMNC2R ncs ncs ns2 vss sg13_hv_nmos w=6.7u l=1u ng=1
 * replica of the sinks: the sinks sit at Vds = Vgs(nb2)
 XMNS2R ns2 ns2 vss vss sg13_hv_nmos w=7u l=7u ng=1
 
 * input stage
-* fingers up to 30 um where a tied row lies above, 15 um under the PMOS rows (LU.b), for
-* fewer extracted devices
+* fingers of 20 to 30 um, each row tied below and either tied above (the cascode and PMOS
+* rows carry a tap of their own there) or under a tied row (LU.a, LU.b), for fewer extracted
+* devices
 * tails, 150 uA each (15 x MNB0); uncascoded for headroom at vcm 1.3 V, 3.0 V.
 * tail A 1 % narrower: at vcm 2.0 V its higher Vds raises its current about 2 % over tail B's,
 * and the pairs' gm with it, so alpha stays under 1.0 over vcm (0.98 to 1.0)
@@ -51,12 +54,12 @@ XMB2 bp x  tb vss sg13_hv_nmos w=180u l=1.5u ng=6
 * shared cascodes: 150 uA each side, raise node a's resistance to the PMOS mirror's ro;
 * W 120: Vgs - Vt near 0.12 V, so the cascode gate fits under VDD at 3.0 V, and gm_c puts
 * the a'/b' poles well above the X-loop crossover
-XMC1 a ncp ap vss sg13_hv_nmos w=120u l=1u ng=8
-XMC2 b ncp bp vss sg13_hv_nmos w=120u l=1u ng=8
+XMC1 a ncp ap vss sg13_hv_nmos w=120u l=1u ng=4
+XMC2 b ncp bp vss sg13_hv_nmos w=120u l=1u ng=4
 * PMOS mirror load, 150 uA each; 180 um^2 for the load's share of offset (0.4 mV);
 * L 1.5 keeps the mirror pole near 100 MHz
-XMPM1 b b vdd vdd sg13_hv_pmos w=120u l=1.5u ng=8
-XMPM2 a b vdd vdd sg13_hv_pmos w=120u l=1.5u ng=8
+XMPM1 b b vdd vdd sg13_hv_pmos w=120u l=1.5u ng=4
+XMPM2 a b vdd vdd sg13_hv_pmos w=120u l=1.5u ng=4
 
 * X-loop compensation at node a: C_A (with the X/Z PMOS gates) sets the dominant pole,
 * R_A in series adds a zero near 100 MHz against the X-node pole (R1 x C_x)
@@ -66,14 +69,14 @@ XRA na a vss rppd w=2u l=11u b=0
 * X stage and its Z copy
 * X PMOS, 60 uA quiescent (class A: X sinks up to 60 uA, VCMREF - 50 mV into 1 kOhm at
 * slow_hot); 300 um^2: copy error about 0.3 mV sigma with the sinks; Z PMOS drawn identically
-XMPX x a vdd vdd sg13_hv_pmos w=200u l=1.5u ng=16
-XMPZ z a vdd vdd sg13_hv_pmos w=200u l=1.5u ng=16
+XMPX x a vdd vdd sg13_hv_pmos w=200u l=1.5u ng=8
+XMPZ z a vdd vdd sg13_hv_pmos w=200u l=1.5u ng=8
 * NMOS sinks, 60 uA (6 x MNB2), 294 um^2 each, strong inversion (gm/Id ~4) for the copy error
 XMSX sx nb2 vss vss sg13_hv_nmos w=42u l=7u ng=4
 XMSZ sz nb2 vss vss sg13_hv_nmos w=42u l=7u ng=4
 * sink cascodes: raise r_oz; X drawn as Z so the copies see equal Vds
-XMCX x ncs sx vss sg13_hv_nmos w=40u l=1u ng=4
-XMCZ z ncs sz vss sg13_hv_nmos w=40u l=1u ng=4
+XMCX x ncs sx vss sg13_hv_nmos w=40u l=1u ng=2
+XMCZ z ncs sz vss sg13_hv_nmos w=40u l=1u ng=2
 
 * power-down (pdb low): pulls a to VDD. With ib off, only the mirror's subthreshold current,
 * which fades as b rises, charges the X and Z gates and C_A, so a stays low and the X and Z

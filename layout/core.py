@@ -6,17 +6,17 @@ import pya
 # device sizes (um); keep equal to cells/hyddcc_core.sp
 PAIR_W, PAIR_L, PAIR_NG = 180, 1.5, 6
 TAIL_A_W, TAIL_W, TAIL_L, TAIL_NG = 415.8, 420, 4, 14
-CASC_W, CASC_L, CASC_NG = 120, 1, 8
-LOAD_W, LOAD_L, LOAD_NG = 120, 1.5, 8
-XZ_W, XZ_L, XZ_NG = 200, 1.5, 16
+CASC_W, CASC_L, CASC_NG = 120, 1, 4
+LOAD_W, LOAD_L, LOAD_NG = 120, 1.5, 4
+XZ_W, XZ_L, XZ_NG = 200, 1.5, 8
 SINK_W, SINK_L, SINK_NG = 42, 7, 4
-SINK_CASC_W, SINK_CASC_L, SINK_CASC_NG = 40, 1, 4
+SINK_CASC_W, SINK_CASC_L, SINK_CASC_NG = 40, 1, 2
 BIAS_N_W, BIAS_N_L = 28, 4
-BIAS_P_W, BIAS_P_L = 20, 1
+BIAS_P_W, BIAS_P_L, BIAS_P_NG = 60, 1, 2
 DIODE_W, DIODE_L = 7, 7
 REPLICA_P_W, REPLICA_S_W, REPLICA_L = 8, 6.7, 1
 PULLUP_W, PULLUP_L = 4, 1
-RC_W, RC_L, RC_SEGMENTS = 0.5, 294, 6
+RC_W, RC_L, RC_SEGMENTS = 0.5, 285, 6
 RA_W, RA_L = 2, 11
 CA_SIDE = 27
 ARM_W, ARM_L, ARM_SEGMENTS = 1, 255, 3
@@ -25,7 +25,7 @@ CDIV_SIDE = 72
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "ThickGateOx": (44, 0), "NWell": (31, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "ThickGateOx": (44, 0), "NWell": (31, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
     "Metal3.text": (30, 25),
 }
 
@@ -36,7 +36,10 @@ TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
 COLUMN_PITCH = 1.0
 ROW_GAP = 3.0
-DEVICE_GAP = 2.0
+DEVICE_GAP = 1.2
+# the end dummies of a PMOS row lie at least this far inside the well, clear of the well-proximity
+# shift
+WELL_MARGIN = 5.0
 
 
 class Drawing:
@@ -70,48 +73,56 @@ class Drawing:
 
 
 def via(drawing, lower, x, y, trans):
-    cut = {1: "Via1", 2: "Via2", 3: "Via3"}[lower]
-    metals = {1: ("Metal1", "Metal2"), 2: ("Metal2", "Metal3"), 3: ("Metal3", "Metal4")}[lower]
+    cut = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4"}[lower]
+    metals = {1: ("Metal1", "Metal2"), 2: ("Metal2", "Metal3"), 3: ("Metal3", "Metal4"), 4: ("Metal4", "Metal5")}[lower]
     drawing.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095, trans)
     for metal in metals:
         drawing.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2, trans)
 
 
 class Terminal:
-    def __init__(self, net, x, y, layer):
-        self.net, self.x, self.y, self.layer = net, x, y, layer
+    def __init__(self, role, x, y, layer):
+        self.role, self.x, self.y, self.layer = role, x, y, layer
 
 
 class Row:
-    """Devices side by side, a tap strip below them, and their nets' Metal4 tracks."""
+    """Devices side by side over a tap strip, and one Metal4 track per role: above the tap, or for
+    the roles of gate_order above the gates."""
 
-    def __init__(self, drawing, kind, y):
-        self.drawing, self.kind, self.y = drawing, kind, y
+    def __init__(self, drawing, kind):
+        self.drawing, self.kind, self.y = drawing, kind, 0.0
         self.items = []
         self.terminals = []
         self.order = []
-        self.top = y
+        self.gate_order = []
+        self.twist = None
+        self.top_tap = kind == "p"
 
-    def mos(self, name, w, l, ng, d, g, s):
+    def mos(self, w, l, ng, d, g, s, tie=None, flip=False):
         pcell_name = "nmosHV" if self.kind == "n" else "pmosHV"
         cell = self.drawing.pcell(pcell_name, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
-        self.items.append(("mos", name, cell, w / ng, l, ng, d, g, s))
+        self.items.append((cell, w / ng, d, g, s, tie, flip))
 
-    def dummy(self, w, l, ng, net):
-        self.mos("dummy", w, l, ng, net, net, net)
+    def dummy(self, w, l, tie):
+        rail = "vss" if self.kind == "n" else "vdd"
+        self.mos(w, l, 1, rail, rail, rail, tie)
+
+    def margin(self):
+        return 1.5 if self.kind == "n" else WELL_MARGIN + 1.0
 
     def measure(self):
-        widths = [cell.dbbox().width() for _, _, cell, *_ in self.items]
-        return sum(widths) + DEVICE_GAP * (len(widths) - 1)
+        widths = [cell.dbbox().width() for cell, *_ in self.items]
+        return sum(widths) + DEVICE_GAP * (len(widths) - 1) + self.margin()
 
-    def build(self, trans, x0=0.0):
+    def build(self, trans, x0, span_left):
         drawing = self.drawing
-        self.top = self.y
+        x0 += self.margin() - 1.5
         tap_y = self.y
         active_y = tap_y + 1.0 + (0.92 if self.kind == "n" else 1.3)
+        self.top = self.y
         x = x0
-        self.gaps = []
-        for _, _, cell, finger, _, _, d, g, s in self.items:
+        gaps = []
+        for cell, finger, d, g, s, tie, flip in self.items:
             strips = drawing.boxes(cell, "Metal1")
             polys = drawing.boxes(cell, "GatPoly")
             origin_x = x - cell.dbbox().left
@@ -119,7 +130,7 @@ class Row:
             top = active_y + finger
             centres = [origin_x + b.center().x for b in strips]
 
-            # gate: poly bar, contacts and Metal1 bar above the fingers
+            # gate bar
             for poly in polys:
                 drawing.box("GatPoly", origin_x + poly.left, top, origin_x + poly.right, top + 0.9, trans)
                 cx = origin_x + poly.center().x
@@ -129,36 +140,66 @@ class Row:
             drawing.box("GatPoly", left, top + 0.4, right, top + 0.9, trans)
             drawing.box("Metal1", left, top + 0.5, right, top + 0.8, trans)
 
-            # source and drain straps on Metal2
-            for parity, net, level in ((0, s, 0.3), (1, d, 0.7)):
+            # source and drain straps
+            gx = (centres[0] + centres[1]) / 2
+            via(drawing, 1, gx, top + 0.65, trans)
+            straps = [(g, gx, top + 0.65)]
+            for parity, role, level in ((int(flip), s, 0.3), (1 - int(flip), d, 0.7)):
                 y = active_y + finger * level
                 xs = centres[parity::2]
                 for cx in xs:
                     drawing.box("Metal1", cx - 0.145, y - 0.2, cx + 0.145, y + 0.2, trans)
                     via(drawing, 1, cx, y, trans)
                 drawing.box("Metal2", xs[0] - 0.2, y - 0.2, xs[-1] + 0.2, y + 0.2, trans)
-                self.terminals.append(Terminal(net, xs[0], y, "Metal2"))
-            gx = (centres[0] + centres[1]) / 2
-            via(drawing, 1, gx, top + 0.65, trans)
-            self.terminals.append(Terminal(g, gx, top + 0.65, "Metal2"))
+                straps.append((role, xs[0], y))
+
+            # a dummy is tied down to the tap on its outer side, so no jog of it runs beside a gate
+            if tie:
+                tx = x - DEVICE_GAP / 2 if tie == "left" else origin_x + cell.dbbox().right + DEVICE_GAP / 2
+                for _, sx, sy in straps:
+                    drawing.box("Metal2", min(sx, tx) - 0.2, sy - 0.2, max(sx, tx) + 0.2, sy + 0.2, trans)
+                drawing.box("Metal2", tx - 0.2, tap_y + 0.3, tx + 0.2, top + 0.85, trans)
+                via(drawing, 1, tx, tap_y + 0.5, trans)
+            else:
+                self.terminals += [Terminal(role, sx, sy, "Metal2") for role, sx, sy in straps]
             x = origin_x + cell.dbbox().right + DEVICE_GAP
-            self.gaps.append(x - DEVICE_GAP / 2)
+            gaps.append(x - DEVICE_GAP / 2)
             self.top = max(self.top, top + 1.2)
         self.right = x - DEVICE_GAP
-        self.gaps.pop()
+        gaps.pop()
+        self.gaps = gaps
 
-        # one ThickGateOx box over the row, and the row's tap
+        # thick oxide over the whole row, then the taps. A substrate tap reaches as far as the row
+        # below, so it also ties the top of a wider row (LU.b). A well, and the NMOS row under the
+        # wells, get a tap above their devices as well (LU.a, LU.b), joined at the row's ends.
         tgo_bottom = active_y - (0.52 if self.kind == "n" else 0.62)
         drawing.box("ThickGateOx", x0 - 0.7, tgo_bottom, self.right + 0.7, self.top, trans)
-        tap = "ptap1" if self.kind == "n" else "ntap1"
-        tap_cell = drawing.pcell(tap, {"w": f"{self.right - x0 + 3:.2f}u", "l": "1u"})
-        drawing.place(tap_cell, x0 - 1.5, tap_y, trans)
-        tap_net = "vss" if self.kind == "n" else "vdd"
-        for tx in [x0 - 1.0, self.right + 1.0] + self.gaps:
-            via(drawing, 1, tx, tap_y + 0.5, trans)
-            self.terminals.append(Terminal(tap_net, tx, tap_y + 0.5, "Metal2"))
+        ends = [x0 - DEVICE_GAP / 2, self.right + DEVICE_GAP / 2]
+        rail = "vss" if self.kind == "n" else "vdd"
+        if self.kind == "n":
+            left = min(span_left, x0)
+            tap_cell = drawing.pcell("ptap1", {"w": f"{self.right - left + 3:.2f}u", "l": "1u"})
+            drawing.place(tap_cell, left - 1.5, tap_y, trans)
+        if self.top_tap:
+            tap_cell = drawing.pcell("ptap1" if self.kind == "n" else "ntap1", {"w": f"{self.right - x0 + 3:.2f}u", "l": "1u"})
+            top_tap = self.top + 0.3
+            drawing.place(tap_cell, x0 - 1.5, top_tap, trans)
+            for tx in ends:
+                drawing.box("Metal2", tx - 0.2, tap_y + 0.3, tx + 0.2, top_tap + 0.7, trans)
+                via(drawing, 1, tx, top_tap + 0.5, trans)
+            self.top = top_tap + 1.0
         if self.kind == "p":
-            drawing.box("NWell", x0 - 2.0, tap_y - 0.5, self.right + 2.0, self.top + 0.3, trans)
+            drawing.place(tap_cell, x0 - 1.5, tap_y, trans)
+            well = WELL_MARGIN - 0.5
+            drawing.box("NWell", x0 - well, tap_y - 0.5, self.right + well, self.top + 0.5, trans)
+            self.top += 0.2
+        for tx in ends + gaps:
+            via(drawing, 1, tx, tap_y + 0.5, trans)
+            self.terminals.append(Terminal(rail, tx, tap_y + 0.5, "Metal2"))
+        self.track_y0 = tap_y + 1.3
+        if self.gate_order:
+            self.gate_y0 = self.top + 0.3
+            self.top = self.gate_y0 + (len(self.gate_order) - 1) * TRACK_PITCH + 0.5
         self.top += 0.3
 
 
@@ -242,112 +283,193 @@ class Passives:
         self.right = x
 
 
-def track_nets(band):
-    nets = [net for net in band.order if any(t.net == net for t in band.terminals)]
+def track_roles(band):
+    above = getattr(band, "gate_order", [])
+    roles = [role for role in band.order if "/" in role or any(t.role == role for t in band.terminals)]
     for terminal in band.terminals:
-        if terminal.net not in nets:
-            nets.append(terminal.net)
-    return nets
+        if terminal.role not in roles + above:
+            roles.append(terminal.role)
+    return roles
 
 
-def route(drawing, band, trans, column_x, track_y0):
-    """Each terminal jogs on Metal3 to its net's Metal4 track, which runs to the net's column."""
+def tracks(band):
+    """Role and height of each track: those of band.order below the devices, from just above the
+    tap, and those of band.gate_order above the gates."""
+    below = [(role, band.track_y0 + index * TRACK_PITCH) for index, role in enumerate(track_roles(band))]
+    above = [(role, band.gate_y0 + index * TRACK_PITCH) for index, role in enumerate(getattr(band, "gate_order", []))]
+    return below + above
+
+
+def route(drawing, band, trans, columns, net_of):
+    """Each terminal jogs on Metal3 to its role's Metal4 track, which runs from the band's left end
+    to the role's column. A role written "vss/guard" is a second track of vss with no terminals."""
     ends = []
-    for index, net in enumerate(track_nets(band)):
-        y = track_y0 + index * TRACK_PITCH
-        members = [t for t in band.terminals if t.net == net]
-        for terminal in members:
+    left = min(t.x for t in band.terminals)
+    twist = getattr(band, "twist", None)
+    for role, y in tracks(band):
+        xs = columns(role)
+        middle = None
+        if twist and role in twist:
+            middle = min(band.gaps, key=lambda gap: abs(gap - (left + band.right) / 2))
+            step = TRACK_PITCH if role == twist[0] else -TRACK_PITCH
+        for terminal in [t for t in band.terminals if t.role == role]:
+            target = y + step if middle is not None and terminal.x > middle else y
             if terminal.layer == "Metal2":
                 via(drawing, 2, terminal.x, terminal.y, trans)
             # a jog shorter than its pads is drawn as wide as them, to leave no notch
-            half = 0.2 if abs(terminal.y - y) < 0.6 else 0.15
-            drawing.box("Metal3", terminal.x - half, terminal.y, terminal.x + half, y, trans)
-            via(drawing, 3, terminal.x, y, trans)
-        x_end = column_x(net)
-        left = min(t.x for t in members)
-        drawing.box("Metal4", left, y - TRACK_WIDTH / 2, x_end, y + TRACK_WIDTH / 2, trans)
-        via(drawing, 3, x_end, y, trans)
-        ends.append((net, y))
+            half = 0.2 if abs(terminal.y - target) < 0.6 else 0.15
+            drawing.box("Metal3", terminal.x - half, terminal.y, terminal.x + half, target, trans)
+            via(drawing, 3, terminal.x, target, trans)
+        if middle is not None:
+            y = draw_twist(drawing, trans, left, y, max(xs), middle, role == twist[0])
+        else:
+            drawing.box("Metal4", left, y - TRACK_WIDTH / 2, max(xs), y + TRACK_WIDTH / 2, trans)
+        for x in xs:
+            via(drawing, 3, x, y, trans)
+            end = trans * pya.DPoint(x, y)
+            ends.append((round(end.x, 3), net_of(role), end.y))
     return ends
 
 
-def ddcc_bands(drawing, nets, trans):
-    def n(name):
-        return nets.get(name, name)
+def draw_twist(drawing, trans, left, y, end, middle, lower):
+    """Two adjacent tracks exchange heights at the device gap nearest the middle of the row, so
+    that each lies half its length nearer the gates and half nearer the row above. The lower one
+    steps up on Metal3; the upper one bridges over it on Metal5. Returns the height at the end."""
+    half = TRACK_WIDTH / 2
+    if lower:
+        up = y + TRACK_PITCH
+        drawing.box("Metal4", left, y - half, middle, y + half, trans)
+        drawing.box("Metal4", middle, up - half, end, up + half, trans)
+        drawing.box("Metal3", middle - 0.2, y, middle + 0.2, up, trans)
+        via(drawing, 3, middle, y, trans)
+        via(drawing, 3, middle, up, trans)
+        return up
+    else:
+        down = y - TRACK_PITCH
+        start, stop = middle - 0.7, middle + 0.7
+        drawing.box("Metal4", left, y - half, start, y + half, trans)
+        drawing.box("Metal4", stop, down - half, end, down + half, trans)
+        drawing.box("Metal5", start - 0.2, y - 0.2, stop + 0.2, y + 0.2, trans)
+        drawing.box("Metal5", stop - 0.2, down - 0.2, stop + 0.2, y + 0.2, trans)
+        via(drawing, 4, start, y, trans)
+        via(drawing, 4, stop, down, trans)
+        return down
 
-    rows = []
-    y = 0.0
 
-    def row(kind):
-        r = Row(drawing, kind, 0.0)
-        rows.append(r)
-        return r
+# one finger each, common centroid, and the right half the left half mirrored with the sides
+# exchanged, so each gate has one row end: the end fingers see more of the substrate
+PAIR_PATTERN = "ABABBB" "AAABAB"
 
-    # input pairs at the bottom, next to the divider: halves in ABBA order, a dummy at each end
+
+def pair_row(drawing, plus, minus, tail):
+    """One input pair between two dummy fingers. The gates' tracks run above the gates between vss
+    guards, clear of every drain jog. Below, ap and bp lie each between vss and the other, and the
+    tail's track above them, so that every drain jog runs beside a source jog alike."""
+    row = Row(drawing, "n")
+    row.order = ["vss", "ap", "bp", "vss/guard", tail]
+    row.gate_order = ["vss/above", plus, minus, "vss/top"]
+    row.twist = (plus, minus)
     finger = PAIR_W / PAIR_NG
-    half = PAIR_NG // 2
-    for plus, minus, tail in (("y1", "y2", "ta"), ("y3", "x", "tb")):
-        pair = row("n")
-        pair.order = [n(plus), n("ap"), n(tail), n("bp"), n(minus)]
-        pair.dummy(2 * finger, PAIR_L, 2, "vss")
-        for drain, gate in (("ap", plus), ("bp", minus), ("bp", minus), ("ap", plus)):
-            pair.mos("M", finger * half, PAIR_L, half, n(drain), n(gate), n(tail))
-        pair.dummy(2 * finger, PAIR_L, 2, "vss")
+    row.dummy(finger, PAIR_L, "left")
+    for index, part in enumerate(PAIR_PATTERN):
+        drain, gate = ("ap", plus) if part == "A" else ("bp", minus)
+        row.mos(finger, PAIR_L, 1, drain, gate, tail, flip=index >= len(PAIR_PATTERN) // 2)
+    row.dummy(finger, PAIR_L, "right")
+    return row
 
-    for name, tail, width in (("MTA", "ta", TAIL_A_W), ("MTB", "tb", TAIL_W)):
-        row("n").mos(name, width, TAIL_L, TAIL_NG, n(tail), n("ib"), "vss")
 
-    bias = row("n")
-    bias.mos("MNB0", BIAS_N_W, BIAS_N_L, 2, n("ib"), n("ib"), "vss")
-    bias.mos("MNB1", BIAS_N_W, BIAS_N_L, 2, n("pb"), n("ib"), "vss")
-    bias.mos("MNB2", DIODE_W, DIODE_L, 1, n("nb2"), n("nb2"), "vss")
-    bias.mos("MNS2R", DIODE_W, DIODE_L, 1, n("ns2"), n("ns2"), "vss")
-    bias.mos("MNC1R", REPLICA_P_W, REPLICA_L, 1, n("ncp"), n("ncp"), n("nr"))
-    bias.mos("MNC2R", REPLICA_S_W, REPLICA_L, 1, n("ncs"), n("ncs"), n("ns2"))
+def ddcc_bands(drawing, trans):
+    rows = [pair_row(drawing, "y1", "y2", "ta"), pair_row(drawing, "y3", "x", "tb")]
 
-    # sinks and their cascodes, X and Z in common centroid
-    sink = row("n")
-    part = SINK_NG // 2
-    for side in "xzzx":
-        sink.mos("MS" + side, SINK_W / SINK_NG * part, SINK_L, part, n("s" + side), n("nb2"), "vss")
-    part = SINK_CASC_NG // 2
-    for side in "xzzx":
-        sink.mos("MC" + side, SINK_CASC_W / SINK_CASC_NG * part, SINK_CASC_L, part, n(side), n("ncs"), n("s" + side))
+    # the tails in two-finger parts, A and B alternating about their reference
+    tails = Row(drawing, "n")
+    tails.order = ["vss", "ta", "ib", "tb"]
+    finger = TAIL_W / TAIL_NG
+    tails.dummy(finger, TAIL_L, "left")
+    for part in "ABABABAMBABABAB":
+        if part == "M":
+            tails.mos(BIAS_N_W, BIAS_N_L, 2, "ib", "ib", "vss")
+        else:
+            width = (TAIL_A_W if part == "A" else TAIL_W) / TAIL_NG * 2
+            tails.mos(width, TAIL_L, 2, "ta" if part == "A" else "tb", "ib", "vss")
+    tails.dummy(finger, TAIL_L, "right")
+    rows.append(tails)
 
-    casc = row("n")
-    casc.order = [n("ap"), n("a"), n("ncp"), n("b"), n("bp")]
-    part = CASC_NG // 2
-    for drain, source in (("a", "ap"), ("b", "bp"), ("b", "bp"), ("a", "ap")):
-        casc.mos("MC", CASC_W / CASC_NG * part, CASC_L, part, n(drain), n("ncp"), n(source))
+    bias = Row(drawing, "n")
+    bias.order = ["vss", "ib", "pb", "nb2", "ns2", "ncp", "nr", "ncs"]
+    bias.mos(BIAS_N_W, BIAS_N_L, 2, "pb", "ib", "vss")
+    bias.mos(DIODE_W, DIODE_L, 1, "nb2", "nb2", "vss")
+    bias.mos(DIODE_W, DIODE_L, 1, "ns2", "ns2", "vss")
+    bias.mos(REPLICA_P_W, REPLICA_L, 1, "ncp", "ncp", "nr")
+    bias.mos(REPLICA_S_W, REPLICA_L, 1, "ncs", "ncs", "ns2")
+    rows.append(bias)
 
-    load = row("p")
-    part = LOAD_NG // 2
-    for drain in ("b", "a", "a", "b"):
-        load.mos("MPM", LOAD_W / LOAD_NG * part, LOAD_L, part, n(drain), n("b"), "vdd")
-    for drain in ("pb", "nb2", "ncp", "ncs"):
-        load.mos("MPB", BIAS_P_W, BIAS_P_L, 2, n(drain), n("pb"), "vdd")
-    load.mos("MPA", PULLUP_W, PULLUP_L, 1, n("a"), "pdb", "vdd")
+    # sinks z x z x x z x z, their cascodes z x x z, dummies at both ends of each group
+    sink = Row(drawing, "n")
+    sink.order = ["vss", "sx", "sz", "nb2", "ncs", "x", "z"]
+    finger = SINK_W / SINK_NG
+    sink.dummy(finger, SINK_L, "left")
+    for side in "zxzxxzxz":
+        sink.mos(finger, SINK_L, 1, "s" + side, "nb2", "vss")
+    sink.dummy(finger, SINK_L, "right")
+    finger = SINK_CASC_W / SINK_CASC_NG
+    sink.dummy(finger, SINK_CASC_L, "left")
+    for side in "zxxz":
+        sink.mos(finger, SINK_CASC_L, 1, side, "ncs", "s" + side)
+    sink.dummy(finger, SINK_CASC_L, "right")
+    rows.append(sink)
 
-    # X and Z devices interdigitated, four parts each
-    xz = row("p")
-    part = XZ_NG // 4
-    for side in "xzxzzxzx":
-        xz.mos("MP" + side, XZ_W / XZ_NG * part, XZ_L, part, n(side), n("a"), "vdd")
+    # under the PMOS rows, so tied above as well
+    casc = Row(drawing, "n")
+    casc.top_tap = True
+    casc.order = ["vss", "ap", "a", "ncp", "b", "bp"]
+    finger = CASC_W / CASC_NG
+    casc.dummy(finger, CASC_L, "left")
+    for side in "abab" "baba":
+        casc.mos(finger, CASC_L, 1, side, "ncp", side + "p")
+    casc.dummy(finger, CASC_L, "right")
+    rows.append(casc)
+
+    # mirror b a b a a b a b between dummies, then the bias sources and the power-down switch
+    load = Row(drawing, "p")
+    load.order = ["vdd", "b", "a", "pb", "nb2", "ncp", "ncs", "pdb"]
+    finger = LOAD_W / LOAD_NG
+    load.dummy(finger, LOAD_L, "left")
+    for drain in "babaabab":
+        load.mos(finger, LOAD_L, 1, drain, "b", "vdd")
+    load.dummy(finger, LOAD_L, "right")
+    for drain in ("nb2", "pb", "ncp", "ncs"):
+        load.mos(BIAS_P_W, BIAS_P_L, BIAS_P_NG, drain, "pb", "vdd")
+    load.mos(PULLUP_W, PULLUP_L, 1, "a", "pdb", "vdd")
+    rows.append(load)
+
+    xz = Row(drawing, "p")
+    xz.order = ["vdd", "x", "a", "z"]
+    finger = XZ_W / XZ_NG
+    xz.dummy(finger, XZ_L, "left")
+    for side in "zxzxxzxz":
+        xz.mos(2 * finger, XZ_L, 2, side, "a", "vdd")
+    xz.dummy(finger, XZ_L, "right")
+    rows.append(xz)
 
     # rows end at one right edge, next to the channel
     right = max(r.measure() for r in rows)
+    y = 0.0
+    below = right
     for r in rows:
         r.y = y
-        r.build(trans, right - r.measure())
-        tracks = len(track_nets(r))
-        assert tracks * TRACK_PITCH < r.top - r.y, "too many tracks for the row"
+        r.build(trans, right - r.measure(), below)
+        below = right - r.measure()
+        tracks = len(track_roles(r))
+        assert 1.3 + tracks * TRACK_PITCH < r.top - r.y, "too many tracks for the row"
         y = r.top + ROW_GAP
 
     passives = Passives(drawing, y, 5)
-    passives.resistor("rppd", RA_W, RA_L, 1, n("na"), n("a"))
-    passives.resistor("rppd", RC_W, RC_L, RC_SEGMENTS, n("nr"), "vss")
-    passives.cap(CA_SIDE, "vdd", n("na"))
+    passives.resistor("rppd", RA_W, RA_L, 1, "na", "a")
+    passives.resistor("rppd", RC_W, RC_L, RC_SEGMENTS, "nr", "vss")
+    passives.cap(CA_SIDE, "vdd", "na")
     passives.build(trans, right - passives.measure())
+    passives.track_y0 = passives.y + 0.3
     rows.append(passives)
     return rows
 
@@ -359,57 +481,75 @@ def divider_band(drawing, y, right):
     band.cap(CDIV_SIDE, "mid", "inp")
     band.cap(CDIV_SIDE, "mid", "inn")
     band.build(pya.DTrans(), right - band.measure())
+    band.track_y0 = band.y + 0.3
     return band
 
 
-def own_columns(nets):
-    # ap and bp see the same neighbours in the channel, so the common mode couples alike
-    roles = ["ib", "pb", "nb2", "ncs", "ns2", "nr", "ncp", "tb", "na", "z", "sz", "sx", "x",
-             "y1", "a", "ap", "ta", "bp", "b", "y2"]
-    columns = []
-    for role in roles:
-        net = nets[role]
-        if net not in SHARED and net not in columns:
-            columns.append(net)
-    return columns
+# a DDCC's own columns, nearest its rows first. The gates of pair A end at once, so neither
+# crosses another net's column. ap and bp both lie between a mirror node and ta.
+OWN_ROLES = ["y1", "y2", "ib", "pb", "nb2", "ncs", "ns2", "nr", "ncp", "tb", "na", "z", "sz", "sx", "x",
+             "a", "ap", "ta", "bp", "b"]
 
 
 def draw():
     drawing = Drawing()
-    main_nets = {"y1": "y1m", "y2": "y2m", "y3": "y3", "x": "xm", "z": "zm", "ib": "ibm"}
-    red_nets = {"y1": "mid", "y2": "mid", "y3": "y3", "x": "xr", "z": "zr", "ib": "ibr"}
-    internal = ["ap", "bp", "a", "b", "na", "ta", "tb", "pb", "nb2", "ncp", "ncs", "nr", "ns2", "sx", "sz"]
-    for prefix, nets in (("m_", main_nets), ("r_", red_nets)):
-        nets.update({name: prefix + name for name in internal})
+    main_nets = {"y1": "y1m", "y2": "y2m", "x": "xm", "z": "zm", "ib": "ibm"}
+    red_nets = {"y1": "mid", "y2": "mid", "x": "xr", "z": "zr", "ib": "ibr"}
 
-    main = ddcc_bands(drawing, main_nets, pya.DTrans())
+    def net_map(nets, prefix):
+        def net_of(role):
+            role = role.split("/")[0]
+            if role in SHARED:
+                return role
+            return nets.get(role, prefix + role)
+        return net_of
+
+    main_net = net_map(main_nets, "m_")
+    red_net = net_map(red_nets, "r_")
+    main = ddcc_bands(drawing, pya.DTrans())
     right = max(band.right for band in main)
 
-    # columns: the main DDCC's own nets, the shared ones, then the redundant DDCC's
-    main_own = own_columns(main_nets)
-    red_own = own_columns(red_nets)[::-1]
-    order = main_own + SHARED + red_own
-    channel = right + 4.0
-    column = {net: channel + index * COLUMN_PITCH for index, net in enumerate(order)}
+    # channel: the main DDCC's own columns, the shared ones, then the redundant DDCC's mirrored
+    order = [("m", role) for role in OWN_ROLES] + [("s", net) for net in SHARED] + [("r", role) for role in OWN_ROLES[::-1]]
+    channel = right + WELL_MARGIN + 0.5
+    position = {key: channel + index * COLUMN_PITCH for index, key in enumerate(order)}
     axis = channel + (len(order) - 1) * COLUMN_PITCH / 2
     mirror = pya.DTrans(pya.DTrans.M90, pya.DVector(2 * axis, 0))
-    red = ddcc_bands(drawing, red_nets, mirror)
+    red = ddcc_bands(drawing, mirror)
+
+    def own_columns(side, local):
+        def columns(role):
+            role = role.split("/")[0]
+            key = ("s", role) if role in SHARED else (side, role)
+            return [local(position[key])]
+        return columns
+
+    ends = []
+    for bands, trans, side, local, net_of in ((main, pya.DTrans(), "m", lambda x: x, main_net),
+                                              (red, mirror, "r", lambda x: 2 * axis - x, red_net)):
+        for band in bands:
+            ends += route(drawing, band, trans, own_columns(side, local), net_of)
+
+    # the divider joins both of the redundant pair A's gate columns
+    def divider_columns(role):
+        if role == "mid":
+            return [position[("r", "y1")], position[("r", "y2")]]
+        return [position[("s", role)]]
+
+    height = 3 * TRACK_PITCH + 4.0 + max(CDIV_SIDE + 5.0, ARM_L / ARM_SEGMENTS + 1.0)
+    divider = divider_band(drawing, -(height + ROW_GAP), channel - 4.0)
+    ends += route(drawing, divider, pya.DTrans(), divider_columns, lambda role: role)
 
     spans = {}
-    for bands, trans, local in ((main, pya.DTrans(), lambda x: x), (red, mirror, lambda x: 2 * axis - x)):
-        for band in bands:
-            for net, y in route(drawing, band, trans, lambda net: local(column[net]), band.y + 0.3):
-                spans.setdefault(net, []).append(y)
-
-    divider = divider_band(drawing, -(3 * TRACK_PITCH + 9.0 + CDIV_SIDE + ROW_GAP), channel - 4.0)
-    for net, y in route(drawing, divider, pya.DTrans(), lambda net: column[net], divider.y + 0.3):
-        spans.setdefault(net, []).append(y)
-
-    for net, ys in spans.items():
-        x = column[net]
+    for x, net, y in ends:
+        spans.setdefault((x, net), []).append(y)
+    pins = {}
+    for (x, net), ys in sorted(spans.items()):
         drawing.box("Metal3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2, pya.DTrans())
+        pins.setdefault(net, (x, max(ys)))
     for net in PORTS:
-        drawing.top.shapes(drawing.index["Metal3.text"]).insert(pya.DText(net, pya.DTrans(column[net], max(spans[net]))))
+        x, y = pins[net]
+        drawing.top.shapes(drawing.index["Metal3.text"]).insert(pya.DText(net, pya.DTrans(x, y)))
     return drawing
 
 
