@@ -9,15 +9,15 @@ XMB   ib   ib   vss vss sg13_hv_nmos w=5u   l=1u   ng=1
 XMT   tail ib   vss vss sg13_hv_nmos w=20u  l=1u   ng=4
 
 * input pair, 20 uA each, gm1 about 0.28 mS; 64 um2 each for offset and flicker noise
-XM1   d1   inn  tail vss sg13_hv_nmos w=64u  l=1u   ng=8
-XM2   d2   inp  tail vss sg13_hv_nmos w=64u  l=1u   ng=8
+XM1   d1   inn  tail vss sg13_hv_nmos w=64u  l=1u   ng=4
+XM2   d2   inp  tail vss sg13_hv_nmos w=64u  l=1u   ng=4
 
 * mirror load at the output PMOS's current density, so the systematic offset stays near 1 mV
-XM3   d1   d1   vdd vdd sg13_hv_pmos w=20u  l=1u   ng=4
-XM4   d2   d1   vdd vdd sg13_hv_pmos w=20u  l=1u   ng=4
+XM3   d1   d1   vdd vdd sg13_hv_pmos w=20u  l=1u   ng=2
+XM4   d2   d1   vdd vdd sg13_hv_pmos w=20u  l=1u   ng=2
 
 * output stage, 240 uA: gm2 about 2.4 mS puts the output pole above 100 MHz with 3 pF
-XM6   out  d2   vdd vdd sg13_hv_pmos w=240u l=0.5u ng=24
+XM6   out  d2   vdd vdd sg13_hv_pmos w=240u l=0.5u ng=12
 XM7   out  ib   vss vss sg13_hv_nmos w=120u l=1u   ng=12
 
 * miller compensation, Cc 1.1 pF. Rz 2.2 kOhm keeps the zero in the left half plane. A larger

@@ -1,0 +1,31 @@
+hyddcc_rofb_amp alone: open-loop gain and unity-gain frequency in its use
+* Load as in the ROFB loop: the y3 net (3 pF) and Rf (36 kOhm) to the virtual ground at ns.
+* DC is closed through 1 GH from out to inn, the AC drive enters inn through 1 F.
+.param vcmref=1.65
+vdd   vdd 0 {vdd}
+vcm   vcmref 0 {vcmref}
+iib   vdd ib 10u
+XA    vcmref fb out ib vdd vdd 0 hyddcc_rofb_amp
+lbrk  out fb 1g
+cbrk  fb drive 1
+vac   drive 0 dc 0 ac 1
+cl    out 0 3p
+rf    out vcmref 36k
+
+.control
+op
+let vout_q = v(out)
+echo "vout_q = $&vout_q"
+ac dec 40 1k 1g
+let adb = db(-v(out)/v(fb))
+let aph = 180/pi*cph(-v(out)/v(fb))
+meas ac a0_db find adb at=1k
+meas ac ugf when adb=0
+meas ac phu find aph at=ugf
+let ugf_mhz = ugf/1e6
+let pm_deg = 180 + phu
+echo "a0_db = $&a0_db"
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end
