@@ -18,14 +18,10 @@ let vout_q = v(out)
 echo "vout_q = $&vout_q"
 ac dec 40 1k 1g
 let adb = db(-v(out)/v(fb))
-let aph = 180/pi*cph(-v(out)/v(fb))
 meas ac a0_db find adb at=1k
 meas ac ugf when adb=0
-meas ac phu find aph at=ugf
 let ugf_mhz = ugf/1e6
-let pm_deg = 180 + phu
 echo "a0_db = $&a0_db"
 echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm_deg"
 .endc
 .end

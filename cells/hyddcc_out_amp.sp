@@ -11,14 +11,14 @@ XMB   ib   ib   vss vss sg13_hv_nmos w=5u   l=1u   ng=1
 XMT   tail ib   vss vss sg13_hv_nmos w=25u  l=1u   ng=5
 * input pair: 25 uA each at gm/Id ~13 (gm1 ~0.33 mS); W L = 32 um2 -> sigma(Vt) 1.2 mV each;
 * Cgs ~0.1 pF keeps the load on the Z node small (< 0.2 pF)
-XM1   d1   inn  tail vss sg13_hv_nmos w=32u  l=1u   ng=4
-XM2   d2   inp  tail vss sg13_hv_nmos w=32u  l=1u   ng=4
+XM1   d1   inn  tail vss sg13_hv_nmos w=32u  l=1u   ng=2
+XM2   d2   inp  tail vss sg13_hv_nmos w=32u  l=1u   ng=2
 * mirror load: 25 uA at 2.1 uA/um, same current density as the output PMOS (low systematic offset)
 XM3   d1   d1   vdd vdd sg13_hv_pmos w=12u  l=0.5u ng=2
 XM4   d2   d1   vdd vdd sg13_hv_pmos w=12u  l=0.5u ng=2
 * output PMOS: 20 x the mirror -> 500 uA at the mirror's Vsg, gm2 ~3.5 mS puts the output
 * pole (10 pF) near 50 MHz, well above the 1/6 loop's ~13 MHz crossover
-XM6   out  d2   vdd vdd sg13_hv_pmos w=240u l=0.5u ng=24
+XM6   out  d2   vdd vdd sg13_hv_pmos w=240u l=0.5u ng=12
 * output sink: 34 x the diode -> 340 uA; sinks the 10k load's 65 uA at 0.65 V with room
 XM7   out  ib   vss vss sg13_hv_nmos w=170u l=1u   ng=17
 * Miller compensation: Cc 0.55 pF -> gm1 / (2 pi Cc) ~ 95 MHz, unity gain ~70 MHz into the
