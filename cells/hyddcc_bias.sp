@@ -17,9 +17,10 @@ XMN2C pc   iref n2  vss sg13_hv_nmos w=24u l=2u ng=2
 * copy to the PMOS cascode-bias leg
 XMN3  n3   gn   vss vss sg13_hv_nmos w=24u l=6u ng=2
 XMN3C vcp  iref n3  vss sg13_hv_nmos w=24u l=2u ng=2
-* cascode bias: W/L = 1 PMOS diode, Vsg ~1.5 V, sets vcp = VDD - 1.5 V; leaves the mirror
-* devices ~0.6 V of Vsd (above Vdsat ~0.15 V) over corners
-XMPB  vcp  vcp  vdd vdd sg13_hv_pmos w=6u  l=6u ng=1
+* cascode bias: W/L = 1.5 PMOS diode, Vsg about 1.4 V. XMP1's Vsg is split between the mirror
+* device and its cascode, and this width leaves each at least 0.2 V above saturation at every
+* corner (least: XMP2 at slow_hot, 208 mV). W/L = 1 left XMP2 only 12 mV there.
+XMPB  vcp  vcp  vdd vdd sg13_hv_pmos w=9u  l=6u ng=1
 * PMOS reference: mirror device W/L = 4, W L = 64 um2 (sigma(Vt) 0.56 mV, gm/Id ~8 ->
 * ~0.45 % per device), gate taken at the cascode's drain (low-voltage cascode)
 XMP1  pa   pc   vdd vdd sg13_hv_pmos w=16u l=4u ng=2
