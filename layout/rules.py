@@ -87,6 +87,11 @@ def lu_b(layout, cell):
     nplus = (activ - psd - nwell).merged()
     ties = (activ & psd).merged() - nwell
     ties = ties.interacting(contacts)
+    # a passive block has no N+ to guard, but its bulk tie must still be there
+    if nplus.is_empty():
+        if ties.is_empty():
+            raise LayoutError("neither N+ nor a contacted substrate tie to measure")
+        return 0.0, 0.0
     return farthest_distance(nplus, ties, layout.dbu), nplus.area() * layout.dbu ** 2
 
 

@@ -74,9 +74,15 @@ def test_lu_b_without_ties_fails(tmp_path):
         rules.measure(write(tmp_path, {"Activ": [(0, 0, 10, 1)]}))
 
 
-def test_lu_b_without_nplus_fails(tmp_path):
+def test_lu_b_without_nplus_is_zero(tmp_path):
+    figures = rules.measure(write(tmp_path, tie(0, 0, 1, 1)))
+    assert figures["lu_b_max_um"] == 0.0
+    assert figures["lu_b_nplus_um2"] == 0.0
+
+
+def test_lu_b_without_nplus_or_ties_fails(tmp_path):
     with pytest.raises(rules.LayoutError):
-        rules.measure(write(tmp_path, tie(0, 0, 1, 1)))
+        rules.measure(write(tmp_path, {"Metal1": [(0, 0, 10, 1)]}))
 
 
 # wide-metal spacing
