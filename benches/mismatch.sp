@@ -2,8 +2,11 @@ hyddcc mismatch: one seed a run: CMRR at 10 kHz, input-referred offset, X-referr
 * dIz of each DDCC (F2) is its Z current less its X current at zero input. The currents are read
 * across R1, R2, R1r and Rin with each resistor's own value at the operating point (r_dc of the
 * kit's r3_cmc device), so this seed's resistor mismatch and the corner are counted.
+* benches/mismatch.py runs it, with one line a resistor in place of the marker: the drawn
+* networks' units are found by their nets, since extraction renumbers them.
 .param vcm=1.65
-.include cells/hyddcc_core.sp
+.include header.spice
+.include cells.spice
 .include cells/hyddcc_amp.sp
 .include cells/hyddcc.sp
 .include benches/hyddcc_env.inc
@@ -15,20 +18,9 @@ Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
 .options klu
 .control
 op
+echo "op_done = 1"
 let vos_out = v(out) - v(vcmref)
-let r1 = @n.xdut.xamp.xgnet.xr1.nr1[r_dc]
-* R2 and Rin are strings of units (17 and 5)
-let r2 = 0
-let r2 = r2 + @n.xdut.xamp.xgnet.xr2_1.nr1[r_dc] + @n.xdut.xamp.xgnet.xr2_2.nr1[r_dc] + @n.xdut.xamp.xgnet.xr2_3.nr1[r_dc]
-let r2 = r2 + @n.xdut.xamp.xgnet.xr2_4.nr1[r_dc] + @n.xdut.xamp.xgnet.xr2_5.nr1[r_dc] + @n.xdut.xamp.xgnet.xr2_6.nr1[r_dc]
-let r2 = r2 + @n.xdut.xamp.xgnet.xr2_7.nr1[r_dc] + @n.xdut.xamp.xgnet.xr2_8.nr1[r_dc] + @n.xdut.xamp.xgnet.xr2_9.nr1[r_dc]
-let r2 = r2 + @n.xdut.xamp.xgnet.xr2_10.nr1[r_dc] + @n.xdut.xamp.xgnet.xr2_11.nr1[r_dc] + @n.xdut.xamp.xgnet.xr2_12.nr1[r_dc]
-let r2 = r2 + @n.xdut.xamp.xgnet.xr2_13.nr1[r_dc] + @n.xdut.xamp.xgnet.xr2_14.nr1[r_dc] + @n.xdut.xamp.xgnet.xr2_15.nr1[r_dc]
-let r2 = r2 + @n.xdut.xamp.xgnet.xr2_16.nr1[r_dc] + @n.xdut.xamp.xgnet.xr2_17.nr1[r_dc]
-let r1r = @n.xdut.xamp.xgnet.xr1r.nr1[r_dc]
-let rin = 0
-let rin = rin + @n.xdut.xamp.xrnet.xrin_1.nr1[r_dc] + @n.xdut.xamp.xrnet.xrin_2.nr1[r_dc] + @n.xdut.xamp.xrnet.xrin_3.nr1[r_dc]
-let rin = rin + @n.xdut.xamp.xrnet.xrin_4.nr1[r_dc] + @n.xdut.xamp.xrnet.xrin_5.nr1[r_dc]
+* resistors
 let ixm = (v(xdut.xamp.xm) - v(vcmref))/r1
 let izm = (v(xdut.xamp.zm) - v(vcmref))/r2
 let ixr = (v(xdut.xamp.xr) - v(vcmref))/r1r
