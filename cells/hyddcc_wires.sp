@@ -3,7 +3,7 @@
 * a floorplan sketch of about 700 x 500 um (the core in the middle, the input switches on the
 * left by the input pads, the ROFB amplifier and its 188 um Ccomp on the right below the output
 * amplifier, the bias cell below the core, shifters and switch driver along the top edge).
-* Nets inside hyddcc_core get none: the core is drawn and extracted as one block.
+* Every drawn leaf's own wiring is in its extraction, so only the routes between blocks are here.
 .subckt hyddcc_wires inp inn y1m y2m mid y3 xm xr zm zr fb ns tpi fbn out vcmref iref
 + ibm ibr ib2 ib3 s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b s6 s6b pd pdb t1h t2h t3h t4h t5h inj vss
 
@@ -29,8 +29,9 @@ CWzm zm vss 200f
 * redundant Z to Rin at the ROFB network's near side, 1500 um
 CWzr zr vss 150f
 
-* ROFB amplifier output around Ccomp to Rf, S3 and S5, 2500 um
-CWfb fb vss 250f
+* ROFB amplifier output to its drawn network and on to S3 and S5, 1500 um: the 1000 um around
+* Ccomp to Rf now lies in hyddcc_rofb_net's extraction (Ccomp's bottom plate and Rf's head on fb)
+CWfb fb vss 150f
 CWns ns vss 100f
 CWtpi tpi vss 100f
 
