@@ -611,6 +611,111 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     2 fF of wiring on every controller net (entry 82); each moved the stops, none removed them.
     reset_ramps_brownout and powerup_rstn_high stay in `signoff/pending` with these attempts.
 
+## The core redrawn and the signal path drawn (layout/*.py, each leaf's own configuration)
+
+85. **The core's y1m and y2m saw different neighbours** (design review D1): 46.07 and 48.51 fF
+    to nodes that do not follow the common mode, 2.44 fF apart, and CMRR at 1 MHz 95.3 dB at
+    typical against 106.7 dB on the schematic. The core was redrawn (layout/core.py): each input
+    pair as twelve one-finger parts in the order A B A B B B A A A B A B with a dummy at each end,
+    the gate tracks above the gates between two vss guards and swapped at the row's middle, the
+    drain and tail tracks below, y1m and y2m on the channel's first two columns, and the
+    redundant DDCC an exact mirror of the main one. The core's capacitance bench
+    (benches/core_caps.py on ddcc_core) reads 42.02 and 42.09 fF, 0.07 fF apart; the redundant
+    mid couples 7.58 and 7.52 fF to ap and bp (15.78 and 14.76 before). The extracted core has
+    282 devices (338 before), 409 x 423 um (325 x 389 before).
+86. **Pair row ends**: in the first redraw's A B B A order the end parts took about 0.76 fF more
+    to vss, since the end fingers see more open substrate. Fix: the mirrored common-centroid
+    order above, so each gate has exactly one row end.
+87. **Flipped parts moved the drain strap**: the first flipped parts put the drain strap at the
+    source's height, a 1.3 fF gate-to-drain imbalance. The straps now keep their heights when a
+    part is flipped.
+88. **A gate connection beside a drain connection** to tracks at different heights gave y1 to
+    ap 0.6 fF more than y2 to bp. Fix: the gate tracks run above the gates.
+89. **Gate tracks at two heights** left y2 nearer the row above (0.4 fF to vss). Fix: the two
+    tracks swap heights at the row's middle.
+90. **LVS shorts at the track swap**: the column via first sat at the track's height before the
+    swap, which shorted xm and xr through y3; then the two tracks swapped in different gaps,
+    which shorted y3 to x. The via now goes at the track's end height and both tracks swap in
+    the same gap.
+91. **LU.a in the kit's DRC** (48 errors): PMOS fingers of 30 to 50 um had a well tie below them
+    only. Fix: a tap above every PMOS row and 25 um fingers on the X/Z row; the same rule met
+    the ROFB op-amp's 20 um output fingers, which got a second tap above the gates.
+92. **LU.b by the project's rules script** (30.9 um): the new tail row is wider than the bias row
+    above it, with the rows right-aligned. Each substrate tap now reaches as far as the row
+    below.
+93. **The longer taps ran into the divider's rhigh segments** (LVS read an rhigh 0.06 um wide).
+    The divider's offset had been sized from its capacitor's height; it is now sized from its
+    tallest part, the 85 um segments. Dummy-tie vias 0.4 um from the row-end tap vias (V1.b)
+    were moved onto the tie position.
+94. **Matching beyond the pairs** (design review D5): the X/Z row and the sinks are drawn
+    z x z x x z x z, the sink cascodes z x x z, the mirror b a b a a b a b and its cascodes
+    a b a b b a b a, with a dummy at both ends of every matched group and the PMOS end dummies
+    5.12 um inside the well; TA, MNB0 and TB share one row (A B A B A B A M B A B A B A B).
+95. **The core's cascode-gate generator in triode at 3.0 V** (design review D2): XMPB2 at
+    slow_hot, vcm 2.0 had Vds - Vdsat of -1.7 mV. Widening the MPB devices alone (20 to 80 um)
+    bought about 15 mV: once MPB2 leaves triode it carries its full 10 uA and ncp rises with it,
+    since ncp sits at ap plus the cascode's Vgs, near VDD. Fix: MPB0 to MPB3 60 um wide and
+    XRC1 from 294 to 285 um (about 148 kOhm). The shorter XRC1 costs CMRR at vcm 2.0 (schematic
+    core at typical: 101.6 dB with 294 um, 100.5 dB with 285 um, 99.1 dB with 276 um). The
+    headroom bench reads the core's smallest margin as 45.4 mV at slow_hot and 91.9 mV at
+    slow_cold (XMPB2's fingers), 190 to 327 mV elsewhere; at 2.9 V, outside the specified
+    range, XMPB2 is still 6 mV into triode (37 mV before).
+96. **The bias cell's cascode in triode at 3.0 V** (design review D2): XMP2 had 12 mV at slow_hot,
+    vcm 2.0, since XMPB at W/L = 1 took too much of XMP1's gate-source voltage. Fix: XMPB 9 um
+    wide (W/L = 1.5), which splits the headroom so that each device keeps at least 0.2 V at every
+    corner: XMP2 208 mV at slow_hot, XMP1 225 mV at fast_cold (swept over 6 to 24 um; 9 um gives
+    the largest worst margin). The copies stay at 10.000 uA.
+97. **Two ThickGateOx boxes 0.6 um apart in the switch** (TGO.e): each device had its own box.
+    Fix: one box over both devices.
+98. **Resistor units at 0.4 um poly spacing** (60 pSD.b and 40 EXTB.b errors): neighbours' pSD
+    and EXTBlock ended 0.04 um apart against a 0.31 um rule. Fix: a pitch of w + 0.36 um, so those
+    layers abut and merge.
+99. **The rules script stopped on a block with no N+** (every passive network). A block with no
+    N+ area now reads 0 um for LU.b when it keeps a contacted substrate tie, and fails with
+    neither (tests/test_rules.py).
+100. **Metal in series with R2 over 1 Ohm**: R2's 16 links between units, its crossing and its
+    return to vcmref measure 7.6 squares of Metal1 by drawn length over width, 0.84 Ohm at the
+    kit's 0.110 Ohm/sq (1.03 Ohm at the tech LEF's 0.135), but a two-dimensional estimate of the
+    current leaving each head's single 0.16 um contact bar gives 17.9 squares, 1.97 to 2.42 Ohm.
+    R1 and R1r carry about 0.5 square each (0.06 to 0.07 Ohm), within the plan's 1 Ohm. R2's
+    excess moves R2/R1 by about 0.01 % (2 Ohm in 17 kOhm), against the gain row's band of +-0.75
+    dB; the plan's 1 Ohm for R2 is not met, and vias (9 to 20 Ohm a cut) would only add to it.
+    Open.
+101. **The networks' new unit strings broke three files**: the mismatch bench summed R2 and Rin
+    by device names, and two fault patches (r1r_tenfold, rin_open) patched the old lines. Once
+    every network was simulated from its extraction, which renumbers the units, names could no
+    longer serve: the mismatch bench is now a command bench that finds R1, R2, R1r and Rin as
+    series strings between their ports in the simulated netlist (a string that is not plain
+    fails the run).
+102. **Extracted op-amps' unity-gain frequency above the schematic's**: by 1 to 2 % for the ROFB
+    op-amp and 7 to 8 % for the output op-amp at every corner, with the open-loop gain equal.
+    The drain areas match the kit's formula, and the kit's pre_layout flag is declared but not
+    used; the cause was not found.
+
+103. **CMRR at 1 MHz, schematic and extracted** (cmrr, every corner, both vcm; `signoff sim` with
+    and without `--schematic` on the redrawn core and the drawn leaves). The stretch row
+    (at least 100 dB at typical) is met extracted at both vcm. y1m and y2m differ by 0.07 fF to
+    nodes that do not follow the common mode (85); the switches are drawn symmetric about their
+    signal path, but S1p and S1n are not yet placed as a pair, since the macro is not drawn.
+
+    | corner | vcm 1.3 schematic | vcm 1.3 extracted | vcm 2.0 schematic | vcm 2.0 extracted |
+    |---|---|---|---|---|
+    | typical | 108.1 | 110.6 | 100.6 | 102.1 |
+    | slow_hot | 105.6 | 128.2 | 98.7 | 101.8 |
+    | slow_cold | 102.3 | 107.0 | 99.9 | 101.8 |
+    | fast_cold | 109.2 | 115.0 | 97.8 | 99.9 |
+
+    The extraction reads higher than the schematic at every corner: the drawn core's X-referred
+    errors at 1 MHz (e_main, e_red) are 1 to 7 dB lower than the schematic's, where the pairs'
+    junction and overlap capacitances now match across each pair with their own fingers.
+104. **The ROFB loop on the drawn network** (design review D3; loop_rofb at every corner, every
+    leaf extracted, Ccomp's bottom plate on fb): gain margin 13.5 dB at slow_hot (13.4 dB in mode
+    3), 14.3 dB at typical and fast_cold, 17.0 dB at slow_cold; peaking 2.51 dB at slow_hot (2.56
+    dB in mode 3, limit 3 dB), 1.68 to 2.23 dB elsewhere; phase margin 92.7 to 100.0 deg; crossover
+    3.24 to 4.78 MHz. Against the schematic network the slow_hot gain margin rose from 12.75 dB
+    and the peaking fell from 2.72 dB, with the ROFB op-amp drawn in fewer, wider fingers. The
+    output loop keeps 64.3 to 73.1 deg.
+
 ## Run-time budget
 
 The whole CI aims at 30 minutes on 8 cores, 240 core-minutes. `benches/runtime.py` shares them
