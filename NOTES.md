@@ -705,9 +705,9 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     | slow_cold | 102.3 | 107.0 | 99.9 | 101.8 |
     | fast_cold | 109.2 | 115.0 | 97.8 | 99.9 |
 
-    The extraction reads higher than the schematic at every corner: the drawn core's X-referred
-    errors at 1 MHz (e_main, e_red) are 1 to 7 dB lower than the schematic's, where the pairs'
-    junction and overlap capacitances now match across each pair with their own fingers.
+    The extraction reads higher than the schematic at every corner, and so do its X-referred
+    errors at 1 MHz (e_main and e_red 1 to 8 dB lower than the schematic's); which drawn
+    capacitance makes the difference was not traced.
 104. **The ROFB loop on the drawn network** (design review D3; loop_rofb at every corner, every
     leaf extracted, Ccomp's bottom plate on fb): gain margin 13.5 dB at slow_hot (13.4 dB in mode
     3), 14.3 dB at typical and fast_cold, 17.0 dB at slow_cold; peaking 2.51 dB at slow_hot (2.56
