@@ -270,22 +270,31 @@ margin or a measurement's truth, *low* costs clarity.
      - The drawn core costs up to 11 dB of CMRR at 1 MHz: y1m and y2m differ by 2.4 fF to
        quiet nodes.
      - high
-     - Answered by the redraw of the core for balance, with the input switches drawn as a
-       mirrored pair; not part of this release.
-     - ``cmrr`` on the extracted core (the stretch row cmrr_1mhz_stretch stays printed as
-       missed)
+     - Fixed in the core. The core was redrawn so that y1m and y2m have the same neighbours
+       and the two DDCCs are exact mirrors: 42.02 and 42.09 fF to nodes that do not follow the
+       common mode, 0.07 fF apart. Every switch is drawn symmetric about its signal path; S1p
+       and S1n are placed as a mirrored pair only when the macro is drawn. CMRR at 1 MHz
+       extracted reads 110.6 and 102.1 dB at typical (vcm 1.3 and 2.0), and cmrr_1mhz_stretch
+       is met.
+     - ``cmrr`` at every corner and ``ddcc_core``'s capacitance figures in the sign-off run;
+       NOTES.md entries 85 to 90 and 103
    * - D2
      - The core's cascode-gate generator and the bias cell's cascode have no headroom at 3.0 V,
        slow_hot, vcm 2.0.
      - high
-     - Answered by the redraw of the core, with a headroom row; not part of this release.
-     - to come with the redrawn core
+     - Fixed. The core's MPB devices are 60 um wide and XRC1 285 um long; the bias cell's XMPB
+       is 9 um wide. The headroom row reads every saturated device of the core and the bias
+       cell, the drawn fingers one by one, from PSP's own Vds - Vdsat: 45.4 mV at slow_hot
+       (XMPB2), 91.9 mV at slow_cold and at least 190 mV elsewhere.
+     - ``headroom`` (row headroom) in the sign-off run; NOTES.md entries 95 and 96
    * - D3
      - The ROFB loop's gain margin (12.8 dB) and peaking (2.71 dB) at slow_hot leave little room
        for Ccomp's bottom plate, which the schematic lacks.
      - medium
-     - Answered by drawing the ROFB network and rechecking the loop on its extraction.
-     - ``loop_rofb`` (rows rofb_gain_margin, rofb_peaking, rofb_crossover, pm_rofb_screen)
+     - Fixed by drawing. On the drawn network, with Ccomp's bottom plate on fb, the gain
+       margin at slow_hot is 13.5 dB and the peaking 2.51 dB (2.56 dB in mode 3).
+     - ``loop_rofb`` at every corner in the sign-off run (rows rofb_gain_margin, rofb_peaking,
+       rofb_crossover, pm_rofb_screen); NOTES.md entry 104
    * - D4
      - The power-on reset was a timer only: a slow vddl ramp released it while vddl was low.
      - high
@@ -298,8 +307,12 @@ margin or a measurement's truth, *low* costs clarity.
      - Matching in the core stops at the input pairs (no dummies on the X/Z, sink and mirror
        rows; TA, MNB0 and TB in three rows).
      - medium
-     - Answered by the redraw of the core; not part of this release.
-     - to come with the redrawn core
+     - Fixed. Every matched row has dummies; the X/Z row and the sinks are z x z x x z x z with
+       the PMOS end dummies 5.12 um inside the well, the mirror and its cascodes are
+       interdigitated, TA, MNB0 and TB share one row, and the redundant mid couples 7.58 and
+       7.52 fF to ap and bp.
+     - ``signoff/hyddcc_core.toml`` (drc, lvs, pex) and ``mismatch`` on the redrawn core in the
+       sign-off run; NOTES.md entry 94
    * - D6
      - The model fault's proof was a typed figure; model_cmrr cannot fail under it.
      - medium
