@@ -11,10 +11,12 @@ sections II and III. A 1.2 V test controller (SystemVerilog, mapped to the kit's
 standard cells, placed and routed by the kit's OpenROAD flow) selects four modes for production
 screening, a loop screen that measures the ROFB loop's gain, and a power-down mode.
 
-The core (both DDCCs and the input common-mode divider) is drawn in KLayout from the kit's
-PCells, passes the kit's DRC and LVS, and its extracted netlist replaces the schematic in every
-row. The other blocks are simulated from their SPICE netlists with estimated wire loads on the
-nets between blocks. A Verilog-A model (`model/hyddcc.va`) lets system designers simulate the
+The core (both DDCCs and the input common-mode divider) and every other block of the signal
+path (the gain, ROFB and output networks, both op-amps, the bias cell and the transmission gate)
+are drawn in KLayout from the kit's PCells, one short script a block, each passing the kit's DRC
+and LVS in its own configuration, and their extracted netlists replace the schematics in every
+row. The test-mode chain and the controller are simulated from their SPICE netlists, with
+estimated wire loads on the nets between blocks. A Verilog-A model (`model/hyddcc.va`) lets system designers simulate the
 amplifier; its parameters come from block simulations at each corner, and its CMRR at 1 MHz is
 held to the transistors'. The controller goes through the kit's stock OpenROAD flow, and
 `doc/datasheet.md` gives every figure with its source (model, schematic or extracted core) and
@@ -141,7 +143,15 @@ the loop screen measures the loop itself instead. NOTES.md records the attempts,
 convergence work of this release (entries 81 to 83) and the run-time budget.
 `doc/design_review.rst` lists every finding of the design review with the run that covers it.
 
-![drawn core](doc/core_layout.png)
+The drawn blocks, each to its own scale (`make layout-png`):
+
+| core | ROFB network | gain network | output network |
+|---|---|---|---|
+| ![core](doc/core_layout.png) | ![ROFB network](doc/rofb_net_layout.png) | ![gain network](doc/gain_net_layout.png) | ![output network](doc/out_net_layout.png) |
+
+| ROFB op-amp | output op-amp | bias cell | transmission gate |
+|---|---|---|---|
+| ![ROFB op-amp](doc/rofb_amp_layout.png) | ![output op-amp](doc/out_amp_layout.png) | ![bias cell](doc/bias_layout.png) | ![transmission gate](doc/tgate_layout.png) |
 
 ## Commands
 
@@ -154,8 +164,9 @@ under PDK_ROOT, and `signoff`):
 
 Both first make `build/venv` with numpy, scipy, matplotlib and pytest from PyPI when it is missing (the
 machine's site packages stay visible for KLayout's `pya`) and put its python3 first on PATH for
-the benches' post scripts. `make test` then runs pytest on `tests/`, draws the core
-(`make layout`), runs `signoff run signoff/hyddcc_core.toml` and `signoff run
+the benches' post scripts. `make test` then runs pytest on `tests/`, draws every block
+(`make layout`), runs the drawn blocks' own configurations (`signoff/hyddcc_core.toml` and the
+seven leaves' `signoff/hyddcc_<leaf>.toml`) side by side, then `signoff run
 signoff/hyddcc.toml` (with two jobs more than the machine has cores, so that the nine power-up
 runs start together and the rest of the run goes on beside them), and prints the runs' last lines and `signoff/pending`. CI (`.ci/run`)
 installs make and python3-venv where missing and runs `make test`.
@@ -163,7 +174,7 @@ installs make and python3-venv where missing and runs `make test`.
 Other targets: `make bench B=cmrr C=slow_hot` runs one bench at one corner, `make rtl-sim` the
 controller's Icarus bench (all 16 codes, read-back and both resets), `make netlist` runs the
 controller through the flow and writes `cells/hyddcc_ctrl.sp` from its final netlist with
-`flow/write_spice.py` (CI writes it again and counts the differing lines), `make layout-png` redraws `doc/core_layout.png`, and
+`flow/write_spice.py` (CI writes it again and counts the differing lines), `make layout-png` redraws the drawn blocks' plots in `doc/`, and
 `make crossings` runs each block's shortest bench at the four crossings of the ranges (fast
 process at 3.0 V and 125 C, slow process at 3.6 V and -40 C, and passives against transistors),
 which is not part of CI. `make flow` takes the controller through ORFS and prints its slack and
@@ -191,8 +202,19 @@ the transistors'. The `flow` bench runs the controller through ORFS from scratch
 `make lvs` is left out, because as installed it compares nothing on this platform) and prints the
 worst setup and hold slack over the slow and fast corners with 5 % derates and the routed
 violations.
-`signoff/hyddcc_core.toml` judges the drawn core alone (DRC, LVS, extraction, the VMID transfer
-row, the project's own LU.b and wide-metal spacing check, and the planted label-swap fault).
+Each drawn block has a configuration of kind analog that judges it alone: DRC, LVS,
+extraction, one row on the block, and the project's own LU.b and wide-metal spacing check.
+
+| configuration | row on the block | planted fault |
+|---|---|---|
+| `signoff/hyddcc_core.toml` | VMID follows the input common mode within 5 % at 1 MHz | X and Z labels swapped (lvs) |
+| `signoff/hyddcc_gain_net.toml` | R2/R1 within 0.3 % of 17 | one R2 unit shorted by a strap (the ratio row) |
+| `signoff/hyddcc_rofb_net.toml` | Rf/Rin within 0.3 % of 0.6 | |
+| `signoff/hyddcc_out_net.toml` | R4/R3 within 0.3 % of 5 | |
+| `signoff/hyddcc_rofb_amp.toml` | unity-gain frequency in use at least 30 MHz | |
+| `signoff/hyddcc_out_amp.toml` | unity-gain frequency in use at least 50 MHz | |
+| `signoff/hyddcc_bias.toml` | every copy within 0.5 % of IREF | |
+| `signoff/hyddcc_tgate.toml` | on-resistance at most 500 Ohm over 1.3 to 2.0 V | |
 
 ## Repository
 
@@ -200,11 +222,11 @@ row, the project's own LU.b and wide-metal spacing check, and the planted label-
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `hyddcc_core.sp` is the drawn core's schematic, `hyddcc_ctrl.sp` is generated from the flow's final netlist by `make netlist`, `hyddcc_wires.sp` holds the estimated wire loads |
 | `benches/` | ngspice decks and their Python post scripts (`hyddcc_meas.py` is the shared measurement code), the model bench (`model.py`, `model_fit.py` and its decks), `crossings.toml` for `make crossings`, `runtime.py`, which tabulates a sign-off run's core-minutes against each bench's budget |
-| `layout/` | `core.py` draws the core, `png.py` its picture, `rules.py` the project's LU.b and wide-metal check |
+| `layout/` | one script a drawn block (`core.py`, `gain_net.py`, `rofb_net.py`, `out_net.py`, `rofb_amp.py`, `out_amp.py`, `bias.py`, `tgate.py`), `png.py` their pictures, `rules.py` the project's LU.b and wide-metal check |
 | `rtl/`, `tb/` | the controller and its self-checking bench |
 | `flow/` | the controller's ORFS configuration, SDC, run script and figures, and the writer of its SPICE netlist |
 | `model/` | `hyddcc.va`, the Verilog-A model, and `records.py`, which writes `doc/model_records.md` |
 | `signoff/` | configurations, locked limits, the pending list |
 | `tests/` | pytest of the measurement, fitting, flow, datasheet and rules code; `cases/` own inputs, `faults/` the planted patches |
-| `doc/` | `datasheet.md` and its plots (generated by `datasheet.py`), `model_records.md` (generated by `model/records.py`), `design_review.rst` (the review table), `core_layout.png` |
+| `doc/` | `datasheet.md` and its plots (generated by `datasheet.py`), `model_records.md` (generated by `model/records.py`), `design_review.rst` (the review table), the drawn blocks' plots (`*_layout.png`) |
 | `NOTES.md` | each design failure with its cause and fix, and the records of runs made outside CI |
