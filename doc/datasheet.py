@@ -797,11 +797,23 @@ def model_section(model, name):
 
 def layout_section(core, core_name, core_config):
     lines = ["## Layout", "",
-             "The core (both DDCCs and the common-mode divider) is drawn from the PDK's PCells. "
-             "The input pairs are common-centroid quads with dummies and the X-to-Z mirrors are "
-             "interdigitated. Every row marked extracted simulates Magic's extraction of this "
-             "layout in place of the core's schematic.", "",
-             "![drawn core](core_layout.png)", ""]
+             "The core (both DDCCs and the common-mode divider) and every other block of the "
+             "signal path are drawn from the PDK's PCells, one script a block. In the core the "
+             "input pairs are common-centroid with dummies at both ends, y1m and y2m have the "
+             "same neighbours, every matched row has dummies, and the redundant DDCC mirrors "
+             "the main one. The networks are built from equal resistor units, interdigitated; "
+             "the op-amps' input pairs are common-centroid with dummies; the bias cell's "
+             "reference and copies share one row; the transmission gate is symmetric about its "
+             "signal path. Every row marked extracted simulates Magic's extraction of these "
+             "layouts in place of the blocks' schematics.", "",
+             "| Core | ROFB network | Gain network | Output network |",
+             "|---|---|---|---|",
+             "| ![core](core_layout.png) | ![ROFB network](rofb_net_layout.png) | "
+             "![gain network](gain_net_layout.png) | ![output network](out_net_layout.png) |", "",
+             "| ROFB op-amp | Output op-amp | Bias cell | Transmission gate |",
+             "|---|---|---|---|",
+             "| ![ROFB op-amp](rofb_amp_layout.png) | ![output op-amp](out_amp_layout.png) | "
+             "![bias cell](bias_layout.png) | ![transmission gate](tgate_layout.png) |", ""]
     if core is None:
         return lines + ["The core's own sign-off run is not given to this datasheet.", ""]
     report = read_report(core)
@@ -1128,9 +1140,10 @@ def build(run, name, core=None, config=None, plots=True):
         caption + " Min and Max span every corner, common mode and seed that the row names. "
         "Typ is the typical corner, at vcm 1.3 / 2.0 V where the row is held at both, and the "
         "median of the seeds for a mismatch row. The source says whether the figure comes from "
-        "the model, the schematic, or the extracted layout of the core (with the other blocks "
-        "as schematics). A run is marked extracted when its deck instantiates hyddcc_core and "
-        "the cell netlist that signoff wrote for it holds Magic's extraction of the core.",
+        "the model, the schematic, or the extracted layouts of the core and the other drawn "
+        "blocks (with the test-mode chain and the controller as schematics). A run is marked "
+        "extracted when its deck instantiates hyddcc_core and the cell netlist that signoff "
+        "wrote for it holds Magic's extraction of the core.",
         "",
     ]
 
