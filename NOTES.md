@@ -716,45 +716,59 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     and the peaking fell from 2.72 dB, with the ROFB op-amp drawn in fewer, wider fingers. The
     output loop keeps 64.3 to 73.1 deg.
 
+105. **model_cmrr missed at slow_hot, vcm 1.3, once every leaf was drawn** (sign-off run on
+    92e6309: 13.3 dB against at most 6 dB). The extracted amplifier reads 128.2 dB of CMRR at 1
+    MHz there, against 105.6 dB with every block as its schematic, since the two DDCCs' errors
+    nearly cancel at that corner (e_main -103.2 dB and e_red -102.0 dB in the amplifier); the
+    model, fitted from the blocks at the same corner, reads 114.8 dB. At the other seven points
+    the model stays within 0.67 to 3.65 dB. A null that deep moves with femtofarads, so the model
+    is not the side that is wrong by 13 dB; the row stands in `signoff/pending`, with no attempt
+    yet.
+
 ## Run-time budget
 
 The whole CI aims at 30 minutes on 8 cores, 240 core-minutes. `benches/runtime.py` shares them
 among the benches in proportion to devices x runs x weight (20 for a deck with a transient, 1
-for one without) and sets each bench's time in the sign-off run of `.ci/run` on 568848c beside its
-budget; the planted faults' reruns come on top. That run took 58 minutes on 8 cores,
-over the aim: the nine power-up runs alone take 178 core-minutes, the 16-code chain 70, and
-the whole amplifier's test-mode and power-down transients 32 and 29. Making the power-up runs
-cheaper without changing their judged window is work for the drawing of the signal path.
-Table written by `benches/runtime.py build/signoff/hyddcc` on that run:
+for one without) and sets each bench's time beside its budget; command benches get no budget,
+and the planted faults' reruns come on top. The table is from the sign-off run of `make test` on
+92e6309, in which every leaf of the signal path is extracted: 73 minutes on 8 cores, with the
+amplifier's configuration at 3628 s of benches and 646 s of faults, and the eight drawn blocks'
+configurations side by side in about a minute before it. The previous release took 58 minutes
+(`.ci/run` on 568848c), with only the core drawn. The aim is not met: the nine power-up runs
+take 236 core-minutes, each about 25 minutes beside the others, since their judged 20 us hold
+steps under 0.5 ns (68,000 of a run's 72,000 steps, so a shorter lead-in before 80 us would save
+about 6 %), and the 16-code chain 76. The drawn leaves added about 120 devices to a run of the
+whole amplifier (1036 against 914) while the redrawn core lost 56.
 
 | bench | runs | devices a run | core-minutes | budget | within |
 |---|---|---|---|---|---|
-| ac | 8 | 914 | 1.3 | 1.8 | yes |
-| alpha | 8 | 338 | 0.3 | 0.7 | yes |
-| cmrr | 8 | 914 | 2.0 | 1.8 | no |
-| ddcc_block | 8 | 30 | 0.1 | 0.1 | no |
-| ddcc_divider | 4 | 338 | 0.3 | 0.3 | yes |
-| flow | 4 | command | 3.7 | none | |
-| loop_out | 4 | 510 | 1.3 | 0.5 | no |
-| loop_rofb | 24 | 510 | 13.7 | 3.0 | no |
-| mismatch | 40 | 914 | 15.2 | 9.1 | no |
-| model | 8 | command | 5.5 | none | |
-| noise | 1 | 914 | 0.3 | 0.2 | no |
-| op | 8 | 914 | 1.1 | 1.8 | yes |
-| powerdown | 4 | 914 | 29.3 | 18.2 | no |
-| powerup | 9 | 914 | 177.6 | 40.9 | no |
+| ac | 8 | 1036 | 1.5 | 2.0 | yes |
+| alpha | 8 | 282 | 0.3 | 0.5 | yes |
+| cmrr | 8 | 1036 | 2.3 | 2.0 | no |
+| ddcc_block | 8 | 30 | 0.2 | 0.1 | no |
+| ddcc_divider | 4 | 282 | 0.2 | 0.3 | yes |
+| flow | 4 | command | 3.9 | none | |
+| headroom | 8 | command | 1.5 | none | |
+| loop_out | 4 | 632 | 1.3 | 0.6 | no |
+| loop_rofb | 24 | 632 | 19.0 | 3.6 | no |
+| mismatch | 40 | command | 17.9 | none | |
+| model | 8 | command | 6.9 | none | |
+| noise | 1 | 1036 | 0.4 | 0.2 | no |
+| op | 8 | 1036 | 1.1 | 2.0 | yes |
+| powerdown | 4 | 1036 | 33.6 | 19.6 | no |
+| powerup | 9 | 1036 | 236.4 | 44.0 | no |
 | rppd_noise | 1 | 1 | 0.0 | 0.0 | no |
 | rtl | 4 | command | 0.0 | none | |
-| screen | 48 | 510 | 23.4 | 6.1 | no |
-| testmode | 4 | 914 | 31.9 | 18.2 | no |
-| testmode_ac | 20 | 510 | 6.0 | 2.5 | no |
-| tm_chain | 4 | 513 | 70.2 | 10.2 | no |
+| screen | 48 | 632 | 34.4 | 7.2 | no |
+| testmode | 4 | 1036 | 49.8 | 19.6 | no |
+| testmode_ac | 20 | 632 | 9.8 | 3.0 | no |
+| tm_chain | 4 | 545 | 75.7 | 10.3 | no |
 | tm_lvlshift | 4 | 14 | 0.1 | 0.3 | yes |
-| tm_lvlshift_pd | 4 | 42 | 0.5 | 0.8 | yes |
-| tm_por | 4 | 38 | 0.3 | 0.8 | yes |
-| tm_pwr_late | 4 | 513 | 8.9 | 10.2 | yes |
-| tm_pwr_novddl | 4 | 513 | 4.0 | 10.2 | yes |
-| tm_pwr_rsthigh | 24 | 513 | 26.7 | 61.3 | yes |
-| tm_reset | 16 | 513 | 16.7 | 40.8 | yes |
-| tm_tgate | 4 | 4 | 0.0 | 0.0 | no |
-| all | | | 440.6 | 240 | no |
+| tm_lvlshift_pd | 4 | 42 | 0.4 | 0.8 | yes |
+| tm_por | 4 | 38 | 0.5 | 0.7 | yes |
+| tm_pwr_late | 4 | 545 | 9.2 | 10.3 | yes |
+| tm_pwr_novddl | 4 | 545 | 5.2 | 10.3 | yes |
+| tm_pwr_rsthigh | 24 | 545 | 28.0 | 61.7 | yes |
+| tm_reset | 16 | 545 | 16.5 | 41.2 | yes |
+| tm_tgate | 4 | 12 | 0.0 | 0.0 | no |
+| all | | | 556.5 | 240 | no |

@@ -65,43 +65,45 @@ code wakes the part.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 568848c (2026-12-26, signoff 1.6c, 8 cores, with an
-empty HOME; 58 minutes), which ran pytest and `signoff run` on both configurations.
-`signoff/hyddcc_core.toml` ended SIGNOFF PASS: DRC clean, LVS match, extraction, the VMID
-transfer row and the project's own rule check (largest distance to a substrate tie 19.2 um
-against LU.b's 20 um, no wide-metal spacing violation). `signoff/hyddcc.toml` ended SIGNOFF OPEN,
-with every failed item in `signoff/pending`, and caught its eight planted faults.
-`doc/datasheet.md` is generated from that run.
+From `make test` on commit 92e6309 (2026-12-26, signoff 1.6c, 8 cores; 73 minutes), which ran
+pytest, drew every block and ran `signoff run` on all nine configurations. The eight drawn
+blocks' own configurations (the core and the seven leaves of the signal path) each ended SIGNOFF
+PASS: DRC clean, LVS match, extraction, the block's own row and the project's rule check (LU.b
+and wide-metal spacing). `signoff/hyddcc.toml` caught its eight planted faults and ended SIGNOFF
+FAIL on that commit: model_cmrr missed at slow_hot, vcm 1.3, outside `signoff/pending`, and
+three pending test-mode rows had run through at slow_hot. The next commit lists model_cmrr in
+`signoff/pending` and drops those three rows, with no change to a circuit, layout or bench, so the
+amplifier's configuration now ends SIGNOFF OPEN. `doc/datasheet.md` is generated from that run.
 
-In every row that simulates the amplifier, the core is Magic's C-only extraction of the drawn
-layout (signoff's table labels these runs "schematic" because the other cells are); the bias,
-op-amps, networks, switches, test-mode chain and controller are their SPICE netlists with the
+In every row that simulates the amplifier, the core and every drawn leaf are Magic's C-only
+extractions (signoff's table labels these runs "schematic" because the test-mode chain and the
+controller are); the test-mode chain and the controller are their SPICE netlists with the
 estimated wire loads. Figures give typical at vcm 1.3 / 2.0 V, then the range over the four
 corners (typical, slow_hot, slow_cold, fast_cold) and both vcm.
 
 | row | limit | typical | over the corners | status |
 |---|---|---|---|---|
-| gain | 38.5 to 41.5 dB | 39.90 / 40.04 dB | 39.87 (fast_cold) to 40.08 dB | met |
-| gain_typical | 38.5 to 41.5 dB | 39.90 / 40.04 dB | typical only | met |
-| bandwidth | >= 3 MHz | 11.01 / 10.98 MHz | 8.42 (slow_hot) to 13.81 MHz | met, core extracted |
-| cmrr_1mhz | >= 70 dB | 95.3 / 93.6 dB | 91.2 (slow_hot, vcm 2.0) to 95.9 dB | met, core extracted |
-| cmrr_mismatch, 20 seeds | >= 60 dB | lowest 82.3 dB | typical only | met |
-| offset, 20 seeds | <= 5 mV | worst 2.80 mV | typical only | met |
-| cmrr_1mhz_mismatch (own), 20 seeds | >= 70 dB | lowest 81.5 dB | typical only | met, core extracted |
-| pm_rofb | >= 50 deg | 97.0 / 97.0 deg | 95.7 to 102.9 deg | met |
-| pm_output | >= 50 deg | 68.7 deg | 63.9 (fast_cold) to 73.2 deg | met |
-| powerup_oscillation | <= 5 mV pp | 2.6e-5 / 4.6e-5 mV | 7.9e-6 to 2.3e-4 mV | met |
-| powerup_settles | <= 5 mV | 0.034 / 0.034 mV | 0.027 to 0.041 mV | met |
-| power | <= 10 mW | 6.16 mW | typical only | met |
-| cmrr_1mhz_stretch | >= 100 dB | 95.3 / 93.6 dB | typical only | missed (stretch, gates nothing) |
+| gain | 38.5 to 41.5 dB | 39.91 / 40.04 dB | 39.86 (slow_hot) to 40.06 dB | met |
+| gain_typical | 38.5 to 41.5 dB | 39.91 / 40.04 dB | typical only | met |
+| bandwidth | >= 3 MHz | 10.65 / 10.63 MHz | 8.25 (slow_hot) to 13.20 MHz | met, extracted |
+| cmrr_1mhz | >= 70 dB | 110.6 / 102.1 dB | 99.9 (fast_cold, vcm 2.0) to 128.2 dB | met, extracted |
+| cmrr_mismatch, 20 seeds | >= 60 dB | lowest 82.0 dB | typical only | met |
+| offset, 20 seeds | <= 5 mV | worst 3.76 mV | typical only | met |
+| cmrr_1mhz_mismatch (own), 20 seeds | >= 70 dB | lowest 81.2 dB | typical only | met, extracted |
+| pm_rofb | >= 50 deg | 94.1 / 94.1 deg | 92.7 to 100.0 deg | met |
+| pm_output | >= 50 deg | 68.9 deg | 64.3 (fast_cold) to 73.1 deg | met |
+| powerup_oscillation | <= 5 mV pp | 2.6e-5 / 5.7e-5 mV | 1.1e-5 to 2.2e-4 mV | met |
+| powerup_settles | <= 5 mV | 0.033 / 0.033 mV | 0.027 to 0.039 mV | met |
+| power | <= 10 mW | 6.17 mW | typical only | met |
+| cmrr_1mhz_stretch | >= 100 dB | 110.6 / 102.1 dB | typical only | met (stretch), extracted |
 | noise (stretch) | <= 25 nV/rtHz | 21.1 nV/rtHz | typical only | met (stretch) |
 | testmode_normal | 38.5 to 41.5 dB | 40.02 dB | typical only | met |
 | testmode_open | <= 1 mV | 0.030 mV (largest under a 100 mV, 4 MHz VDD ripple) | typical only | met |
-| testmode_short | <= 1 % | 1.1e-6 % | typical only | met |
+| testmode_short | <= 1 % | 3.8e-5 % | typical only | met |
 | testmode_testpin | <= 1 mV | 0.69 mV | typical only | met |
-| testmode_cmrr_gap, 20 seeds | >= 20 dB | -20.6 to +17.3 dB | typical only | unmet after three attempts (pending) |
-| model_cmrr | <= 6 dB | 0.002 / 0.22 dB | 0.002 to 0.37 dB (slow_hot, vcm 1.3) | met, model against extracted |
-| model_rofb_crossover (own) | >= 3 MHz | 3.95 / 3.95 MHz | 3.21 to 4.85 MHz | met, the model's own loop from its card |
+| testmode_cmrr_gap, 20 seeds | >= 20 dB | -26.9 to +24.3 dB | typical only | unmet after three attempts (pending) |
+| model_cmrr | <= 6 dB | 3.65 / 1.45 dB | 0.67 to 13.35 dB (slow_hot, vcm 1.3) | missed at slow_hot, vcm 1.3 (pending) |
+| model_rofb_crossover (own) | >= 3 MHz | 3.83 / 3.83 MHz | 3.12 to 4.68 MHz | met, the model's own loop from its card |
 | logic_bench, logic_reset_unknowns | 0 | 0, 0 | no corners, all 16 codes | met |
 | flow_setup_slack | >= 0 ns | 19.22 ns | slow and fast, 5 % derate | met |
 | flow_hold_slack | >= 0 ns | 0.208 ns | slow and fast, 5 % derate | met |
@@ -111,36 +113,40 @@ The release's own rows (loop screen, power-down, reset):
 
 | row | limit | typical | over the corners | status |
 |---|---|---|---|---|
-| screen_gain | -6.1 to -0.1 dB | -3.10 / -3.10 dB | -3.10 to -3.06 dB | met |
-| screen_out_dc | -500 to 500 mV | 4.1 / 4.1 mV | 3.4 to 4.9 mV | met |
-| screen_gain_seeds, 20 seeds | -6.1 to -0.1 dB | -3.25 to -2.94 dB | typical only | met |
-| screen_out_dc_seeds, 20 seeds | -500 to 500 mV | -159 to +278 mV | typical only | met |
-| pm_rofb_screen | >= 50 deg | 97.0 / 97.0 deg | 95.7 to 102.9 deg | met |
-| pd_idd_typical, pd_idd | <= 1 uA, <= 10 uA | 0.0087 uA | 0.0014 to 0.027 uA | met |
+| screen_gain | -6.1 to -0.1 dB | -3.10 / -3.10 dB | -3.14 to -3.05 dB | met |
+| screen_out_dc | -500 to 500 mV | 4.0 / 4.0 mV | 3.3 to 4.7 mV | met |
+| screen_gain_seeds, 20 seeds | -6.1 to -0.1 dB | -3.20 to -2.93 dB | typical only | met |
+| screen_out_dc_seeds, 20 seeds | -500 to 500 mV | -374 to +278 mV | typical only | met |
+| pm_rofb_screen | >= 50 deg | 94.1 / 94.1 deg | 92.7 to 100.0 deg | met |
+| pd_idd_typical, pd_idd | <= 1 uA, <= 10 uA | 0.011 uA | 0.0027 to 0.031 uA | met |
 | pd_iddl | <= 1 uA | 0.108 uA | 0.054 to 0.165 uA | met |
-| pd_wake | <= 20 us | 1.37 us | 1.24 to 1.51 us | met |
+| pd_wake | <= 20 us | 1.38 us | 1.26 to 1.53 us | met |
 | por_static_current | <= 0.3 uA | 0.100 uA | 0.049 to 0.151 uA | met |
 | ctrl_netlist_current | 0 lines | 0 | no corners | met |
-| reset_ramps_brownout | 0 errors | 0 where the runs end | 4 of 16 runs stop | pending (design review D9) |
+| headroom (own) | >= 20 mV | 266 / 266 mV | 45.4 (slow_hot, the core's XMPB2) to 266 mV | met, extracted |
+| reset_ramps_brownout | 0 errors | 0 where the runs end | 3 of 16 runs stop | pending (design review D9) |
 | powerup_rstn_high | 0 errors | 0 where the runs end | slow_cold from 1100 stops | pending (design review D9) |
-| testmode_switch_errors, _overlap, _woken_gain | 0, 0, 38.5 to 41.5 dB | 0, 0, 40.02 dB | slow_hot stops at 15.02 us | pending (design review D9) |
+| testmode_switch_errors, _overlap, _woken_gain | 0, 0, 38.5 to 41.5 dB | 0, 0, 40.02 dB | 0, 0, 39.99 to 40.03 dB | met |
 
-The model matches the transistors' gain within 0.002 dB and their bandwidth within 7 % at every
-corner (the model bench; the datasheet has the table). `doc/model_records.md` holds the records
+The model matches the transistors' gain within 0.002 dB and their bandwidth within 6 % at every
+corner, and their CMRR at 1 MHz within 3.7 dB everywhere but at slow_hot, vcm 1.3, where the
+extracted amplifier's two DDCC errors nearly cancel (128.2 dB against the model's 114.8 dB) (the model bench; the datasheet has the table). `doc/model_records.md` holds the records
 that use the model. The planted faults were each caught by their rows: the Miller capacitor left
 out (pm_output), R1r ten times too long (rofb_crossover, and model_rofb_crossover from the
 model's own fitted card), the power-on reset left out of the controller's clear (logic_bench),
 S3 stuck open (screen_out_dc), the redundant DDCC unbiased and Rin open (screen_gain), t5's
 shifter load left on (its idle-current row) and, in the core's configuration, a swapped port
-label.
+label; each leaf's own configuration has its ratio, gain, current or resistance row, and the gain
+network's a planted slip (one R2 unit shorted) that its ratio row caught.
 
-The project's own rows hold at every corner they name, besides the three pending above:
-op_fallbacks 0 everywhere, alpha 0.978 to 0.999, ROFB gain margin 12.8 to 16.3 dB, peaking 1.8
-to 2.7 dB, crossover 3.34 to 4.96 MHz, the test-mode chain through all 16 codes at every corner
+The project's own rows hold at every corner they name, besides the two pending above:
+op_fallbacks 0 everywhere, alpha 0.978 to 0.999, ROFB gain margin 13.5 to 17.0 dB, peaking 1.7
+to 2.5 dB, crossover 3.24 to 4.78 MHz, the test-mode chain through all 16 codes at every corner
 (0 wrong drives, 0 ns overlap). The gap row is out of reach for this architecture: each DDCC's
 shared common-mode error is comparable to its random part, not the 45 times the row needs;
 the loop screen measures the loop itself instead. NOTES.md records the attempts, the
-convergence work of this release (entries 81 to 83) and the run-time budget.
+convergence work (entries 81 to 84), the drawing of the core and the leaves (entries 85 to 104)
+and the run-time budget.
 `doc/design_review.rst` lists every finding of the design review with the run that covers it.
 
 The drawn blocks, each to its own scale (`make layout-png`):
