@@ -347,7 +347,10 @@ margin or a measurement's truth, *low* costs clarity.
        likely misses the cells' edges; that is not proven. With ngspice's debug output, every
        solution tried at a stop holds NaN for every step down to 6e-20 s, and the controller
        alone stops at typical too, while taking out any one group of its cells runs it through.
-       The rows whose runs stop stand in ``signoff/pending``.
+       In the sign-off run the whole amplifier's test-mode transient ran through at every
+       corner, while three of the reset bench's sixteen runs and one power-up run from code 1100
+       stopped, other runs than before the leaves were drawn. The rows whose runs stop stand in
+       ``signoff/pending``.
      - ``testmode``, ``tm_chain``, ``tm_reset``, ``tm_pwr_rsthigh``; NOTES.md entries 69, 70,
        81, 82 and 84
    * - D10

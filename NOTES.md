@@ -721,9 +721,8 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     MHz there, against 105.6 dB with every block as its schematic, since the two DDCCs' errors
     nearly cancel at that corner (e_main -103.2 dB and e_red -102.0 dB in the amplifier); the
     model, fitted from the blocks at the same corner, reads 114.8 dB. At the other seven points
-    the model stays within 0.67 to 3.65 dB. A null that deep moves with femtofarads, so the model
-    is not the side that is wrong by 13 dB; the row stands in `signoff/pending`, with no attempt
-    yet.
+    the model stays within 0.67 to 3.65 dB. Which drawn capacitances set the null was not
+    traced; the row stands in `signoff/pending`, with no attempt yet.
 
 ## Run-time budget
 
