@@ -7,7 +7,6 @@ Devices whose gate is on pd or pdb are switches, never meant to saturate, and ar
 are dummies (drain on source, or gate on source).
 """
 import math
-import os
 import re
 import sys
 
@@ -53,10 +52,7 @@ def saturated(subs, name, path, nets):
 
 def main():
     run = m.run_dir()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise m.MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    header, netlist = model.signoff_netlists()
     subs = subcircuits(open(netlist).read())
 
     devices = {}

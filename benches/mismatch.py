@@ -4,7 +4,6 @@ e_red at 10 kHz and 1 MHz (dB, X-referred, F1), dIz of each DDCC (nA).
 Run by signoff for each sample from the project's root, in $SIGNOFF_DIR. R1, R2, R1r and Rin are
 found in the simulated netlist as series strings between their ports, so the drawn networks'
 renumbered units are read one by one."""
-import os
 import pathlib
 import re
 import sys
@@ -62,10 +61,7 @@ def deck_lines(netlist):
 
 def main():
     run = m.run_dir()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise m.MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    header, netlist = model.signoff_netlists()
     text = model.deck("mismatch.sp", run, header, netlist)
     text = text.replace("* resistors", deck_lines(pathlib.Path(netlist).read_text()))
     op = m.log_values(model.ngspice(run, "mismatch.sp", text, minutes=10), OP_NAMES)

@@ -51,6 +51,15 @@ def ngspice(run, name, text, minutes=20):
     return out
 
 
+def signoff_netlists():
+    """The header and the cell netlist that signoff hands a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise m.MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return header, netlist
+
+
 def log_value(text, name):
     found = re.findall(rf"(?m)^{name} = (\S+)", text)
     if len(found) != 1:
@@ -155,10 +164,7 @@ def figures(f, cm, dm, tag):
 
 def main():
     run = m.run_dir()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise m.MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    header, netlist = signoff_netlists()
     # the fit is made at the run's own common mode: a missing one must not fall back to 1.65 V
     vcm_text = os.environ.get("SIGNOFF_VCM")
     if not vcm_text:
