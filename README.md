@@ -71,9 +71,11 @@ blocks' own configurations (the core and the seven leaves of the signal path) ea
 PASS: DRC clean, LVS match, extraction, the block's own row and the project's rule check (LU.b
 and wide-metal spacing). `signoff/hyddcc.toml` caught its eight planted faults and ended SIGNOFF
 FAIL on that commit: model_cmrr missed at slow_hot, vcm 1.3, outside `signoff/pending`, and
-three pending test-mode rows had run through at slow_hot. The next commit lists model_cmrr in
-`signoff/pending` and drops those three rows, with no change to a circuit, layout or bench, so the
-amplifier's configuration now ends SIGNOFF OPEN. `doc/datasheet.md` is generated from that run.
+three pending test-mode rows had run through at slow_hot. The later commits list model_cmrr in
+`signoff/pending` and drop those three rows, draw the output op-amp with the ROFB op-amp's script
+(the same extracted netlist) and share code among the command benches, with no change to a
+circuit or an extracted netlist, so that the amplifier's configuration ends SIGNOFF OPEN.
+`doc/datasheet.md` is generated from that run.
 
 In every row that simulates the amplifier, the core and every drawn leaf are Magic's C-only
 extractions (signoff's table labels these runs "schematic" because the test-mode chain and the
