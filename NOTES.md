@@ -721,8 +721,13 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     MHz there, against 105.6 dB with every block as its schematic, since the two DDCCs' errors
     nearly cancel at that corner (e_main -103.2 dB and e_red -102.0 dB in the amplifier); the
     model, fitted from the blocks at the same corner, reads 114.8 dB. At the other seven points
-    the model stays within 0.67 to 3.65 dB. Which drawn capacitances set the null was not
-    traced; the row stands in `signoff/pending`, with no attempt yet.
+    the model stays within 0.67 to 3.65 dB, and at 10 kHz the two differ by 6 dB there too
+    (116.9 against 122.9 dB). Inside the amplifier e_red reads -102.0 dB at 1 MHz, against
+    -107.2 dB in the model's block simulation. Attempt 1: the core's block simulation biased by
+    the bias cell with its wire loads, as in the amplifier, in place of ideal 10 uA sources
+    (model bench at slow_hot, vcm 1.3, one run outside the sign-off): 12.7 dB, so the bias is not
+    the difference; not kept. Which of the blocks' conditions (Y3 driven by the ROFB amplifier
+    against held at VCMREF, the Z nodes' loads) accounts for it was not traced.
 
 ## Run-time budget
 
