@@ -138,7 +138,7 @@ out (pm_output), R1r ten times too long (rofb_crossover, and model_rofb_crossove
 model's own fitted card), the power-on reset left out of the controller's clear (logic_bench),
 S3 stuck open (screen_out_dc), the redundant DDCC unbiased and Rin open (screen_gain), t5's
 shifter load left on (its idle-current row) and, in the core's configuration, a swapped port
-label; each leaf's own configuration has its ratio, gain, current or resistance row, and the gain
+label; each leaf's own configuration has its ratio, unity-gain frequency, current or resistance row, and the gain
 network's a planted slip (one R2 unit shorted) that its ratio row caught.
 
 The project's own rows hold at every corner they name, besides the two pending above:
