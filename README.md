@@ -132,14 +132,15 @@ The release's own rows (loop screen, power-down, reset):
 
 The model matches the transistors' gain within 0.002 dB and their bandwidth within 6 % at every
 corner, and their CMRR at 1 MHz within 3.7 dB everywhere but at slow_hot, vcm 1.3, where the
-extracted amplifier's two DDCC errors nearly cancel (128.2 dB against the model's 114.8 dB) (the model bench; the datasheet has the table). `doc/model_records.md` holds the records
-that use the model. The planted faults were each caught by their rows: the Miller capacitor left
-out (pm_output), R1r ten times too long (rofb_crossover, and model_rofb_crossover from the
-model's own fitted card), the power-on reset left out of the controller's clear (logic_bench),
-S3 stuck open (screen_out_dc), the redundant DDCC unbiased and Rin open (screen_gain), t5's
-shifter load left on (its idle-current row) and, in the core's configuration, a swapped port
-label; each leaf's own configuration has its ratio, unity-gain frequency, current or resistance row, and the gain
-network's a planted slip (one R2 unit shorted) that its ratio row caught.
+extracted amplifier's two DDCC errors nearly cancel (128.2 dB against the model's 114.8 dB) (the
+model bench; the datasheet has the table). `doc/model_records.md` holds the records that use the
+model. The planted faults were each caught by their rows: the Miller capacitor left out
+(pm_output), R1r ten times too long (rofb_crossover, and model_rofb_crossover from the model's
+own fitted card), the power-on reset left out of the controller's clear (logic_bench), S3 stuck
+open (screen_out_dc), the redundant DDCC unbiased and Rin open (screen_gain), t5's shifter load
+left on (its idle-current row) and, in the core's configuration, a swapped port label; each
+leaf's own configuration has its ratio, unity-gain frequency, current or resistance row, and the
+gain network's a planted slip (one R2 unit shorted) that its ratio row caught.
 
 The project's own rows hold at every corner they name, besides the two pending above:
 op_fallbacks 0 everywhere, alpha 0.978 to 0.999, ROFB gain margin 13.5 to 17.0 dB, peaking 1.7
