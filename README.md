@@ -132,8 +132,8 @@ The release's own rows (loop screen, power-down, reset):
 
 The model matches the transistors' gain within 0.002 dB and their bandwidth within 6 % at every
 corner, and their CMRR at 1 MHz within 3.7 dB everywhere but at slow_hot, vcm 1.3, where the
-extracted amplifier's two DDCC errors nearly cancel (128.2 dB against the model's 114.8 dB) (the
-model bench; the datasheet has the table). `doc/model_records.md` holds the records that use the
+extracted amplifier's two DDCC errors nearly cancel (128.2 dB against the model's 114.8 dB). The
+model bench makes these figures, and the datasheet has its table. `doc/model_records.md` holds the records that use the
 model. The planted faults were each caught by their rows: the Miller capacitor left out
 (pm_output), R1r ten times too long (rofb_crossover, and model_rofb_crossover from the model's
 own fitted card), the power-on reset left out of the controller's clear (logic_bench), S3 stuck
