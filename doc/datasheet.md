@@ -166,7 +166,7 @@ These rows are the design's own, beyond the specification.
 ### Open and unmet rows
 
 - `testmode_cmrr_gap`: unmet, worst -26.91 dB at typical sample 12. Its analysis and open item are under Test mode, common-mode screen.
-- `model_cmrr`: unmet, worst 13.35 dB at slow_hot vcm=1.3. Open item: unmet at slow_hot vcm 1.3 only: 13.3 dB against at most 6 dB, since the extracted amplifier reads 128.2 dB at 1 MHz there (its two DDCCs' errors nearly cancel; 105.6 dB on the schematic) and the model 114.8 dB from its fitted blocks; the other seven points read 0.67 to 3.65 dB (sign-off run on 92e6309; design notes, entry 105); no attempt yet.
+- `model_cmrr`: unmet, worst 13.35 dB at slow_hot vcm=1.3. Open item: unmet at slow_hot vcm 1.3 only: 13.3 dB against at most 6 dB, since the extracted amplifier reads 128.2 dB at 1 MHz there (its two DDCCs' errors nearly cancel; 105.6 dB on the schematic) and the model 114.8 dB from its fitted blocks; the other seven points read 0.67 to 3.65 dB (sign-off run on 92e6309; design notes, entry 105); attempt 1 of 3: the core's block simulation biased by the bias cell, 12.7 dB, not kept.
 - `powerup_rstn_high`: not run. Open item: not measured in 1 of 24 runs, design review D9 open: slow_cold from code 1100 stops at 18.08 us as the power-on reset releases (timestep too small); the 23 runs that reach their end read 0 wrong drives; attempts as for reset_ramps_brownout (design notes, entries 70, 82 and 84).
 - `reset_ramps_brownout`: not run. Open item: not measured in 3 of 16 runs, design review D9 open: at typical the 100 us ramp (84.6 us), at slow_hot the brown-out (81.5 us) and at fast_cold the 1 ms ramp (607 us) stop with timestep too small as the controller wakes or its reset releases, every tried solution NaN down to a step of 6e-20 s; the 13 runs that reach their end read reset_errors 0 (best figure 0, at slow_cold in every case); the stops move with any change to the matrix (with the switches drawn, the four runs that stopped before ran through and three others stopped); circuit and source attempts: a faster reset edge, the tester channels with smooth clock edges, 2 fF of wiring on every controller net, each moving the stops; solver and tolerance trials (KLU, charge tolerance) besides (design notes, entries 68, 69, 81, 82 and 84).
 
