@@ -737,7 +737,8 @@ for one without) and sets each bench's time beside its budget; command benches g
 and the planted faults' reruns come on top. The table is from the sign-off run of `make test` on
 92e6309, in which every leaf of the signal path is extracted: 73 minutes on 8 cores, with the
 amplifier's configuration at 3628 s of benches and 646 s of faults, and the eight drawn blocks'
-configurations side by side in about a minute before it. The previous release took 58 minutes
+configurations side by side in about a minute before it; `.ci/run` on a clean clone of af83ed5
+took 73 minutes as well. The previous release took 58 minutes
 (`.ci/run` on 568848c), with only the core drawn. The aim is not met: the nine power-up runs
 take 236 core-minutes, each about 25 minutes beside the others, since their judged 20 us hold
 steps under 0.5 ns (68,000 of a run's 72,000 steps, so a shorter lead-in before 80 us would save
