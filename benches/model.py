@@ -117,11 +117,13 @@ def blocks(run):
     p["cz_m"] = ym[at1].imag / w[at1]
     p["cz_r"] = yr[at1].imag / w[at1]
 
-    # X-referred common-mode errors, each against its own inputs' common mode
+    # common-mode errors at each DDCC's input, each against its own inputs' common mode
+    # These are not the cmrr bench's errors, which are read at X: near the notch at 1 MHz the two
+    # differ by several dB. The redundant's error adds to b3 Vy3, so it is referred to yzr/b3.
     vcm = 0.5 * (vip + vin)
     e_main = (izm / vcm) / (dzm / vd)
     k = mid / vcm
-    e_red = (izr / mid) / (yzr * p["b3_r"])
+    e_red = (izr / mid) / (yzr / p["b3_r"])
     for name, e in (("em", e_main), ("er", e_red)):
         numerator, denominator = fit.rational(f, e, TAU0, nb=4, na=3)
         p |= {f"{name}_b{k}": c for k, c in enumerate(numerator)}

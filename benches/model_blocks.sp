@@ -1,7 +1,8 @@
 hyddcc model: block simulations that set the Verilog-A model's parameters
 * Runs in the model bench's folder, which holds the corner's header and the cells.
-* Each block sits in its own use: the core with the input switches, R1 and R1r and the wire
-* loads, Z held at VCMREF; each op-amp open loop with the load that it drives in the amplifier.
+* Each block sits in its own use: the core with the input switches, S3 and S4, R1 and R1r and
+* the wire loads, Y3 driven through S3 and Z held at VCMREF; each op-amp open loop with the load
+* that it drives in the amplifier.
 * The defaults come before the header, since the last .param wins.
 .param vcm=1.65 cy3=0.6p
 .include header.spice
@@ -22,12 +23,18 @@ XS1p inp y1m vdd 0 vdd 0 hyddcc_tgate
 XS1n inn y2m vdd 0 vdd 0 hyddcc_tgate
 XS2p y1m mid 0 vdd vdd 0 hyddcc_tgate
 XS2n y2m mid 0 vdd vdd 0 hyddcc_tgate
-Vy3 y3 vcmref dc 0 ac 0
+* Y3 is driven through S3, as the ROFB amplifier drives it, since both DDCCs' Y3 draw a current
+* from the common mode whose drop across S3 is as large as their errors near 1 MHz. Vsy3 reads
+* the DDCCs' own Y3 current for cy3.
+Vy3 fb vcmref dc 0 ac 0
+XS3c fb y3 vdd 0 vdd 0 hyddcc_tgate
+XS4c y3 vcmref 0 vdd vdd 0 hyddcc_tgate
+Vsy3 y3 y3c dc 0
 Vzm zm vcmref dc 0 ac 0
 Vzr zr vcmref dc 0 ac 0
-XC inp inn mid y1m y2m y3 xm zm xr zr ibm ibr vdd vdd 0 hyddcc_core
+XC inp inn mid y1m y2m y3c xm zm xr zr ibm ibr vdd vdd 0 hyddcc_core
 Xgn xm zm xr vcmref 0 hyddcc_gain_net
-XWc inp inn y1m y2m mid 0 xm xr zm zr 0 0 0 0 0 0 0 0 0 0 0
+XWc inp inn y1m y2m mid y3 xm xr zm zr 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hyddcc_wires
 
 * gain resistors alone
@@ -98,7 +105,7 @@ wrdata blk_dm.txt v(inp) v(inn) v(xm) i(vzm) i(vzr) i(evp)
 alter vvd acmag=0
 alter vy3 acmag=1
 ac dec 20 1k 10meg
-wrdata blk_y3.txt v(xm) v(xr) i(vzm) i(vzr) i(vy3)
+wrdata blk_y3.txt v(xm) v(xr) i(vzm) i(vzr) i(vsy3)
 alter vy3 acmag=0
 alter vzm acmag=1
 alter vzr acmag=1
@@ -125,7 +132,7 @@ alter vnf acmag=0
 alter vqf acmag=0
 
 * Y3 load of both DDCCs at 1 MHz, then both op-amps open loop
-let ay3 = ac3.i(vy3)
+let ay3 = ac3.i(vsy3)
 let cy3_f = abs(imag(ay3[20*3]))/(2*pi*1e6)
 echo "cy3_pf = $&cy3_f"
 alterparam cy3 = $&cy3_f

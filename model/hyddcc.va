@@ -13,6 +13,7 @@ module hyddcc(inp, inn, out, vcmref, vdd, vss);
     parameter real vcm0 = 1.65;
 
     // main DDCC: Vx = Vy1 - Vy2 + b3 Vy3 + e(s) Vcm, Iz = alpha Ix
+    // Vy3 is taken at fb, ahead of S3: e(s) holds the drop of the DDCCs' Y3 current across S3
     parameter real alpha_m = 1.0;
     parameter real rx_m = 10;
     parameter real tx_m = 1e-9;

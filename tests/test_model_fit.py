@@ -129,3 +129,47 @@ def test_rofb_loop_sign_follows_b3():
     # a Y3 gain of the wrong sign turns the loop positive
     t = fit.rofb_loop(np.array([1e3]), dict(ROFB, b3_r=-1.0))
     assert t[0].real < 0
+
+
+def wrdata(path, freq, *vectors):
+    columns = []
+    for v in vectors:
+        v = np.broadcast_to(np.asarray(v, dtype=complex), freq.shape)
+        columns += [freq, v.real, v.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_blocks_recover_both_errors_with_b3_off_unity(tmp_path, monkeypatch):
+    # ideal DDCCs written as the block files: Vx = r1/(r1 + rx) (Vd + b3 Vy3 + e Vcm)
+    r1, rx, b3, r2, roz = 1000.0, 10.0, 1.05, 17e3, 3e6
+    rin, rf, rc, cc, r3, r4 = 60e3, 36e3, 750.0, 48e-12, 10e3, 50e3
+    e_main = fit.rational_eval(F, [1.5e-5, -2e-5, 4e-5, 1e-5], [1.6, 0.55, 4e-4], 1e-7)
+    e_red = 0.9 * e_main
+    k = (1 + S * 3e-7) / (1 + S * 3.2e-7)
+    gx = r1 / (r1 + rx)
+    wrdata(tmp_path / "blk_cm.txt", F, 1, 1, k, gx * e_main, gx * e_red * k, gx / r1 * e_main,
+           gx / r1 * e_red * k)
+    wrdata(tmp_path / "blk_dm.txt", F, 0.5, -0.5, gx, gx / r1, 0, -1 / 700e3)
+    wrdata(tmp_path / "blk_y3.txt", F, b3 * gx, b3 * gx, b3 * gx / r1, b3 * gx / r1, 0)
+    wrdata(tmp_path / "blk_z.txt", F, -(1 / r2 + 1 / roz), -1 / roz)
+
+    two = np.array([1e3, 1e6])
+    s2 = 2j * np.pi * two
+    wrdata(tmp_path / "blk_res1.txt", two, -1 / r1, -1 / r2, -1 / r1, 1 / rin, 1 / r4, 1 / rin)
+    wrdata(tmp_path / "blk_res2.txt", two, 1 / rf + 1 / (rc + 1 / (s2 * cc)), -(1 / r3 + 1 / r4))
+
+    fa = np.logspace(3, 8, 101)
+    sa = 2j * np.pi * fa
+    gain = 4e3 / ((1 + sa * 2.4e-5) * (1 + sa * 1.6e-9))
+    wrdata(tmp_path / "blk_amp.txt", fa, -gain, 1, -gain, 1)
+    sweep = np.linspace(1.2, 2.1, 91)
+    np.savetxt(tmp_path / "blk_swing.txt", np.column_stack([sweep, np.linspace(0.01, 2.95, 91)]))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+
+    p, f, _ = model.blocks(tmp_path)
+    assert p["b3_r"] == pytest.approx(b3, rel=1e-9)
+    assert p["rx_r"] == pytest.approx(rx, rel=1e-6)
+    for name, e in (("em", e_main), ("er", e_red)):
+        b = [p[f"{name}_b{n}"] for n in range(4)]
+        a = [p[f"{name}_a{n}"] for n in range(1, 4)]
+        assert np.max(np.abs(fit.rational_eval(f, b, a, model.TAU0) / e - 1)) < 1e-3
