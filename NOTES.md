@@ -726,8 +726,26 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     -107.2 dB in the model's block simulation. Attempt 1: the core's block simulation biased by
     the bias cell with its wire loads, as in the amplifier, in place of ideal 10 uA sources
     (model bench at slow_hot, vcm 1.3, one run outside the sign-off): 12.7 dB, so the bias is not
-    the difference; not kept. Which of the blocks' conditions (Y3 driven by the ROFB amplifier
-    against held at VCMREF, the Z nodes' loads) accounts for it was not traced.
+    the difference; not kept.
+
+    Attempt 2 (model bench and a copy of its amplifier deck with the core's Y3 and Z currents
+    probed, slow_hot, vcm 1.3, on 1445654) traces it. The two e_red figures are not the same
+    quantity. The cmrr bench reads each error at X, while the model's is referred to the DDCC's
+    input, and near the notch at 1 MHz the two differ by up to 5 dB. Read the same way, block and
+    amplifier agree within 0.3 dB for both DDCCs, so the DDCCs behave alike in both. The model's
+    error has two causes. Both DDCCs' Y3 together draw 14 nA per volt of common mode at 1 MHz,
+    and across S3's 300 Ohm this puts Y3 -107.3 dB of the common mode away from the ROFB
+    amplifier's output, as large as the errors themselves. The block held Y3 at VCMREF by an
+    ideal source, so the model lacked this drop, which reaches the main DDCC through the ROFB
+    loop at -116 dB against the amplifier's residual of -128 dB. Besides, the fit divided the
+    redundant's error by b3 twice where the model adds it to b3 Vy3. At slow_hot b3 is 1.019, so
+    the error read 3.8 % low, and this made the 6 dB gap at 10 kHz. Fix: the core's block
+    simulation drives Y3 through S3, with S4 and the y3 wire, and the redundant's error is
+    referred to its Y3 gain over b3 (tests/test_model_fit.py holds both errors on synthetic block
+    files). model_cmrr then reads 2.29 dB at slow_hot, vcm 1.3, and 0.22 to 0.45 dB at the other
+    seven points. At 10 kHz the model reads 123.4 dB there against the amplifier's 122.9 dB, and
+    model_rofb_crossover reads 3.12 to 4.68 MHz (model bench at every corner and vcm on fa4347c,
+    outside the sign-off). Y3 through S3 alone gave 4.5 dB at slow_hot, vcm 1.3.
 
 ## Run-time budget
 
