@@ -51,9 +51,11 @@ $(VENV)/.done:
 pytest: venv
 	PATH="$(VENV_BIN):$$PATH" python -m pytest -q tests
 
-# two jobs more than cores: the nine power-up runs (about 21 minutes each beside one another)
-# start together instead of in two rounds, and the rest of the run goes on beside them
-JOBS     := $(shell echo $$(( $$(nproc) + 2 )))
+# a quarter more jobs than cores: on 8 cores the nine power-up runs (about 25 minutes each
+# beside one another) start together instead of in two rounds. On 2 cores, two jobs more than
+# cores would halve each run's speed, and a chain run (about 19 minutes on 8 cores) has a
+# 30-minute time-out, so there the jobs equal the cores.
+JOBS     := $(shell echo $$(( $$(nproc) + $$(nproc) / 4 )))
 
 # signoff's last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0
 # with every unmet item in signoff/pending, printed here

@@ -342,17 +342,20 @@ margin or a measurement's truth, *low* costs clarity.
        circuit or source mend the finding asks for) ran powerdown through at fast_cold. What
        is left centres on the controller's wake-up and reset release: the 34 cells
        alone stop at 0 C and below as vddl passes 0.44 to 0.8 V, whatever the solver,
-       integration, tolerances or step limit. Their nets' charges lie under ngspice's charge
-       tolerance, and a lower tolerance ran three of four such runs through, so the step control
-       likely misses the cells' edges; that is not proven. With ngspice's debug output, every
-       solution tried at a stop holds NaN for every step down to 6e-20 s, and the controller
-       alone stops at typical too, while taking out any one group of its cells runs it through.
-       In the sign-off run the whole amplifier's test-mode transient ran through at every
-       corner, while three of the reset bench's sixteen runs and one power-up run from code 1100
-       stopped, other runs than before the leaves were drawn. The rows whose runs stop stand in
-       ``signoff/pending``.
+       integration, tolerances or step limit. The cause is found in the simulation, not the
+       circuit: at each stop Newton's first iterate takes a node of the power-on reset's output
+       chain or of the controller's reset path out of the rails, the next reach 1e10 V and NaN,
+       and since the kit's PSP devices have no voltage limiting and are evaluated at the last
+       iterate, every retry after the step cut is NaN. Which runs stop follows the model's
+       compiled arithmetic (another build of the same Verilog-A stops four other runs of the
+       forty), so a kit with other builds can stop other transients of the controller. Schmitt
+       triggers in the power-on reset gave more stops and a 1 ns step limit still stops a
+       slow_cold release, so no circuit or source mend is found. In the sign-off run the whole
+       amplifier's test-mode transient ran through at every corner, while three of the reset
+       bench's sixteen runs and one power-up run from code 1100 stopped. The rows whose runs
+       stop stand in ``signoff/pending``.
      - ``testmode``, ``tm_chain``, ``tm_reset``, ``tm_pwr_rsthigh``; NOTES.md entries 69, 70,
-       81, 82 and 84
+       81, 82, 84 and 106
    * - D10
      - The model is not yet a product view (no pins, card, usage or range warning in the docs).
      - medium

@@ -747,6 +747,31 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     model_rofb_crossover reads 3.12 to 4.68 MHz (model bench at every corner and vcm on fa4347c,
     outside the sign-off). Y3 through S3 alone gave 4.5 dB at slow_hot, vcm 1.3.
 
+106. **The stops of design review D9 are Newton steps far outside the rails, which ngspice cannot
+    undo with the kit's OSDI devices.** Diagnosis on the sign-off decks of tm_reset (typical,
+    100 us ramp) and tm_pwr_rsthigh (slow_cold, codes 0001 and 1100), one ngspice run each outside
+    signoff, with a copy of the kit's PSP 103 Verilog-A built by OpenVAF with a line that prints
+    each device's terminal voltages (a generic build of the unchanged source stops at the same
+    time to the printed digit as the kit's file). At the stop the first Newton iterate of the new
+    step takes a node of the power-on reset's output chain or of the controller's por_n buffer
+    out of the rails (n3 at -1.46 V, the buffer's inner node at 2.44 V with vddl at 1.08 V),
+    while the whole chain from the timer node c to por_n sits mid-rail at its trip. The next
+    iterates take the reset gate's inner node to -12.5 V and the flops' stack nodes to 62 V, then
+    to 1e10 V and NaN within the ten iterations. The kit's PSP source has no voltage limiting,
+    and ngspice's OSDI interface evaluates each device at the last iterate, so after the step cut
+    every retry starts from NaN. Which runs stop follows the model's
+    arithmetic: a build of the same source for this machine's processor (OpenVAF's default
+    target) stopped 4 of the 40 reset and RST_N-high runs, slow_cold 1 us ramp, typical
+    brown-out and slow_cold from 0001, while the kit's file stops typical 100 us ramp, slow_hot
+    brown-out, fast_cold 1 ms ramp and slow_cold from 1100. A machine whose kit holds other builds
+    of the models can therefore stop other runs of these and the other transients of the
+    controller. Attempts, none kept: a 1 ns step limit in tm_pwr_rsthigh still stops slow_cold
+    from 0001 at 18.087 us with both builds, and 0.5 ns runs the four slow_cold cases through at
+    13 times the run time; Schmitt triggers at the level sense and at the timer's output
+    (six-device, feedback to the stack nodes) stopped 5 of 40 runs with the kit's file and 6 of
+    24 with the other build, so a snapping output is no easier for Newton than the chain at its
+    trip. No circuit or source mend is found, and the two rows stay in `signoff/pending`.
+
 ## Run-time budget
 
 The whole CI aims at 30 minutes on 8 cores, 240 core-minutes. `benches/runtime.py` shares them
