@@ -20,7 +20,7 @@ TB       := tb/hyddcc_ctrl_tb.sv
 CONFIG   := signoff/hyddcc.toml
 CORE     := signoff/hyddcc_core.toml
 # every drawn block: one script in layout/ and one configuration of kind analog each
-LAYOUT_SCRIPTS := $(filter-out layout/rules.py layout/png.py,$(wildcard layout/*.py))
+LAYOUT_SCRIPTS := $(filter-out layout/rules.py layout/png.py layout/series_metal.py,$(wildcard layout/*.py))
 LEAF_CONFIGS   := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/hyddcc_*.toml))
 C        ?= typical
 VENV     := build/venv

@@ -11,11 +11,18 @@ PITCH = 2.36
 # row from left to right: R2's string takes its 17 units in this order
 ORDER = ["dummy"] + ["r2"] * 8 + ["r1r", "r1"] + ["r2"] * 9 + ["dummy"]
 
-LINK_H = 2.5
-PAD_H = 0.8
-CROSS_H = 10.0
+# Metal1 space beside lines over 0.3 um (M1.e) and beside plates over 10 um (M1.f)
+SPACE = 0.22
+WIDE_SPACE = 0.6
+
+# the kit's Metal1 bar over each head's contact bar
+BAR_LOW, BAR_HIGH = -0.43, -0.13
+BAR_CENTRE = -0.28
+
+BODY_GAP = 0.3
+LINK_H = 3.0
+CROSS_H = 4.0
 RETURN_H = 20.0
-SPACE = 0.4
 
 LAYERS = {"Metal1": (8, 0), "Metal1.text": (8, 25)}
 
@@ -46,20 +53,27 @@ def draw():
     for index in range(len(ORDER)):
         drawing.place("rppd", unit, index * PITCH, 0.0)
 
-    # metal covers each head up to the body: the current spreads from one narrow contact bar
+    # each head's metal covers its half of the body, so that the current leaves the contact bar on
+    # both sides and crosses the gap to the next unit over the bodies as well as outside the row
     low, high = 0.0, UNIT_L
+    middle_low, middle_high = (UNIT_L - BODY_GAP) / 2, (UNIT_L + BODY_GAP) / 2
+    # head metal grows to SPACE from the neighbour's
+    widen = (PITCH - UNIT_W + 0.04 - SPACE) / 2
 
     def left(index):
-        return index * PITCH + 0.02
+        return index * PITCH + 0.02 - widen
 
     def right(index):
-        return index * PITCH + UNIT_W - 0.02
+        return index * PITCH + UNIT_W - 0.02 + widen
+
+    def centre_x(index):
+        return index * PITCH + UNIT_W / 2
 
     def link(a, b, side, height=LINK_H):
         if side == "bottom":
-            drawing.box(left(a), low, right(b), low - height)
+            drawing.box(left(a), low - height, right(b), middle_low)
         else:
-            drawing.box(left(a), high, right(b), high + height)
+            drawing.box(left(a), middle_high, right(b), high + height)
 
     # R2 from zm at the left: each unit's exit links to the next unit on alternate sides
     string = [index for index, kind in enumerate(ORDER) if kind == "r2"]
@@ -68,36 +82,36 @@ def draw():
         if b - a == 1:
             link(a, b, side)
         side = "bottom" if side == "top" else "top"
-    drawing.label("zm", left(string[0]) + UNIT_W / 2, low - PAD_H / 2)
-    link(string[0], string[0], "bottom", PAD_H)
+    link(string[0], string[0], "bottom", -BAR_LOW)
+    drawing.label("zm", centre_x(string[0]), BAR_CENTRE)
 
-    # the string crosses R1r and R1 below their x pads, which the level above reaches from Metal2
+    # the string crosses R1r and R1 around their x pads, islands that the level above reaches from Metal2
     centre = [index for index, kind in enumerate(ORDER) if kind in ("r1r", "r1")]
-    before, after = centre[0] - 1, centre[-1] + 1
-    riser = PAD_H + SPACE
-    link(before, before, "bottom", riser)
-    link(after, after, "bottom", riser)
-    drawing.box(left(before), low - riser, right(after), low - riser - CROSS_H)
     for index in centre:
-        link(index, index, "bottom", PAD_H)
-        net = "xr" if ORDER[index] == "r1r" else "xm"
-        drawing.label(net, left(index) + UNIT_W / 2, low - PAD_H / 2)
+        drawing.label("xr" if ORDER[index] == "r1r" else "xm", centre_x(index), BAR_CENTRE)
+    before, after = centre[0] - 1, centre[-1] + 1
+    cross_low = low - LINK_H - CROSS_H
+    drawing.box(left(before), BAR_HIGH + SPACE, right(after), middle_low)
+    drawing.box(left(before), cross_low, right(before), middle_low)
+    drawing.box(left(after), cross_low, right(after), middle_low)
+    drawing.box(left(before), cross_low, right(after), BAR_LOW - SPACE)
 
-    # vcmref: R1r and R1 joined at the top, R2's last unit returns over the right-hand links
+    # vcmref's port sits on R2's last head, so that R1 and R1r carry the way back over the
+    # right-hand links and R2 none of it. The right dummy, shorted to vcmref, widens the way in.
     last = string[-1]
+    dummy = len(ORDER) - 1
     band = high + LINK_H + SPACE
-    link(centre[0], centre[-1], "top", LINK_H + SPACE + RETURN_H)
-    link(last, last, "top", LINK_H + SPACE)
-    drawing.box(left(centre[0]), band, right(last), band + RETURN_H)
-    drawing.label("vcmref", (centre[0] + 1) * PITCH - (PITCH - UNIT_W) / 2, high + LINK_H / 2)
+    drawing.box(left(centre[0]), middle_high, right(centre[-1]), band)
+    drawing.box(left(last), middle_high, right(dummy), band)
+    drawing.box(left(dummy), BAR_LOW, right(dummy), band)
+    drawing.box(left(before - 1), band, right(dummy), band + RETURN_H)
+    drawing.label("vcmref", centre_x(last), high - BAR_CENTRE)
 
-    # dummies shorted to the substrate tie below the row
-    tie_y = low - riser - CROSS_H - 2.0
+    # left dummy shorted to the substrate tie below the row
     width = (len(ORDER) - 1) * PITCH + UNIT_W
+    tie_y = cross_low - WIDE_SPACE - 0.08 - 1.0
     drawing.place("ptap1", {"w": f"{width + 2.0:g}u", "l": "1u"}, -1.0, tie_y)
-    for index, kind in enumerate(ORDER):
-        if kind == "dummy":
-            drawing.box(left(index), tie_y + 0.5, right(index), high + 0.43)
+    drawing.box(left(0), tie_y + 0.5, right(0), high - BAR_LOW)
     drawing.box(-0.92, tie_y + 0.08, width + 0.92, tie_y + 0.92)
     drawing.label("vss", width / 2, tie_y + 0.5)
     return drawing

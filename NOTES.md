@@ -673,14 +673,26 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
 99. **The rules script stopped on a block with no N+** (every passive network). A block with no
     N+ area now reads 0 um for LU.b when it keeps a contacted substrate tie, and fails with
     neither (tests/test_rules.py).
-100. **Metal in series with R2 over 1 Ohm**: R2's 16 links between units, its crossing and its
-    return to vcmref measure 7.6 squares of Metal1 by drawn length over width, 0.84 Ohm at the
-    kit's 0.110 Ohm/sq (1.03 Ohm at the tech LEF's 0.135), but a two-dimensional estimate of the
-    current leaving each head's single 0.16 um contact bar gives 17.9 squares, 1.97 to 2.42 Ohm.
-    R1 and R1r carry about 0.5 square each (0.06 to 0.07 Ohm), within the plan's 1 Ohm. R2's
-    excess moves R2/R1 by about 0.01 % (2 Ohm in 17 kOhm), against the gain row's band of +-0.75
-    dB; the plan's 1 Ohm for R2 is not met, and vias (9 to 20 Ohm a cut) would only add to it.
-    Open.
+100. **Metal in series with R2 over 1 Ohm** (the plan's wiring budget): each rppd head has one
+    0.16 um contact bar, and neighbours' bars lie end to end 0.5 um apart, so the current
+    crowds at the bars' ends. Solved in two dimensions (layout/series_metal.py), a link drawn
+    outside the row reads 0.65 square however tall it is, and R2 read 18.1 squares, 1.99 Ohm at
+    the kit's typical 0.110 Ohm/sq, with 3.2 squares in its crossing and 5.2 in its return to
+    vcmref at the centre. Vias (9 to 20 Ohm a cut) cannot help. The redraw lets every head's
+    Metal1 cover its half of the unit's body, so that the current also crosses to the next unit
+    over the bodies (0.44 square a link). The crossing wraps around R1r's and R1's x pads, now
+    islands that the level above reaches from Metal2, and the vcmref port sits on R2's last
+    head, with the right dummy shorted to vcmref. With the port beside R1 instead, the drawings
+    tried read 11.5 to 12.3 squares for R2, since the string must pass the centre once more and
+    that long way costs about 4 squares wherever it is drawn.
+
+    The series_metal bench of the gain network now reads R2 8.0 squares, 0.88 Ohm (1.08 Ohm at
+    the tech LEF's 0.135), and R1 and R1r 4.4 squares each, 0.48 Ohm (0.59), since they now
+    carry the way to the port. R2/R1 moves by about -0.04 % (0.48 Ohm in R1's 1 kOhm), against
+    about +0.004 % before. The metal over the bodies raises the network's extracted wiring from
+    91 to 144 fF, and the ac bench at typical reads 10.60 and 10.58 MHz against 10.65 and 10.63
+    MHz on the former drawing, with the gain unchanged. The cmrr bench at typical (102.07 dB at
+    vcm 2.0) and loop_rofb at slow_hot (peaking 2.51 dB, gain margin 13.5 dB) read as before.
 101. **The networks' new unit strings broke three files**: the mismatch bench summed R2 and Rin
     by device names, and two fault patches (r1r_tenfold, rin_open) patched the old lines. Once
     every network was simulated from its extraction, which renumbers the units, names could no

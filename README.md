@@ -219,7 +219,7 @@ extraction, one row on the block, and the project's own LU.b and wide-metal spac
 | configuration | row on the block | planted fault |
 |---|---|---|
 | `signoff/hyddcc_core.toml` | VMID follows the input common mode within 5 % at 1 MHz | X and Z labels swapped (lvs) |
-| `signoff/hyddcc_gain_net.toml` | R2/R1 within 0.3 % of 17 | one R2 unit shorted by a strap (the ratio row) |
+| `signoff/hyddcc_gain_net.toml` | R2/R1 within 0.3 % of 17, and the metal in series with R2, R1 and R1r under 1 Ohm each | one R2 unit shorted by a strap (the ratio row) |
 | `signoff/hyddcc_rofb_net.toml` | Rf/Rin within 0.3 % of 0.6 | |
 | `signoff/hyddcc_out_net.toml` | R4/R3 within 0.3 % of 5 | |
 | `signoff/hyddcc_rofb_amp.toml` | unity-gain frequency in use at least 30 MHz | |
@@ -233,7 +233,7 @@ extraction, one row on the block, and the project's own LU.b and wide-metal spac
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `hyddcc_core.sp` is the drawn core's schematic, `hyddcc_ctrl.sp` is generated from the flow's final netlist by `make netlist`, `hyddcc_wires.sp` holds the estimated wire loads |
 | `benches/` | ngspice decks and their Python post scripts (`hyddcc_meas.py` is the shared measurement code), the model bench (`model.py`, `model_fit.py` and its decks), `crossings.toml` for `make crossings`, `runtime.py`, which tabulates a sign-off run's core-minutes against each bench's budget |
-| `layout/` | one script a drawn block (`core.py`, `gain_net.py`, `rofb_net.py`, `out_net.py`, `rofb_amp.py`, `out_amp.py`, `bias.py`, `tgate.py`), `png.py` their pictures, `rules.py` the project's LU.b and wide-metal check |
+| `layout/` | one script a drawn block (`core.py`, `gain_net.py`, `rofb_net.py`, `out_net.py`, `rofb_amp.py`, `out_amp.py`, `bias.py`, `tgate.py`), `png.py` their pictures, `rules.py` the project's LU.b and wide-metal check, `series_metal.py` the metal in series with the gain network's resistors |
 | `rtl/`, `tb/` | the controller and its self-checking bench |
 | `flow/` | the controller's ORFS configuration, SDC, run script and figures, and the writer of its SPICE netlist |
 | `model/` | `hyddcc.va`, the Verilog-A model, and `records.py`, which writes `doc/model_records.md` |
