@@ -193,8 +193,9 @@ margin or a measurement's truth, *low* costs clarity.
        deck's default came after the header and the last .param wins: the model's CMRR at 1 MHz
        read 9 dB above the transistors' at typical, vcm 1.3 V.
      - high
-     - Defaults ahead of the header in every deck that the model bench writes; the error is
-       0.4 dB or less at every corner and vcm.
+     - Defaults ahead of the header in every deck that the model bench writes. With every leaf
+       drawn, the core's block simulation also drives Y3 through S3 as in the amplifier, and the
+       error is 0.22 to 2.29 dB over every corner and vcm (slow_hot, vcm 1.3, the largest).
      - ``model`` (row model_cmrr), NOTES.md
    * - M2
      - signoff's values.csv labels every run "schematic", also those that simulate the extracted

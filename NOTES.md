@@ -797,7 +797,11 @@ took 73 minutes as well. The previous release took 58 minutes
 (`.ci/run` on 568848c), with only the core drawn. The aim is not met: the nine power-up runs
 take 236 core-minutes, each about 25 minutes beside the others, since their judged 20 us hold
 steps under 0.5 ns (68,000 of a run's 72,000 steps, so a shorter lead-in before 80 us would save
-about 6 %), and the 16-code chain 76. The drawn leaves added about 120 devices to a run of the
+about 6 %), and the 16-code chain 76. `.ci/run` on a clean clone of 21001cb, on a slower 8-core
+machine, took 104 minutes: every transient about 40 % longer (power-up 34 to 36 minutes a run,
+the chain 28 to 29, power-down 11), so the chain run at slow_cold reached its 30-minute time-out
+and its two rows failed. The time-outs are now doubled (patience = 2), and the sign-off runs a
+quarter more jobs than cores, so that on 2 cores no run shares a core. The drawn leaves added about 120 devices to a run of the
 whole amplifier (1036 against 914) while the redrawn core lost 56.
 
 | bench | runs | devices a run | core-minutes | budget | within |

@@ -65,19 +65,16 @@ code wakes the part.
 
 ## Results
 
-From `make test` on commit 92e6309 (2026-12-26, signoff 1.6c, 8 cores; 73 minutes), which ran
-pytest, drew every block and ran `signoff run` on all nine configurations. The eight drawn
-blocks' own configurations (the core and the seven leaves of the signal path) each ended SIGNOFF
-PASS: DRC clean, LVS match, extraction, the block's own row and the project's rule check (LU.b
-and wide-metal spacing). `signoff/hyddcc.toml` caught its eight planted faults and ended SIGNOFF
-FAIL on that commit: model_cmrr missed at slow_hot, vcm 1.3, outside `signoff/pending`, and
-three pending test-mode rows had run through at slow_hot. The later commits list model_cmrr in
-`signoff/pending` and drop those three rows, draw the output op-amp with the ROFB op-amp's script
-(the same extracted netlist) and share code among the command benches, with no change to a
-circuit or an extracted netlist, so that the amplifier's configuration ends SIGNOFF OPEN:
-`.ci/run` on a clean clone of af83ed5 (empty HOME, 8 cores, 73 minutes) passed its 304 tests,
-ended SIGNOFF PASS in all eight drawn blocks' configurations and SIGNOFF OPEN in the amplifier's,
-with the eight faults caught. `doc/datasheet.md` is generated from the run on 92e6309.
+From `.ci/run` on a clean clone of commit 80d44a6 (2026-12-27, signoff 1.6c, 8 cores, empty
+HOME), which ran pytest, drew every block and ran `signoff run` on all nine configurations. The
+eight drawn blocks' own configurations (the core and the seven leaves of the signal path) each
+ended SIGNOFF PASS: DRC clean, LVS match, extraction, the block's own rows and the project's rule
+check (LU.b and wide-metal spacing), and for the gain network the metal in series with each
+resistor. `signoff/hyddcc.toml` caught its eight planted faults and ended SIGNOFF OPEN, with every
+item that failed in `signoff/pending`. The run before it, on 21001cb (the same circuits and
+benches with the former time-outs), gave the same figures but for one chain run at slow_cold,
+which was stopped at its 30-minute time-out; the time-outs are now doubled.
+`doc/datasheet.md` is generated from the run on 80d44a6.
 
 In every row that simulates the amplifier, the core and every drawn leaf are Magic's C-only
 extractions (signoff's table labels these runs "schematic" because the test-mode chain and the
@@ -89,7 +86,7 @@ corners (typical, slow_hot, slow_cold, fast_cold) and both vcm.
 |---|---|---|---|---|
 | gain | 38.5 to 41.5 dB | 39.91 / 40.04 dB | 39.86 (slow_hot) to 40.06 dB | met |
 | gain_typical | 38.5 to 41.5 dB | 39.91 / 40.04 dB | typical only | met |
-| bandwidth | >= 3 MHz | 10.65 / 10.63 MHz | 8.25 (slow_hot) to 13.20 MHz | met, extracted |
+| bandwidth | >= 3 MHz | 10.60 / 10.58 MHz | 8.21 (slow_hot) to 13.13 MHz | met, extracted |
 | cmrr_1mhz | >= 70 dB | 110.6 / 102.1 dB | 99.9 (fast_cold, vcm 2.0) to 128.2 dB | met, extracted |
 | cmrr_mismatch, 20 seeds | >= 60 dB | lowest 82.0 dB | typical only | met |
 | offset, 20 seeds | <= 5 mV | worst 3.76 mV | typical only | met |
@@ -106,7 +103,7 @@ corners (typical, slow_hot, slow_cold, fast_cold) and both vcm.
 | testmode_short | <= 1 % | 3.8e-5 % | typical only | met |
 | testmode_testpin | <= 1 mV | 0.69 mV | typical only | met |
 | testmode_cmrr_gap, 20 seeds | >= 20 dB | -26.9 to +24.3 dB | typical only | unmet after three attempts (pending) |
-| model_cmrr | <= 6 dB | 3.65 / 1.45 dB | 0.67 to 13.35 dB (slow_hot, vcm 1.3) | missed at slow_hot, vcm 1.3 (pending) |
+| model_cmrr | <= 6 dB | 0.34 / 0.36 dB | 0.22 to 2.29 dB (slow_hot, vcm 1.3) | met |
 | model_rofb_crossover (own) | >= 3 MHz | 3.83 / 3.83 MHz | 3.12 to 4.68 MHz | met, the model's own loop from its card |
 | logic_bench, logic_reset_unknowns | 0 | 0, 0 | no corners, all 16 codes | met |
 | flow_setup_slack | >= 0 ns | 19.22 ns | slow and fast, 5 % derate | met |
@@ -132,10 +129,11 @@ The release's own rows (loop screen, power-down, reset):
 | powerup_rstn_high | 0 errors | 0 where the runs end | slow_cold from 1100 stops | pending (design review D9) |
 | testmode_switch_errors, _overlap, _woken_gain | 0, 0, 38.5 to 41.5 dB | 0, 0, 40.02 dB | 0, 0, 39.99 to 40.03 dB | met |
 
-The model matches the transistors' gain within 0.002 dB and their bandwidth within 6 % at every
-corner, and their CMRR at 1 MHz within 3.7 dB everywhere but at slow_hot, vcm 1.3, where the
-extracted amplifier's two DDCC errors nearly cancel (128.2 dB against the model's 114.8 dB). The
-model bench makes these figures, and the datasheet has its table. `doc/model_records.md` holds the records that use the
+The model matches the extracted amplifier's CMRR at 1 MHz within 2.3 dB at every corner and
+both vcm, slow_hot at vcm 1.3 included, where the amplifier's two DDCC errors nearly cancel
+(128.2 dB against the model's 125.9 dB). Its block simulation drives Y3 through S3 as the ROFB
+amplifier does, since the DDCCs' Y3 current across S3 is as large as their errors near 1 MHz
+(design notes, entry 105). The model bench makes these figures, and the datasheet has its table. `doc/model_records.md` holds the records that use the
 model. The planted faults were each caught by their rows: the Miller capacitor left out
 (pm_output), R1r ten times too long (rofb_crossover, and model_rofb_crossover from the model's
 own fitted card), the power-on reset left out of the controller's clear (logic_bench), S3 stuck
@@ -144,7 +142,11 @@ left on (its idle-current row) and, in the core's configuration, a swapped port 
 leaf's own configuration has its ratio, unity-gain frequency, current or resistance row, and the
 gain network's a planted slip (one R2 unit shorted) that its ratio row caught.
 
-The project's own rows hold at every corner they name, besides the two pending above:
+The two reset rows stay pending with design review D9. Their stopped runs are Newton iterates
+that leave the rails as the power-on reset trips or releases, which the kit's PSP devices, having
+no voltage limiting, cannot recover from, so which runs stop follows the model's compiled
+arithmetic (design notes, entry 106). The project's own rows hold at every corner they name,
+besides those two:
 op_fallbacks 0 everywhere, alpha 0.978 to 0.999, ROFB gain margin 13.5 to 17.0 dB, peaking 1.7
 to 2.5 dB, crossover 3.24 to 4.78 MHz, the test-mode chain through all 16 codes at every corner
 (0 wrong drives, 0 ns overlap). The gap row is out of reach for this architecture: each DDCC's
