@@ -51,11 +51,9 @@ $(VENV)/.done:
 pytest: venv
 	PATH="$(VENV_BIN):$$PATH" python -m pytest -q tests
 
-# a quarter more jobs than cores: on 8 cores the nine power-up runs (about 25 minutes each
-# beside one another) start together instead of in two rounds. On 2 cores, two jobs more than
-# cores would halve each run's speed, and a chain run (about 19 minutes on 8 cores) has a
-# 30-minute time-out, so there the jobs equal the cores.
-JOBS     := $(shell echo $$(( $$(nproc) + $$(nproc) / 4 )))
+# one job a core: with more jobs than cores every run shares a core, and its wall time, which the
+# time-outs judge, grows with no gain in the whole run's time
+JOBS     := $(shell nproc)
 
 # signoff's last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0
 # with every unmet item in signoff/pending, printed here
@@ -65,10 +63,13 @@ signoff: venv layout
 	  PATH="$(VENV_BIN):$$PATH" signoff run $$c > build/signoff_$$(basename $$c .toml).log 2>&1 & \
 	  done; wait
 	@for c in $(LEAF_CONFIGS); do log=build/signoff_$$(basename $$c .toml).log; \
-	  echo "== $$c"; tail -n 20 $$log; tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; done
+	  echo "== $$c"; tail -n 20 $$log; tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	  $(VENV_BIN)/python benches/runtime.py --check build/signoff/$$(basename $$c .toml) $$c || exit 1; done
 	@PATH="$(VENV_BIN):$$PATH" signoff run -j $(JOBS) $(CONFIG) > build/signoff_run.log 2>&1; rc=$$?; \
 	  tail -n 60 build/signoff_run.log; \
 	  echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
+	  echo "== each bench's slowest run against its time-out"; \
+	  $(VENV_BIN)/python benches/runtime.py --check build/signoff/hyddcc $(CONFIG) || rc=1; \
 	  echo "== last line"; tail -n 1 build/signoff_run.log; exit $$rc
 
 bench: venv layout

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Run time of each bench of a sign-off run, against a budget from its device count.
+"""Run time of each bench of a sign-off run, against a budget from its device count and against
+its time-out.
 
     python3 benches/runtime.py build/signoff/hyddcc
+    python3 benches/runtime.py --check build/signoff/hyddcc signoff/hyddcc.toml
 
 Each run folder under spec/BENCH/ holds the deck signoff wrote (run.sp) and the cells it
 includes; a run's time is from run.sp's write to the last file written in its folder, on one
@@ -10,12 +12,19 @@ top level through its subcircuits. The budget shares the whole CI's aim, 30 minu
 (240 core-minutes), among the benches in proportion to devices x runs x weight, the weight 20
 for a deck with a transient and 1 for one without. A bench without decks (a command bench
 without run.sp, such as the flow) is listed with its time and no budget.
+
+Given the configuration, a second table sets each bench's slowest run beside its time-out: the
+bench's minutes (signoff's default 30) times the configuration's patience. --check prints that
+table alone and exits 1 where a run took more than half of its time-out, so that a machine half
+as fast under the same load would still finish every run.
 """
 import pathlib
 import re
 import sys
+import tomllib
 
 AIM_CORE_MINUTES = 240.0
+DEFAULT_MINUTES = 30.0
 TRANSIENT_WEIGHT = 20.0
 PRIMITIVE = re.compile(r"^(sg13_(lv|hv)_(nmos|pmos)|rppd|rhigh|rsil|cap_cmim)$", re.I)
 
@@ -116,18 +125,18 @@ def benches(run):
         if decks:
             devices = max(deck_devices(f) for f in decks)
             weight = TRANSIENT_WEIGHT if any(has_transient(f) for f in decks) else 1.0
-            minutes = sum(run_minutes(f) for f in decks)
-            out.append((bench.name, len(decks), devices, weight, minutes))
+            times = [run_minutes(f) for f in decks]
+            out.append((bench.name, len(decks), devices, weight, sum(times), max(times)))
         elif folders:
-            out.append((bench.name, len(folders), None, None,
-                        sum(command_minutes(f) for f in folders)))
+            times = [command_minutes(f) for f in folders]
+            out.append((bench.name, len(folders), None, None, sum(times), max(times)))
     if not out:
         raise RunFolderError(f"no bench folders under {spec}")
     return out
 
 
 def table(rows):
-    shares = {name: runs * devices * weight for name, runs, devices, weight, _ in rows
+    shares = {name: runs * devices * weight for name, runs, devices, weight, _, _ in rows
               if devices is not None}
     whole = sum(shares.values())
     if whole <= 0:
@@ -135,7 +144,7 @@ def table(rows):
     lines = ["| bench | runs | devices a run | core-minutes | budget | within |",
              "|---|---|---|---|---|---|"]
     total = 0.0
-    for name, runs, devices, weight, minutes in rows:
+    for name, runs, devices, weight, minutes, _ in rows:
         total += minutes
         if devices is None:
             lines.append(f"| {name} | {runs} | command | {minutes:.1f} | none | |")
@@ -148,15 +157,72 @@ def table(rows):
     return "\n".join(lines)
 
 
+def read_config(path, seen=None):
+    """Each bench's time-out in minutes, and the patience, from a configuration and its includes."""
+    path = pathlib.Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        raise RunFolderError(f"{path} is included twice")
+    seen.add(path.resolve())
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    minutes, patience = {}, config.get("patience")
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        more, more_patience = read_config(include, seen)
+        minutes.update(more)
+        patience = patience if patience is not None else more_patience
+    for bench in config.get("bench", []):
+        minutes[bench["name"]] = float(bench.get("minutes", DEFAULT_MINUTES))
+    return minutes, patience
+
+
+def timeouts(path):
+    minutes, patience = read_config(path)
+    patience = 1.0 if patience is None else float(patience)
+    if patience <= 0:
+        raise RunFolderError(f"patience {patience} in {path}")
+    return {name: value * patience for name, value in minutes.items()}
+
+
+def timeout_table(rows, limits):
+    """Each bench's slowest run against its time-out; returns the text and the benches whose
+    slowest run took more than half of it."""
+    lines = ["| bench | slowest run, minutes | time-out, minutes | within half |",
+             "|---|---|---|---|"]
+    over = []
+    for name, _, _, _, _, slowest in rows:
+        if name not in limits:
+            raise RunFolderError(f"bench {name} of the run is not in the configuration")
+        within = slowest <= limits[name] / 2
+        if not within:
+            over.append(name)
+        lines.append(f"| {name} | {slowest:.1f} | {limits[name]:.0f} | {'yes' if within else 'no'} |")
+    return "\n".join(lines), over
+
+
 def main(argv):
-    if len(argv) != 2:
+    args = argv[1:]
+    check = "--check" in args
+    args = [a for a in args if a != "--check"]
+    if len(args) not in (1, 2) or (check and len(args) != 2):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        print(table(benches(argv[1])))
-    except (RunFolderError, OSError, ValueError) as error:
+        rows = benches(args[0])
+        if not check:
+            print(table(rows))
+        over = []
+        if len(args) == 2:
+            text, over = timeout_table(rows, timeouts(args[1]))
+            print(text if check else "\n" + text)
+    except (RunFolderError, OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"runtime.py: {error}", file=sys.stderr)
         return 1
+    if over:
+        print(f"runtime.py: slowest run over half its time-out in {', '.join(over)}",
+              file=sys.stderr)
+        return 1 if check else 0
     return 0
 
 

@@ -58,3 +58,41 @@ def test_run_without_benches_fails(tmp_path):
     with pytest.raises(runtime.RunFolderError):
         runtime.benches(tmp_path)
     assert runtime.main(["runtime.py", str(tmp_path)]) == 1
+
+
+def write_config(path, patience=2):
+    path.write_text(f'include = "{path.parent / "limits.toml"}"\npatience = {patience}\n'
+                    '[[bench]]\nname = "ac"\ndeck = "a.sp"\n'
+                    '[[bench]]\nname = "tran"\ndeck = "t.sp"\nminutes = 8\n')
+    (path.parent / "limits.toml").write_text('kind = "analog"\n')
+
+
+def test_timeouts_from_minutes_and_patience(tmp_path):
+    write_config(tmp_path / "c.toml")
+    assert runtime.timeouts(tmp_path / "c.toml") == {"ac": 60.0, "tran": 16.0}
+
+
+def test_check_fails_over_half_the_timeout(tmp_path, capsys):
+    run = tmp_path / "run"
+    write_run(run / "spec" / "ac" / "typical", ".include cells.spice\nXd a y vdd 0 pair\n.ac dec 1 1 10\n",
+              0, 60)
+    write_run(run / "spec" / "tran" / "typical", ".include cells.spice\nXd a y vdd 0 pair\n.tran 1n 1u\n",
+              0, 300)
+    write_run(run / "spec" / "tran" / "slow", ".include cells.spice\nXd a y vdd 0 pair\n.tran 1n 1u\n",
+              0, 540)
+    write_config(tmp_path / "c.toml")
+    assert runtime.main(["runtime.py", "--check", str(run), str(tmp_path / "c.toml")]) == 1
+    out = capsys.readouterr().out
+    assert "| ac | 1.0 | 60 | yes |" in out
+    assert "| tran | 9.0 | 16 | no |" in out
+    assert "| bench | runs |" not in out
+    write_config(tmp_path / "c.toml", patience=3)
+    assert runtime.main(["runtime.py", "--check", str(run), str(tmp_path / "c.toml")]) == 0
+
+
+def test_bench_missing_from_the_configuration_fails(tmp_path):
+    run = tmp_path / "run"
+    write_run(run / "spec" / "noise" / "typical", ".include cells.spice\nXd a y vdd 0 pair\n.noise v(y) v1 dec 1 1 10\n",
+              0, 60)
+    write_config(tmp_path / "c.toml")
+    assert runtime.main(["runtime.py", "--check", str(run), str(tmp_path / "c.toml")]) == 1

@@ -784,6 +784,16 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     24 with the other build, so a snapping output is no easier for Newton than the chain at its
     trip. No circuit or source mend is found, and the two rows stay in `signoff/pending`.
 
+107. **First-order gear moves the stops of design review D9 and is not kept** (tm_reset and
+    tm_pwr_rsthigh at every corner, case and code, 40 runs by `signoff sim` on 0b1590b with
+    `maxord=1` added to both decks' options line, on an 8-core 2.0 GHz machine). It ran three
+    of the four runs that stop in the sign-off through, each reading 0 (typical 100 us ramp,
+    slow_hot brown-out, slow_cold from 1100), but three others stopped with timestep too small:
+    the fast_cold 100 us ramp at 74.8 us (rst_n), and the runs from 0001 at slow_cold (18.08 us)
+    and slow_hot (15.02 us) on the clock net of SLE as the power-on reset releases; the fast_cold
+    1 ms ramp still stops at 606.8 us. So 36 of 40 runs read 0 against 36 with second order:
+    the stops move with the integration order as with every other numerical change (entry 106).
+
 ## Run-time budget
 
 The whole CI aims at 30 minutes on 8 cores, 240 core-minutes. `benches/runtime.py` shares them

@@ -180,8 +180,9 @@ machine's site packages stay visible for KLayout's `pya`) and put its python3 fi
 the benches' post scripts. `make test` then runs pytest on `tests/`, draws every block
 (`make layout`), runs the drawn blocks' own configurations (`signoff/hyddcc_core.toml` and the
 seven leaves' `signoff/hyddcc_<leaf>.toml`) side by side, then `signoff run
-signoff/hyddcc.toml` (with a quarter more jobs than the machine has cores, so that on 8 cores
-the nine power-up runs start together and on 2 cores no run waits on another), and prints the runs' last lines and `signoff/pending`. CI (`.ci/run`)
+signoff/hyddcc.toml` (one job a core), and prints the runs' last lines, `signoff/pending` and
+each bench's slowest run against its time-out (`benches/runtime.py --check`, which fails the
+target where a run took more than half of its time-out). CI (`.ci/run`)
 installs make and python3-venv where missing and runs `make test`.
 
 Other targets: `make bench B=cmrr C=slow_hot` runs one bench at one corner, `make rtl-sim` the
