@@ -33,16 +33,16 @@ VSDI sdi 0 0
 VSLE sle 0 0
 
 * step limit in the judged window: ngspice's tmax would hold 0.5 ns over the whole 100 us. Two
-* 225 MHz sines in quadrature on RC nodes of their own, riding on 10 V so that the tolerance of
-* their charge stays flat, hold every step from 80 us at 0.39 to 0.46 ns through the
+* 215 MHz sines in quadrature on RC nodes of their own, riding on 10 V so that the tolerance of
+* their charge stays flat, hold every step from 80 us at 0.39 to 0.48 ns through the
 * truncation-error control; the corner at 80 us restarts the step small so that the sines cannot
 * alias. powerup.py checks the steps.
 VTICK tick 0 PWL(0 0 79.99u 0 80u 1)
 RTICK tick 0 1Meg
-VSIN1 q1 0 SIN(10 1 225Meg 80u 0 0)
+VSIN1 q1 0 SIN(10 1 215Meg 80u 0 0)
 RSIN1 q1 q1c 1
 CSIN1 q1c 0 1p
-VSIN2 q2 0 SIN(10 1 225Meg 80u 0 90)
+VSIN2 q2 0 SIN(10 1 215Meg 80u 0 90)
 RSIN2 q2 q2c 1
 CSIN2 q2c 0 1p
 

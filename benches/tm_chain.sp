@@ -1,8 +1,8 @@
 tm_chain: test-mode chain, register loaded with all 16 codes in turn at 10 MHz SCLK
 * VDD and vddl ramp together over 10 us, every source with them; the POR releases the
 * controller; RST_N stays high. From 20.05 us SCLK runs at 10 MHz to the end, so the register
-* shifts between loads with SDI at 1 (which must never change the mode). SLE rises at
-* 20.42 + 2k us after the codes 0001, 0010, ..., 1111 and last 0000. benches/tm_post.py judges
+* shifts six times between loads with SDI at 1 (which must never change the mode). SLE rises at
+* 20.42 + k us after the codes 0001, 0010, ..., 1111 and last 0000. benches/tm_post.py judges
 * S1..S6 and pd in each window (switch_errors) and the break-before-make (overlap_ns,
 * bbm_gap_ns).
 .param tr=10u use_por=1
@@ -13,21 +13,19 @@ vsig sig 0 pwl(0 0 {tr} 1.65)
 * tester channels: each source through 1 kOhm into a 1 pF pad
 vrst rst_p 0 pwl(0 0 {tr} {vddl})
 vsclk sclk_p 0 pulse(0 {vddl} 20.05u 1n 1n 49n 100n)
-vsle sle_p 0 pulse(0 {vddl} 20.42u 1n 1n 50n 2u)
+vsle sle_p 0 pulse(0 {vddl} 20.42u 1n 1n 50n 1u)
 vsdi sdi_p 0 pwl(0 0 19.9u 0 19.901u {vddl} 20.002u {vddl} 20.003u 0 20.302u 0 20.303u {vddl}
-+ 22.002u {vddl} 22.003u 0 22.202u 0 22.203u {vddl} 22.302u {vddl} 22.303u 0
-+ 22.402u 0 22.403u {vddl} 24.002u {vddl} 24.003u 0 24.202u 0 24.203u {vddl}
-+ 26.002u {vddl} 26.003u 0 26.102u 0 26.103u {vddl} 26.202u {vddl} 26.203u 0
-+ 26.402u 0 26.403u {vddl} 28.002u {vddl} 28.003u 0 28.102u 0 28.103u {vddl}
-+ 28.202u {vddl} 28.203u 0 28.302u 0 28.303u {vddl} 30.002u {vddl} 30.003u 0
-+ 30.102u 0 30.103u {vddl} 30.302u {vddl} 30.303u 0 30.402u 0 30.403u {vddl}
-+ 32.002u {vddl} 32.003u 0 32.102u 0 32.103u {vddl} 34.102u {vddl} 34.103u 0
-+ 34.402u 0 34.403u {vddl} 36.102u {vddl} 36.103u 0 36.302u 0 36.303u {vddl}
-+ 38.102u {vddl} 38.103u 0 38.202u 0 38.203u {vddl} 38.302u {vddl} 38.303u 0
-+ 38.402u 0 38.403u {vddl} 40.102u {vddl} 40.103u 0 40.202u 0 40.203u {vddl}
-+ 42.202u {vddl} 42.203u 0 42.402u 0 42.403u {vddl} 44.202u {vddl} 44.203u 0
-+ 44.302u 0 44.303u {vddl} 46.302u {vddl} 46.303u 0 46.402u 0 46.403u {vddl}
-+ 50.002u {vddl} 50.003u 0 50.402u 0 50.403u {vddl})
++ 21.002u {vddl} 21.003u 0 21.202u 0 21.203u {vddl} 21.302u {vddl} 21.303u 0 21.402u 0
++ 21.403u {vddl} 22.002u {vddl} 22.003u 0 22.202u 0 22.203u {vddl} 23.002u {vddl} 23.003u 0
++ 23.102u 0 23.103u {vddl} 23.202u {vddl} 23.203u 0 23.402u 0 23.403u {vddl} 24.002u {vddl}
++ 24.003u 0 24.102u 0 24.103u {vddl} 24.202u {vddl} 24.203u 0 24.302u 0 24.303u {vddl}
++ 25.002u {vddl} 25.003u 0 25.102u 0 25.103u {vddl} 25.302u {vddl} 25.303u 0 25.402u 0
++ 25.403u {vddl} 26.002u {vddl} 26.003u 0 26.102u 0 26.103u {vddl} 27.102u {vddl} 27.103u 0
++ 27.402u 0 27.403u {vddl} 28.102u {vddl} 28.103u 0 28.302u 0 28.303u {vddl} 29.102u {vddl}
++ 29.103u 0 29.202u 0 29.203u {vddl} 29.302u {vddl} 29.303u 0 29.402u 0 29.403u {vddl}
++ 30.102u {vddl} 30.103u 0 30.202u 0 30.203u {vddl} 31.202u {vddl} 31.203u 0 31.402u 0
++ 31.403u {vddl} 32.202u {vddl} 32.203u 0 32.302u 0 32.303u {vddl} 33.302u {vddl} 33.303u 0
++ 33.402u 0 33.403u {vddl} 35.002u {vddl} 35.003u 0 35.402u 0 35.403u {vddl})
 rrst rst_p rst_n 1k
 rsclk sclk_p sclk 1k
 rsle sle_p sle 1k
@@ -74,7 +72,7 @@ cpdb pdb 0 50f
 * SDO load: a pad buffer input
 csdo sdo 0 20f
 
-.tran 1n 52.5u
+.tran 1n 36.5u
 * default abstol and vntol: relaxed ones (100 pA, 10 uV) stalled the power-on reset's nodes at
 * SCLK edges (timestep too small at slow_cold and fast_cold)
 .options method=gear reltol=1e-4

@@ -43,13 +43,13 @@ COLUMNS = {16: 7, 12: 5}
 MIN_SAMPLES = 100
 GRID = 50e-12
 
-# chain bench: every code once, SLE 2 us apart; windows start 1 us after each SLE
+# chain bench: every code once, SLE 1 us apart; windows start 0.5 us after each SLE
 CHAIN_CODES = list(range(1, 16)) + [0]
-SLE = [20.42e-6 + 2e-6 * k for k in range(len(CHAIN_CODES))]
-CHAIN_END = SLE[-1] + 2e-6
+SLE = [20.42e-6 + 1e-6 * k for k in range(len(CHAIN_CODES))]
+CHAIN_END = SLE[-1] + 1e-6
 SCHEDULES = {
     "chain": [(15e-6, SLE[0], 0)]
-    + [(t + 1e-6, (SLE + [CHAIN_END])[i + 1], c) for i, (t, c) in enumerate(zip(SLE, CHAIN_CODES))],
+    + [(t + 0.5e-6, (SLE + [CHAIN_END])[i + 1], c) for i, (t, c) in enumerate(zip(SLE, CHAIN_CODES))],
     # power-up benches: normal mode from VDD up to the end
     "novddl": [(11e-6, 40e-6, 0)],
     "late": [(11e-6, 90e-6, 0)],

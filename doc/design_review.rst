@@ -350,13 +350,14 @@ margin or a measurement's truth, *low* costs clarity.
        iterate, every retry after the step cut is NaN. Which runs stop follows the model's
        compiled arithmetic (another build of the same Verilog-A stops four other runs of the
        forty), so a kit with other builds can stop other transients of the controller. Schmitt
-       triggers in the power-on reset gave more stops and a 1 ns step limit still stops a
-       slow_cold release, so no circuit or source mend is found. In the sign-off run the whole
-       amplifier's test-mode transient ran through at every corner, while three of the reset
-       bench's sixteen runs and one power-up run from code 1100 stopped. The rows whose runs
+       triggers in the power-on reset gave more stops, and a 1 ns step limit and first-order
+       gear still stop a slow_cold release, so no circuit or source mend is found. In the
+       sign-off run the whole amplifier's test-mode transient ran through at every corner,
+       while three of the reset bench's sixteen runs and one power-up run from code 1100
+       stopped. The rows whose runs
        stop stand in ``signoff/pending``.
      - ``testmode``, ``tm_chain``, ``tm_reset``, ``tm_pwr_rsthigh``; NOTES.md entries 69, 70,
-       81, 82, 84 and 106
+       81, 82, 84, 106 and 107
    * - D10
      - The model is not yet a product view (no pins, card, usage or range warning in the docs).
      - medium
@@ -378,3 +379,8 @@ margin or a measurement's truth, *low* costs clarity.
        every node); its decks select KLU, with which it converges at every corner, still
        through gmin stepping.
      - ``op`` (row op_fallbacks), ``tm_lvlshift``, ``tm_lvlshift_pd``; NOTES.md entry 81
+   * - D13
+     - On an 8-core 2.0 GHz machine the slow_cold chain run outlasted its 60-minute time-out.
+     - high
+     - One job a core, time-outs tripled, shorter chain and power-up runs with the same rows.
+     - ``benches/runtime.py --check`` in ``make signoff``; NOTES.md entry 108

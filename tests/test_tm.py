@@ -84,7 +84,7 @@ def test_chain_clean():
     assert n == 14
 
 
-def window_of(code, after=1.2e-6, length=0.2e-6):
+def window_of(code, after=0.7e-6, length=0.2e-6):
     k = tm_post.CHAIN_CODES.index(code)
     return tm_post.SLE[k] + after, tm_post.SLE[k] + after + length
 
@@ -141,13 +141,13 @@ def test_early_end_fails():
 
 def test_chain_stopping_inside_last_window_fails():
     data = chain_drives()
-    data = data[data[:, 0] <= tm_post.CHAIN_END - 0.5e-6]
+    data = data[data[:, 0] <= tm_post.CHAIN_END - 0.25e-6]
     with pytest.raises(tm_post.JudgeError):
         judge_chain(data)
 
 
 def test_sparse_window_fails():
-    # 50 ns steps give 20 samples in a 1 us window, fewer than the judge asks for
+    # 50 ns steps give 10 samples in a 0.5 us window, fewer than the judge asks for
     with pytest.raises(tm_post.JudgeError):
         judge_chain(chain_drives(step=50e-9))
 

@@ -794,6 +794,24 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     1 ms ramp still stops at 606.8 us. So 36 of 40 runs read 0 against 36 with second order:
     the stops move with the integration order as with every other numerical change (entry 106).
 
+108. **A chain run outlasted its time-out on a slower machine** (the customer's clean checkout
+    ended SIGNOFF FAIL on each new machine). On an 8-core 2.0 GHz machine the chain run at
+    slow_cold needs 38 CPU-minutes alone; beside the sign-off's other runs, a quarter more jobs
+    than cores, it was stopped at its 60-minute time-out, so chain_switch_errors and
+    chain_overlap failed outside the pending list. Fix: one job a core, every time-out tripled,
+    and `benches/runtime.py --check` after each sign-off, which fails where a run took more
+    than half of its time-out. The two longest transients are shorter with the same rows and
+    corners, each tried at every corner on that machine beside seven other runs. The power-up
+    window's two sines ride on 10 V, so the tolerance of their charge is flat and the steps stay
+    near their 0.5 ns bound: at 225 MHz 48,000 steps in the window against 68,000, and a run at
+    typical, vcm 1.3, took 32 minutes against 49 with the same figures; at 215 MHz, as kept,
+    45,870 steps of at most 0.483 ns. The chain loads its codes 1 us
+    apart, not 2 us, and is judged from 0.5 us after each SLE: 22 to 25 minutes a run with
+    switch_errors 0, overlap 0 and the same break-before-make gaps, 3.25 to 8.0 ns. A 5 ns step
+    limit in the chain saved less, since each SCLK edge takes some 60 steps of 10 to 30 ps
+    whatever the limit. ngspice spends 84 % of a power-up run in the devices' evaluation, about
+    12 ms a Newton iteration for its 1036 devices, and Sparse 1.3 in place of KLU is no faster.
+
 ## Run-time budget
 
 The whole CI aims at 30 minutes on 8 cores, 240 core-minutes. `benches/runtime.py` shares them
