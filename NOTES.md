@@ -811,56 +811,58 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     limit in the chain saved less, since each SCLK edge takes some 60 steps of 10 to 30 ps
     whatever the limit. ngspice spends 84 % of a power-up run in the devices' evaluation, about
     12 ms a Newton iteration for its 1036 devices, and Sparse 1.3 in place of KLU is no faster.
+    `.ci/run` on a clean clone of e1c44fc on that machine ended SIGNOFF OPEN with every run
+    under half of its time-out (power-up 28 of 180 minutes, chain 23 of 90), in 125 minutes.
 
 ## Run-time budget
 
 The whole CI aims at 30 minutes on 8 cores, 240 core-minutes. `benches/runtime.py` shares them
 among the benches in proportion to devices x runs x weight (20 for a deck with a transient, 1
 for one without) and sets each bench's time beside its budget; command benches get no budget,
-and the planted faults' reruns come on top. The table is from the sign-off run of `make test` on
-92e6309, in which every leaf of the signal path is extracted: 73 minutes on 8 cores, with the
-amplifier's configuration at 3628 s of benches and 646 s of faults, and the eight drawn blocks'
-configurations side by side in about a minute before it; `.ci/run` on a clean clone of af83ed5
-took 73 minutes as well. The previous release took 58 minutes
-(`.ci/run` on 568848c), with only the core drawn. The aim is not met: the nine power-up runs
-take 236 core-minutes, each about 25 minutes beside the others, since their judged 20 us hold
-steps under 0.5 ns (68,000 of a run's 72,000 steps, so a shorter lead-in before 80 us would save
-about 6 %), and the 16-code chain 76. `.ci/run` on a clean clone of 21001cb, on a slower 8-core
-machine, took 104 minutes: every transient about 40 % longer (power-up 34 to 36 minutes a run,
-the chain 28 to 29, power-down 11), so the chain run at slow_cold reached its 30-minute time-out
-and its two rows failed. The time-outs are now doubled (patience = 2), and the sign-off runs a
-quarter more jobs than cores, so that on 2 cores no run shares a core. The drawn leaves added about 120 devices to a run of the
-whole amplifier (1036 against 914) while the redrawn core lost 56.
+and the planted faults' reruns come on top. Given the configuration it also sets each bench's
+slowest run beside its time-out (minutes times patience), and `make signoff` fails where a run
+took more than half of it. signoff starts the runs in the order of the rows, the locked file's
+first, one job a core.
+
+The table is from `.ci/run` on a clean clone of e1c44fc, on an 8-core 2.0 GHz machine: pytest,
+the layout and the drawn blocks' configurations took 4 minutes, the amplifier's benches 96
+minutes and its planted faults 24 more (side by side), 125 minutes in all, over the 120
+minutes that CI allows on such a machine. The slowest runs took 28 minutes
+(power-up), 23 (chain, slow_cold), 19 (test mode) and 16.5 (power-down), each under half of its
+time-out. The aim is not met: the nine power-up runs take 245 core-minutes, since their judged
+20 us hold steps under 0.5 ns (45,870 of a run's 50,000 steps) and a step costs about two
+Newton iterations of 12 ms, 84 % of it in the evaluation of the 1036 devices (every finger of
+a drawn block is a device).
 
 | bench | runs | devices a run | core-minutes | budget | within |
 |---|---|---|---|---|---|
-| ac | 8 | 1036 | 1.5 | 2.0 | yes |
+| ac | 8 | 1036 | 2.1 | 2.0 | no |
 | alpha | 8 | 282 | 0.3 | 0.5 | yes |
-| cmrr | 8 | 1036 | 2.3 | 2.0 | no |
-| ddcc_block | 8 | 30 | 0.2 | 0.1 | no |
-| ddcc_divider | 4 | 282 | 0.2 | 0.3 | yes |
-| flow | 4 | command | 3.9 | none | |
-| headroom | 8 | command | 1.5 | none | |
-| loop_out | 4 | 632 | 1.3 | 0.6 | no |
-| loop_rofb | 24 | 632 | 19.0 | 3.6 | no |
-| mismatch | 40 | command | 17.9 | none | |
-| model | 8 | command | 6.9 | none | |
-| noise | 1 | 1036 | 0.4 | 0.2 | no |
-| op | 8 | 1036 | 1.1 | 2.0 | yes |
-| powerdown | 4 | 1036 | 33.6 | 19.6 | no |
-| powerup | 9 | 1036 | 236.4 | 44.0 | no |
+| cmrr | 8 | 1036 | 3.8 | 2.0 | no |
+| ddcc_block | 8 | 30 | 0.3 | 0.1 | no |
+| ddcc_divider | 4 | 282 | 0.3 | 0.3 | no |
+| flow | 4 | command | 4.4 | none | |
+| headroom | 8 | command | 2.0 | none | |
+| loop_out | 4 | 632 | 2.4 | 0.6 | no |
+| loop_rofb | 24 | 632 | 26.1 | 3.6 | no |
+| mismatch | 40 | command | 26.9 | none | |
+| model | 8 | command | 10.0 | none | |
+| noise | 1 | 1036 | 0.6 | 0.2 | no |
+| op | 8 | 1036 | 1.6 | 2.0 | yes |
+| powerdown | 4 | 1036 | 63.0 | 19.6 | no |
+| powerup | 9 | 1036 | 245.4 | 44.0 | no |
 | rppd_noise | 1 | 1 | 0.0 | 0.0 | no |
 | rtl | 4 | command | 0.0 | none | |
-| screen | 48 | 632 | 34.4 | 7.2 | no |
-| testmode | 4 | 1036 | 49.8 | 19.6 | no |
-| testmode_ac | 20 | 632 | 9.8 | 3.0 | no |
-| tm_chain | 4 | 545 | 75.7 | 10.3 | no |
+| screen | 48 | 632 | 46.7 | 7.2 | no |
+| testmode | 4 | 1036 | 73.7 | 19.6 | no |
+| testmode_ac | 20 | 632 | 13.5 | 3.0 | no |
+| tm_chain | 4 | 545 | 81.6 | 10.3 | no |
 | tm_lvlshift | 4 | 14 | 0.1 | 0.3 | yes |
-| tm_lvlshift_pd | 4 | 42 | 0.4 | 0.8 | yes |
-| tm_por | 4 | 38 | 0.5 | 0.7 | yes |
-| tm_pwr_late | 4 | 545 | 9.2 | 10.3 | yes |
-| tm_pwr_novddl | 4 | 545 | 5.2 | 10.3 | yes |
-| tm_pwr_rsthigh | 24 | 545 | 28.0 | 61.7 | yes |
-| tm_reset | 16 | 545 | 16.5 | 41.2 | yes |
+| tm_lvlshift_pd | 4 | 42 | 0.8 | 0.8 | no |
+| tm_por | 4 | 38 | 0.4 | 0.7 | yes |
+| tm_pwr_late | 4 | 545 | 16.2 | 10.3 | no |
+| tm_pwr_novddl | 4 | 545 | 7.1 | 10.3 | yes |
+| tm_pwr_rsthigh | 24 | 545 | 43.5 | 61.7 | yes |
+| tm_reset | 16 | 545 | 31.2 | 41.2 | yes |
 | tm_tgate | 4 | 12 | 0.0 | 0.0 | no |
-| all | | | 556.5 | 240 | no |
+| all | | | 704.0 | 240 | no |

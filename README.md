@@ -65,16 +65,16 @@ code wakes the part.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 80d44a6 (2026-12-27, signoff 1.6c, 8 cores, empty
-HOME, 86 minutes), which ran pytest (315 tests passed), drew every block and ran `signoff run` on all nine configurations. The
-eight drawn blocks' own configurations (the core and the seven leaves of the signal path) each
-ended SIGNOFF PASS: DRC clean, LVS match, extraction, the block's own rows and the project's rule
-check (LU.b and wide-metal spacing), and for the gain network the metal in series with each
-resistor. `signoff/hyddcc.toml` caught its eight planted faults and ended SIGNOFF OPEN, with every
-item that failed in `signoff/pending` (66 of its 69 items passed). The run before it, on 21001cb (the same circuits and
-benches with the former time-outs), gave the same figures but for one chain run at slow_cold,
-which was stopped at its 30-minute time-out; the time-outs are now doubled.
-`doc/datasheet.md` is generated from the run on 80d44a6.
+From `.ci/run` on a clean clone of commit e1c44fc (2026-12-27, signoff 1.6c, an 8-core 2.0 GHz
+machine, empty HOME, 125 minutes, over the 120 that CI allows), which ran pytest (318 tests passed), drew every block and
+ran `signoff run` on all nine configurations. The eight drawn blocks' own configurations (the
+core and the seven leaves of the signal path) each ended SIGNOFF PASS: DRC clean, LVS match,
+extraction, the block's own rows and the project's rule check (LU.b and wide-metal spacing), and
+for the gain network the metal in series with each resistor. `signoff/hyddcc.toml` caught its
+eight planted faults and ended SIGNOFF OPEN, with every item that failed in `signoff/pending`
+(66 of its 69 items passed), and every run took less than half of its time-out.
+`doc/datasheet.md` is generated from the earlier run of `.ci/run` on 80d44a6, before the
+power-up and chain runs were shortened; it was not regenerated from the run on e1c44fc.
 
 In every row that simulates the amplifier, the core and every drawn leaf are Magic's C-only
 extractions (signoff's table labels these runs "schematic" because the test-mode chain and the
