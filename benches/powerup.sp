@@ -32,19 +32,25 @@ VSCLK sclk 0 0
 VSDI sdi 0 0
 VSLE sle 0 0
 
-* step limit in the judged window: ngspice's tmax would hold 0.5 ns over the whole 100 us. Two
-* 215 MHz sines in quadrature on RC nodes of their own, riding on 10 V so that the tolerance of
-* their charge stays flat, hold every step from 80 us at 0.39 to 0.48 ns through the
-* truncation-error control; the corner at 80 us restarts the step small so that the sines cannot
-* alias. powerup.py checks the steps.
+* step limit in the judged window: ngspice's tmax would hold 0.5 ns over the whole 100 us. Four
+* 205 MHz sines 45 deg apart on RC nodes of their own, riding on 10 V so that the tolerance of
+* their charge stays flat, hold every step from 80 us under 0.5 ns through the truncation-error
+* control; the corner at 80 us restarts the step small so that the sines cannot alias.
+* powerup.py checks the steps.
 VTICK tick 0 PWL(0 0 79.99u 0 80u 1)
 RTICK tick 0 1Meg
-VSIN1 q1 0 SIN(10 1 215Meg 80u 0 0)
+VSIN1 q1 0 SIN(10 1 205Meg 80u 0 0)
 RSIN1 q1 q1c 1
 CSIN1 q1c 0 1p
-VSIN2 q2 0 SIN(10 1 215Meg 80u 0 90)
+VSIN2 q2 0 SIN(10 1 205Meg 80u 0 45)
 RSIN2 q2 q2c 1
 CSIN2 q2c 0 1p
+VSIN3 q3 0 SIN(10 1 205Meg 80u 0 90)
+RSIN3 q3 q3c 1
+CSIN3 q3c 0 1p
+VSIN4 q4 0 SIN(10 1 205Meg 80u 0 135)
+RSIN4 q4 q4c 1
+CSIN4 q4c 0 1p
 
 Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
 * KLU, as in every deck of the whole amplifier with its controller but testmode's (NOTES.md
@@ -53,7 +59,9 @@ Xdut inp inn out vcmref iref tp sclk sdi sle rst_n sdo vdd vddl 0 hyddcc
 .control
 save v(out) v(vcmref) v(inp_s) v(inn_s) v(vdd) i(VDD) v(xdut.xamp.s1) v(xdut.xamp.s2)
 + v(xdut.xamp.s3) v(xdut.xamp.s4) v(xdut.xamp.s5)
-tran 20n 100u uic
+* steps of at most 200 ns before the window: without a limit ngspice would take the 20 ns
+* print step as one
+tran 20n 100u 0 200n uic
 let vdiff = v(inp_s) - v(inn_s)
 wrdata pu_wave.txt v(out) v(vcmref) vdiff
 let pvdd = -v(vdd)*i(VDD)

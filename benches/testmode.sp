@@ -39,13 +39,21 @@ CL out 0 10p
 RL out 0 10k
 CTP tp 0 10p
 RTP tp 0 10Meg
-* SCLK: a 10 MHz clock (rising at 15.05 us + k 100 ns) gated to four cycles a word; the gate
-* opens and closes while the clock is low, so that it cuts no runt pulse
-VCK ck 0 PULSE(0 1 15.05u 1n 1n 49n 100n)
-VGT gt 0 PWL(0 0 20.01u 0 20.02u 1 20.41u 1 20.42u 0 30.01u 0 30.02u 1 30.41u 1 30.42u 0
-+ 42.01u 0 42.02u 1 42.41u 1 42.42u 0 52.01u 0 52.02u 1 52.41u 1 52.42u 0
-+ 82.01u 0 82.02u 1 82.41u 1 82.42u 0 92.01u 0 92.02u 1 92.41u 1 92.42u 0)
-BSCLK sclk_p 0 V = {vddl}*v(ck)*v(gt)
+* SCLK: four 10 MHz cycles a word with 1 ns edges, rising 50, 150, 250 and 350 ns after the
+* word starts (20, 30, 42, 52, 82 and 92 us); no clock between the words
+VSCLK sclk_p 0 PWL(0 0
++ 20.05u 0 20.051u {vddl} 20.1u {vddl} 20.101u 0 20.15u 0 20.151u {vddl} 20.2u {vddl} 20.201u 0
++ 20.25u 0 20.251u {vddl} 20.3u {vddl} 20.301u 0 20.35u 0 20.351u {vddl} 20.4u {vddl} 20.401u 0
++ 30.05u 0 30.051u {vddl} 30.1u {vddl} 30.101u 0 30.15u 0 30.151u {vddl} 30.2u {vddl} 30.201u 0
++ 30.25u 0 30.251u {vddl} 30.3u {vddl} 30.301u 0 30.35u 0 30.351u {vddl} 30.4u {vddl} 30.401u 0
++ 42.05u 0 42.051u {vddl} 42.1u {vddl} 42.101u 0 42.15u 0 42.151u {vddl} 42.2u {vddl} 42.201u 0
++ 42.25u 0 42.251u {vddl} 42.3u {vddl} 42.301u 0 42.35u 0 42.351u {vddl} 42.4u {vddl} 42.401u 0
++ 52.05u 0 52.051u {vddl} 52.1u {vddl} 52.101u 0 52.15u 0 52.151u {vddl} 52.2u {vddl} 52.201u 0
++ 52.25u 0 52.251u {vddl} 52.3u {vddl} 52.301u 0 52.35u 0 52.351u {vddl} 52.4u {vddl} 52.401u 0
++ 82.05u 0 82.051u {vddl} 82.1u {vddl} 82.101u 0 82.15u 0 82.151u {vddl} 82.2u {vddl} 82.201u 0
++ 82.25u 0 82.251u {vddl} 82.3u {vddl} 82.301u 0 82.35u 0 82.351u {vddl} 82.4u {vddl} 82.401u 0
++ 92.05u 0 92.051u {vddl} 92.1u {vddl} 92.101u 0 92.15u 0 92.151u {vddl} 92.2u {vddl} 92.201u 0
++ 92.25u 0 92.251u {vddl} 92.3u {vddl} 92.301u 0 92.35u 0 92.351u {vddl} 92.4u {vddl} 92.401u 0)
 * SDI: each bit set 2 ns after a falling SCLK edge, 48 ns before the rising one
 VSDI sdi_p 0 PWL(0 0 20.302u 0 20.303u {vddl} 30.102u {vddl} 30.103u 0 30.202u 0 30.203u {vddl}
 + 30.302u {vddl} 30.303u 0 42.202u 0 42.203u {vddl} 51.992u {vddl} 51.993u 0 52.102u 0

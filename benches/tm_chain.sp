@@ -72,7 +72,9 @@ cpdb pdb 0 50f
 * SDO load: a pad buffer input
 csdo sdo 0 20f
 
-.tran 1n 36.5u
+* steps of at most 10 ns: without a limit ngspice would take the 1 ns print step as one, also
+* over the 20 us before the first SCLK edge and the flat half of each clock cycle
+.tran 1n 36.5u 0 10n
 * default abstol and vntol: relaxed ones (100 pA, 10 uV) stalled the power-on reset's nodes at
 * SCLK edges (timestep too small at slow_cold and fast_cold)
 .options method=gear reltol=1e-4

@@ -55,7 +55,8 @@ cpdb pdb 0 50f
 * SDO load: a pad buffer input
 csdo sdo 0 20f
 
-.tran 5n 40u
+* steps of at most 50 ns: without a limit ngspice would take the 5 ns print step as one
+.tran 5n 40u 0 50n
 * default abstol and vntol: relaxed ones (100 pA, 10 uV) stalled the power-on reset's nodes at
 * SCLK edges (timestep too small at slow_cold and fast_cold)
 .options method=gear reltol=1e-4

@@ -380,7 +380,9 @@ margin or a measurement's truth, *low* costs clarity.
        through gmin stepping.
      - ``op`` (row op_fallbacks), ``tm_lvlshift``, ``tm_lvlshift_pd``; NOTES.md entry 81
    * - D13
-     - On an 8-core 2.0 GHz machine the slow_cold chain run outlasted its 60-minute time-out.
+     - On an 8-core 2.0 GHz machine the slow_cold chain run outlasted its 60-minute time-out,
+       and then the whole CI its 120 minutes.
      - high
-     - One job a core, time-outs tripled, shorter chain and power-up runs with the same rows.
-     - ``benches/runtime.py --check`` in ``make signoff``; NOTES.md entry 108
+     - One job a core, time-outs tripled; the transients' decks step only as their figures need,
+       with the same rows.
+     - ``benches/runtime.py --check`` in ``make signoff``; NOTES.md entries 108 and 109

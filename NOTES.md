@@ -814,6 +814,34 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     `.ci/run` on a clean clone of e1c44fc on that machine ended SIGNOFF OPEN with every run
     under half of its time-out (power-up 28 of 180 minutes, chain 23 of 90), in 125 minutes.
 
+109. **CI did not finish within its 120 minutes** (`.ci/run` on a clean clone of f75a75d, stopped
+    while the amplifier's sign-off ran; on an 8-core 2.0 GHz machine the same run took 125
+    minutes). The benches' 704 core-minutes on 8 cores were the cause, and in the transients much
+    of it went to steps that no figure needed: ngspice takes the print step as the step limit
+    where a deck gives none, so tm_chain stepped at 1 ns through the 20 us before its first SCLK
+    edge and the flat half of every clock cycle (60,600 points), the power-up runs at 20 ns
+    through the 80 us before their window, and tm_pwr_late and tm_pwr_novddl at 5 ns; the
+    testmode deck ran its 10 MHz clock from 15 us to the end behind a gate, so that ngspice cut
+    its step at all four corners of each of 1050 cycles while only 24 of them reached SCLK.
+    Fix, with the same rows, corners, codes and windows: step limits of 10 ns in tm_chain
+    (30,300 points), 200 ns before the power-up window and 50 ns in tm_pwr_late and
+    tm_pwr_novddl; the power-up window held by four 205 MHz sines 45 deg apart in place of two
+    215 MHz in quadrature (43,593 steps of at most 0.481 ns against 45,870 of at most 0.483);
+    SCLK in testmode as a PWL of the 24 cycles that load the six words; KLU in loop_rofb. Each
+    deck was run by `signoff sim` at every corner on an 8-core machine beside three to seven
+    other runs: testmode 13.1 minutes at typical before and 5.5 to 6.3 after, with the same
+    figures (gain 40.02 dB, test pin 0.686 mV, mode 1 0.030 against 0.0298 mV, woken gain
+    39.99 to 40.03 dB, switch_errors and overlap 0); tm_chain 13.3 minutes at typical before and
+    7.0 to 8.2 after, with switch_errors 0, overlap 0 and the same gaps, 3.25 to 8.0 ns;
+    power-up 15.7 minutes at typical before and 9.5 after, offset, power and step gain the same
+    to the digits printed and osc_pp within nanovolts; tm_pwr_late 0.3 to 0.4 and tm_pwr_novddl
+    0.15 to 0.2 minutes a run, switch_errors 0 at every corner; loop_rofb 34 s a run before and
+    22 s after at typical, vcm 1.3, every figure the same to six digits. Tried and not kept: a
+    100 ns limit in powerdown, whose run at typical had not finished after 15 CPU-minutes
+    against 11 minutes before (its 10 ns limit stays); a 50 ns limit in tm_pwr_rsthigh, which
+    stopped 4 of its 24 runs (typical from 1101, slow_cold from 0001, 0011 and 1101) against 1,
+    as entry 106 expects of any numerical change there; tm_reset already has a 50 ns limit.
+
 ## Run-time budget
 
 The whole CI aims at 30 minutes on 8 cores, 240 core-minutes. `benches/runtime.py` shares them
