@@ -841,6 +841,11 @@ Each entry: what failed, why, what changed. Figures name the bench and corner th
     against 11 minutes before (its 10 ns limit stays); a 50 ns limit in tm_pwr_rsthigh, which
     stopped 4 of its 24 runs (typical from 1101, slow_cold from 0001, 0011 and 1101) against 1,
     as entry 106 expects of any numerical change there; tm_reset already has a 50 ns limit.
+    `.ci/run` on a clean clone of 156d406 on an 8-core AMD EPYC machine ended SIGNOFF OPEN in 65
+    minutes, 339 core-minutes of benches, the same three pending rows, every run under half of
+    its time-out. The power-down runs, whose rows came last, started after the screen and reset
+    runs and ran on for some ten minutes past the other benches' runs, so the power-down rows now
+    come first among the own rows.
 
 ## Run-time budget
 
@@ -850,47 +855,51 @@ for one without) and sets each bench's time beside its budget; command benches g
 and the planted faults' reruns come on top. Given the configuration it also sets each bench's
 slowest run beside its time-out (minutes times patience), and `make signoff` fails where a run
 took more than half of it. signoff starts the runs in the order of the rows, the locked file's
-first, one job a core.
+first, one job a core; each planted fault reruns its row's runs one at a time, all the faults
+side by side.
 
-The table is from `.ci/run` on a clean clone of e1c44fc, on an 8-core 2.0 GHz machine: pytest,
-the layout and the drawn blocks' configurations took 4 minutes, the amplifier's benches 96
-minutes and its planted faults 24 more (side by side), 125 minutes in all, over the 120
-minutes that CI allows on such a machine. The slowest runs took 28 minutes
-(power-up), 23 (chain, slow_cold), 19 (test mode) and 16.5 (power-down), each under half of its
-time-out. The aim is not met: the nine power-up runs take 245 core-minutes, since their judged
-20 us hold steps under 0.5 ns (45,870 of a run's 50,000 steps) and a step costs about two
-Newton iterations of 12 ms, 84 % of it in the evaluation of the 1036 devices (every finger of
-a drawn block is a device).
+The table is from `.ci/run` on a clean clone of 156d406, on an 8-core AMD EPYC machine: pytest,
+the layout and the drawn blocks' configurations took 3 minutes, the amplifier's benches 48
+minutes and its planted faults 15 more, 65 minutes in all. The slowest runs took 12.4 minutes
+(power-up), 11.4 (chain), 11.0 (power-down) and 7.9 (test mode), each under half of its
+time-out. The longest fault was s3_stuck_open, 15 minutes for its eight screen runs, whose
+operating points need source stepping with S3 open. The benches that entry 109 left alone
+took 1.35 to 1.9 times as long on the 8-core 2.0 GHz machine of entry 108 (screen 1.37,
+powerdown 1.51, tm_reset and tm_pwr_rsthigh 1.64, mismatch 1.88), so the same run there should
+take about 100 minutes; that was not measured. The aim is not met: the nine power-up runs take
+95 core-minutes, since their judged 20 us hold steps under 0.5 ns (43,593 of a run's 44,500
+steps) and a step costs about two Newton iterations over 1036 devices (every finger of a drawn
+block is a device).
 
 | bench | runs | devices a run | core-minutes | budget | within |
 |---|---|---|---|---|---|
-| ac | 8 | 1036 | 2.1 | 2.0 | no |
-| alpha | 8 | 282 | 0.3 | 0.5 | yes |
-| cmrr | 8 | 1036 | 3.8 | 2.0 | no |
-| ddcc_block | 8 | 30 | 0.3 | 0.1 | no |
-| ddcc_divider | 4 | 282 | 0.3 | 0.3 | no |
-| flow | 4 | command | 4.4 | none | |
-| headroom | 8 | command | 2.0 | none | |
-| loop_out | 4 | 632 | 2.4 | 0.6 | no |
-| loop_rofb | 24 | 632 | 26.1 | 3.6 | no |
-| mismatch | 40 | command | 26.9 | none | |
-| model | 8 | command | 10.0 | none | |
-| noise | 1 | 1036 | 0.6 | 0.2 | no |
+| ac | 8 | 1036 | 1.3 | 2.0 | yes |
+| alpha | 8 | 282 | 0.2 | 0.5 | yes |
+| cmrr | 8 | 1036 | 2.4 | 2.0 | no |
+| ddcc_block | 8 | 30 | 0.2 | 0.1 | no |
+| ddcc_divider | 4 | 282 | 0.2 | 0.3 | yes |
+| flow | 4 | command | 3.5 | none | |
+| headroom | 8 | command | 1.3 | none | |
+| loop_out | 4 | 632 | 1.2 | 0.6 | no |
+| loop_rofb | 24 | 632 | 7.1 | 3.6 | no |
+| mismatch | 40 | command | 14.3 | none | |
+| model | 8 | command | 7.4 | none | |
+| noise | 1 | 1036 | 0.4 | 0.2 | no |
 | op | 8 | 1036 | 1.6 | 2.0 | yes |
-| powerdown | 4 | 1036 | 63.0 | 19.6 | no |
-| powerup | 9 | 1036 | 245.4 | 44.0 | no |
+| powerdown | 4 | 1036 | 41.6 | 19.6 | no |
+| powerup | 9 | 1036 | 95.0 | 44.0 | no |
 | rppd_noise | 1 | 1 | 0.0 | 0.0 | no |
 | rtl | 4 | command | 0.0 | none | |
-| screen | 48 | 632 | 46.7 | 7.2 | no |
-| testmode | 4 | 1036 | 73.7 | 19.6 | no |
-| testmode_ac | 20 | 632 | 13.5 | 3.0 | no |
-| tm_chain | 4 | 545 | 81.6 | 10.3 | no |
+| screen | 48 | 632 | 34.0 | 7.2 | no |
+| testmode | 4 | 1036 | 28.8 | 19.6 | no |
+| testmode_ac | 20 | 632 | 8.9 | 3.0 | no |
+| tm_chain | 4 | 545 | 40.9 | 10.3 | no |
 | tm_lvlshift | 4 | 14 | 0.1 | 0.3 | yes |
-| tm_lvlshift_pd | 4 | 42 | 0.8 | 0.8 | no |
-| tm_por | 4 | 38 | 0.4 | 0.7 | yes |
-| tm_pwr_late | 4 | 545 | 16.2 | 10.3 | no |
-| tm_pwr_novddl | 4 | 545 | 7.1 | 10.3 | yes |
-| tm_pwr_rsthigh | 24 | 545 | 43.5 | 61.7 | yes |
-| tm_reset | 16 | 545 | 31.2 | 41.2 | yes |
+| tm_lvlshift_pd | 4 | 42 | 0.5 | 0.8 | yes |
+| tm_por | 4 | 38 | 0.3 | 0.7 | yes |
+| tm_pwr_late | 4 | 545 | 1.8 | 10.3 | yes |
+| tm_pwr_novddl | 4 | 545 | 0.9 | 10.3 | yes |
+| tm_pwr_rsthigh | 24 | 545 | 26.6 | 61.7 | yes |
+| tm_reset | 16 | 545 | 19.0 | 41.2 | yes |
 | tm_tgate | 4 | 12 | 0.0 | 0.0 | no |
-| all | | | 704.0 | 240 | no |
+| all | | | 339.4 | 240 | no |

@@ -65,16 +65,17 @@ code wakes the part.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit e1c44fc (2026-12-27, signoff 1.6c, an 8-core 2.0 GHz
-machine, empty HOME, 125 minutes, over the 120 that CI allows), which ran pytest (318 tests passed), drew every block and
-ran `signoff run` on all nine configurations. The eight drawn blocks' own configurations (the
-core and the seven leaves of the signal path) each ended SIGNOFF PASS: DRC clean, LVS match,
+From `.ci/run` on a clean clone of commit 156d406 (2026-12-28, signoff 1.6c, an 8-core AMD EPYC
+machine, empty HOME, 65 minutes), which ran pytest (318 tests passed), drew every block and ran
+`signoff run` on all nine configurations. The eight drawn blocks' own configurations (the core
+and the seven leaves of the signal path) each ended SIGNOFF PASS: DRC clean, LVS match,
 extraction, the block's own rows and the project's rule check (LU.b and wide-metal spacing), and
 for the gain network the metal in series with each resistor. `signoff/hyddcc.toml` caught its
 eight planted faults and ended SIGNOFF OPEN, with every item that failed in `signoff/pending`
 (66 of its 69 items passed), and every run took less than half of its time-out.
-`doc/datasheet.md` is generated from the earlier run of `.ci/run` on 80d44a6, before the
-power-up and chain runs were shortened; it was not regenerated from the run on e1c44fc.
+`doc/datasheet.md` is generated from the same run. The commit after it moves the power-down
+rows ahead of the other own rows in `signoff/hyddcc.toml`, which changes the order of the runs
+and nothing that is run.
 
 In every row that simulates the amplifier, the core and every drawn leaf are Magic's C-only
 extractions (signoff's table labels these runs "schematic" because the test-mode chain and the
@@ -93,13 +94,13 @@ corners (typical, slow_hot, slow_cold, fast_cold) and both vcm.
 | cmrr_1mhz_mismatch (own), 20 seeds | >= 70 dB | lowest 81.2 dB | typical only | met, extracted |
 | pm_rofb | >= 50 deg | 94.1 / 94.1 deg | 92.7 to 100.0 deg | met |
 | pm_output | >= 50 deg | 68.9 deg | 64.3 (fast_cold) to 73.1 deg | met |
-| powerup_oscillation | <= 5 mV pp | 2.6e-5 / 5.7e-5 mV | 1.1e-5 to 2.2e-4 mV | met |
+| powerup_oscillation | <= 5 mV pp | 2.7e-5 / 4.8e-5 mV | 1.5e-5 to 2.3e-4 mV | met |
 | powerup_settles | <= 5 mV | 0.033 / 0.033 mV | 0.027 to 0.039 mV | met |
 | power | <= 10 mW | 6.17 mW | typical only | met |
 | cmrr_1mhz_stretch | >= 100 dB | 110.6 / 102.1 dB | typical only | met (stretch), extracted |
 | noise (stretch) | <= 25 nV/rtHz | 21.1 nV/rtHz | typical only | met (stretch) |
 | testmode_normal | 38.5 to 41.5 dB | 40.02 dB | typical only | met |
-| testmode_open | <= 1 mV | 0.030 mV (largest under a 100 mV, 4 MHz VDD ripple) | typical only | met |
+| testmode_open | <= 1 mV | 0.031 mV (largest under a 100 mV, 4 MHz VDD ripple) | typical only | met |
 | testmode_short | <= 1 % | 3.8e-5 % | typical only | met |
 | testmode_testpin | <= 1 mV | 0.69 mV | typical only | met |
 | testmode_cmrr_gap, 20 seeds | >= 20 dB | -26.9 to +24.3 dB | typical only | unmet after three attempts (pending) |
