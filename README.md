@@ -65,17 +65,15 @@ code wakes the part.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 156d406 (2026-12-28, signoff 1.6c, an 8-core AMD EPYC
-machine, empty HOME, 65 minutes), which ran pytest (318 tests passed), drew every block and ran
+From `.ci/run` on a clean clone of commit f5e1e87 (2026-12-28, signoff 1.6c, an 8-core AMD EPYC
+machine, empty HOME, 64 minutes), which ran pytest (318 tests passed), drew every block and ran
 `signoff run` on all nine configurations. The eight drawn blocks' own configurations (the core
 and the seven leaves of the signal path) each ended SIGNOFF PASS: DRC clean, LVS match,
 extraction, the block's own rows and the project's rule check (LU.b and wide-metal spacing), and
 for the gain network the metal in series with each resistor. `signoff/hyddcc.toml` caught its
 eight planted faults and ended SIGNOFF OPEN, with every item that failed in `signoff/pending`
 (66 of its 69 items passed), and every run took less than half of its time-out.
-`doc/datasheet.md` is generated from the same run. The commit after it moves the power-down
-rows ahead of the other own rows in `signoff/hyddcc.toml`, which changes the order of the runs
-and nothing that is run.
+`doc/datasheet.md` is generated from the same run.
 
 In every row that simulates the amplifier, the core and every drawn leaf are Magic's C-only
 extractions (signoff's table labels these runs "schematic" because the test-mode chain and the
