@@ -37,8 +37,8 @@ IPY 0 y3c dc 0 ac 0
 VPN nsa nsn dc 0 ac 0
 IPN 0 nsa dc 0 ac 0
 Xdut inp inn out vcmref iref tp t1 t2 t3 t4 t5 y3s y3c nsa nsn fbn fbn vdd vddl 0 hyddcc_amp
-* KLU: the same figures as Sparse 1.3 in a third less time, each AC run solving its operating
-* point again
+* KLU: each of the four AC runs solves its operating point again, a third faster than with
+* Sparse 1.3 and to the same figures
 .options klu
 .control
 ac dec 40 100 1G
