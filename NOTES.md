@@ -859,48 +859,50 @@ took more than half of it. signoff starts the runs in the order of the rows, the
 first, one job a core; each planted fault reruns its row's runs one at a time, all the faults
 side by side.
 
-The table is from `.ci/run` on a clean clone of f5e1e87, on an 8-core AMD EPYC machine: pytest,
-the layout and the drawn blocks' configurations took 3 minutes, the amplifier's benches 46
-minutes and its planted faults 15 more, 64 minutes in all. The slowest runs took 13.5 minutes
-(power-up), 11.6 (power-down), 9.1 (chain) and 8.6 (test mode), each under half of its time-out;
-a bench's core-minutes move by a fifth between two such runs with the load beside them. The
-longest fault was s3_stuck_open, 15 minutes for its eight screen runs one after another, whose
-operating points need source stepping with S3 open. CI's log of the landing that timed out shows
-the drawn blocks' checks 1.3 times as long as here (the switch's DRC 65 s against 47, its rows
-40 s against 28), which puts this run at about 85 to 90 minutes there; that was not measured.
-The aim is not met: the nine power-up runs take 95 to 110 core-minutes, since their judged 20 us
-hold steps under 0.5 ns (43,593 of a run's 44,500 steps) and a step costs about two Newton
-iterations over 1036 devices (every finger of a drawn block is a device).
+The table is from `.ci/run` on a clean clone of ca3b07d, on an 8-core AMD EPYC machine: pytest,
+the layout and the drawn blocks' configurations took 3 minutes, the amplifier's benches 44
+minutes and its planted faults 14 more, 60 minutes in all (64 on f5e1e87, the same runs). The
+slowest runs took 12.9 minutes (power-up), 11.6 (power-down), 9.6 (chain) and 6.2 (test mode),
+each under half of its time-out; a bench's core-minutes move by a fifth between two such runs
+with the load beside them. The longest fault was s3_stuck_open, its eight screen runs one after
+another, whose operating points need source stepping with S3 open. CI's log of the landing that
+timed out shows the switch's own checks 1.4 to 2.2 times as long as in the last two runs here
+(its DRC 65 s against 47 and 30, its rows 40 s against 28 and 20), which would put this run at
+85 to 130 minutes there; CI's time was not measured, and a run near the top of that range would
+again exceed its 120 minutes. The aim is not met: the nine power-up runs take 95 to 110
+core-minutes, since their judged 20 us hold steps under 0.5 ns (43,593 of a run's 44,500 steps)
+and a step costs about two Newton iterations over 1036 devices (every finger of a drawn block is
+a device).
 
 | bench | runs | devices a run | core-minutes | budget | within |
 |---|---|---|---|---|---|
-| ac | 8 | 1036 | 1.6 | 2.0 | yes |
+| ac | 8 | 1036 | 1.1 | 2.0 | yes |
 | alpha | 8 | 282 | 0.2 | 0.5 | yes |
-| cmrr | 8 | 1036 | 2.9 | 2.0 | no |
-| ddcc_block | 8 | 30 | 0.2 | 0.1 | no |
+| cmrr | 8 | 1036 | 2.0 | 2.0 | no |
+| ddcc_block | 8 | 30 | 0.1 | 0.1 | no |
 | ddcc_divider | 4 | 282 | 0.1 | 0.3 | yes |
-| flow | 4 | command | 4.1 | none | |
-| headroom | 8 | command | 1.2 | none | |
-| loop_out | 4 | 632 | 1.9 | 0.6 | no |
-| loop_rofb | 24 | 632 | 8.7 | 3.6 | no |
-| mismatch | 40 | command | 22.0 | none | |
-| model | 8 | command | 9.7 | none | |
-| noise | 1 | 1036 | 0.4 | 0.2 | no |
-| op | 8 | 1036 | 1.8 | 2.0 | yes |
-| powerdown | 4 | 1036 | 45.3 | 19.6 | no |
-| powerup | 9 | 1036 | 109.7 | 44.0 | no |
+| flow | 4 | command | 3.3 | none | |
+| headroom | 8 | command | 1.4 | none | |
+| loop_out | 4 | 632 | 1.2 | 0.6 | no |
+| loop_rofb | 24 | 632 | 6.5 | 3.6 | no |
+| mismatch | 40 | command | 14.5 | none | |
+| model | 8 | command | 7.9 | none | |
+| noise | 1 | 1036 | 0.5 | 0.2 | no |
+| op | 8 | 1036 | 1.5 | 2.0 | yes |
+| powerdown | 4 | 1036 | 42.5 | 19.6 | no |
+| powerup | 9 | 1036 | 111.9 | 44.0 | no |
 | rppd_noise | 1 | 1 | 0.0 | 0.0 | no |
 | rtl | 4 | command | 0.0 | none | |
-| screen | 48 | 632 | 35.5 | 7.2 | no |
-| testmode | 4 | 1036 | 23.1 | 19.6 | no |
-| testmode_ac | 20 | 632 | 13.8 | 3.0 | no |
-| tm_chain | 4 | 545 | 32.3 | 10.3 | no |
+| screen | 48 | 632 | 34.5 | 7.2 | no |
+| testmode | 4 | 1036 | 23.5 | 19.6 | no |
+| testmode_ac | 20 | 632 | 8.5 | 3.0 | no |
+| tm_chain | 4 | 545 | 33.6 | 10.3 | no |
 | tm_lvlshift | 4 | 14 | 0.1 | 0.3 | yes |
-| tm_lvlshift_pd | 4 | 42 | 0.3 | 0.8 | yes |
+| tm_lvlshift_pd | 4 | 42 | 0.4 | 0.8 | yes |
 | tm_por | 4 | 38 | 0.2 | 0.7 | yes |
-| tm_pwr_late | 4 | 545 | 1.2 | 10.3 | yes |
-| tm_pwr_novddl | 4 | 545 | 0.5 | 10.3 | yes |
-| tm_pwr_rsthigh | 24 | 545 | 24.2 | 61.7 | yes |
-| tm_reset | 16 | 545 | 16.4 | 41.2 | yes |
+| tm_pwr_late | 4 | 545 | 1.4 | 10.3 | yes |
+| tm_pwr_novddl | 4 | 545 | 0.7 | 10.3 | yes |
+| tm_pwr_rsthigh | 24 | 545 | 25.0 | 61.7 | yes |
+| tm_reset | 16 | 545 | 17.8 | 41.2 | yes |
 | tm_tgate | 4 | 12 | 0.0 | 0.0 | no |
-| all | | | 357.6 | 240 | no |
+| all | | | 340.5 | 240 | no |

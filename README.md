@@ -65,8 +65,8 @@ code wakes the part.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit f5e1e87 (2026-12-28, signoff 1.6c, an 8-core AMD EPYC
-machine, empty HOME, 64 minutes), which ran pytest (318 tests passed), drew every block and ran
+From `.ci/run` on a clean clone of commit ca3b07d (2026-12-28, signoff 1.6c, an 8-core AMD EPYC
+machine, empty HOME, 60 minutes), which ran pytest (318 tests passed), drew every block and ran
 `signoff run` on all nine configurations. The eight drawn blocks' own configurations (the core
 and the seven leaves of the signal path) each ended SIGNOFF PASS: DRC clean, LVS match,
 extraction, the block's own rows and the project's rule check (LU.b and wide-metal spacing), and
